@@ -1,0 +1,54 @@
+.subckt vd_out inp inn outp outn nbout range mod2 mod1 mod0 vdd vss
+
+* OUTPUT PAIR
+xpairp outp inp tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3  ; 57 uA/um at 8.6 mA, so 0.40 V switches 99 % at 85C
+xpairn outn inn tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3  ; matches xpairp
+
+* TAIL SEGMENTS, LOW RANGE
+* The LSB is 21 um rather than 21.4 um because fingers wider than the 5 um reference
+* mirror about 2 % high. Every segment has the same two switches, so the mirror drains agree.
+xmirror_base_low mirror_base_low nbout vss vss sky130_fd_pr__nfet_01v8 w=273 l=0.5 nf=52 ad=39.58 as=41.11 pd=288.1 ps=299.2  ; 13 LSB, 21 um a LSB at the 10 uA/um of nbout
+xmod_base_low mid_base_low vdd mirror_base_low vss sky130_fd_pr__nfet_01v8 w=136.5 l=0.15 nf=26 ad=19.79 as=21.31 pd=144 ps=155.1  ; half the mirror width, under 40 mV each
+xrange_base_low tail vdd mid_base_low vss sky130_fd_pr__nfet_01v8 w=136.5 l=0.15 nf=26 ad=19.79 as=21.31 pd=144 ps=155.1  ; half the mirror width, under 40 mV each
+xmirror_bit0_low mirror_bit0_low nbout vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.5 nf=4 ad=3.045 as=4.567 pd=22.16 ps=33.24  ; 1 LSB
+xmod_bit0_low mid_bit0_low mod0 mirror_bit0_low vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16  ; half the mirror width
+xrange_bit0_low tail vdd mid_bit0_low vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16  ; half the mirror width
+xmirror_bit1_low mirror_bit1_low nbout vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4  ; 2 LSB
+xmod_bit1_low mid_bit1_low mod1 mirror_bit1_low vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=4 ad=3.045 as=4.567 pd=22.16 ps=33.24  ; half the mirror width
+xrange_bit1_low tail vdd mid_bit1_low vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=4 ad=3.045 as=4.567 pd=22.16 ps=33.24  ; half the mirror width
+xmirror_bit2_low mirror_bit2_low nbout vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=16 ad=12.18 as=13.7 pd=88.64 ps=99.72  ; 4 LSB
+xmod_bit2_low mid_bit2_low mod2 mirror_bit2_low vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4  ; half the mirror width
+xrange_bit2_low tail vdd mid_bit2_low vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4  ; half the mirror width
+
+* TAIL SEGMENTS, HIGH RANGE COPY
+xmirror_base_high mirror_base_high nbout vss vss sky130_fd_pr__nfet_01v8 w=273 l=0.5 nf=52 ad=39.58 as=41.11 pd=288.1 ps=299.2  ; same as the low-range copy
+xmod_base_high mid_base_high vdd mirror_base_high vss sky130_fd_pr__nfet_01v8 w=136.5 l=0.15 nf=26 ad=19.79 as=21.31 pd=144 ps=155.1  ; same as the low-range copy
+xrange_base_high tail range mid_base_high vss sky130_fd_pr__nfet_01v8 w=136.5 l=0.15 nf=26 ad=19.79 as=21.31 pd=144 ps=155.1  ; same as the low-range copy
+xmirror_bit0_high mirror_bit0_high nbout vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.5 nf=4 ad=3.045 as=4.567 pd=22.16 ps=33.24  ; same as the low-range copy
+xmod_bit0_high mid_bit0_high mod0 mirror_bit0_high vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16  ; same as the low-range copy
+xrange_bit0_high tail range mid_bit0_high vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16  ; same as the low-range copy
+xmirror_bit1_high mirror_bit1_high nbout vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4  ; same as the low-range copy
+xmod_bit1_high mid_bit1_high mod1 mirror_bit1_high vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=4 ad=3.045 as=4.567 pd=22.16 ps=33.24  ; same as the low-range copy
+xrange_bit1_high tail range mid_bit1_high vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=4 ad=3.045 as=4.567 pd=22.16 ps=33.24  ; same as the low-range copy
+xmirror_bit2_high mirror_bit2_high nbout vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=16 ad=12.18 as=13.7 pd=88.64 ps=99.72  ; same as the low-range copy
+xmod_bit2_high mid_bit2_high mod2 mirror_bit2_high vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4  ; same as the low-range copy
+xrange_bit2_high tail range mid_bit2_high vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4  ; same as the low-range copy
+
+* BACK-TERMINATIONS
+xtermp0 outp vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; six 300 ohm units, 90 um keeps res low under 100 uA/um
+xtermp1 outp vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermp2 outp vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermp3 outp vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermp4 outp vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermp5 outp vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermn0 outn vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; six 300 ohm units, 90 um keeps res low under 100 uA/um
+xtermn1 outn vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermn2 outn vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermn3 outn vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermn4 outn vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermn5 outn vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+
+* MIRROR DECOUPLING
+xdecap nbout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF holds nbout against tail-node kicks
+
+.ends vd_out
