@@ -55,11 +55,11 @@ ac dec 40 1e3 10e9
 let loop = -v(ctlo) / v(ctli)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
-meas ac gain_loop_gain find loop_db at=1e3
+meas ac gain_loop_db find loop_db at=1e3
 meas ac gain_unity when loop_db=0
 meas ac gain_phase find loop_phase when loop_db=0
 let gain_pm_deg = 180 + gain_phase
-let gain_loop_dc = 10^(gain_loop_gain / 20)
+let gain_loop_dc = 10^(gain_loop_db / 20)
 let gain_unity_mhz = gain_unity / 1e6
 echo "gain_loop_gain = $&gain_loop_dc"
 echo "gain_unity_mhz = $&gain_unity_mhz"

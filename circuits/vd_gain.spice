@@ -1,10 +1,10 @@
 .subckt vd_gain nbpre ctlo ctli nbref vdd vss
 
 * REFERENCE STRING
-* One chain of equal units gives the replica input (a to b) and the target (c to e), so the
-* target is the input times 16.5/10 whatever the sheet resistance. The real stages run about 3%
-* above the replica, whose input sits higher and compresses more, so the target is set under 1.65.
-xs1 vdd t1 vss sky130_fd_pr__res_high_po w=8 l=1.17  ; 100 ohm units, 100 uA gives 100 mV across the input
+* One chain of equal units gives the replica input (a to c) and the target (c to e), so the
+* target is the input times 13/8 whatever the sheet resistance. The real stages run a few percent
+* above the replica, whose input is large enough to compress it, so the target is set under 1.65.
+xs1 vdd t1 vss sky130_fd_pr__res_high_po w=8 l=1.17  ; 100 ohm units, 100 uA gives 80 mV across the input
 xs2 t1 t2 vss sky130_fd_pr__res_high_po w=8 l=1.17
 xs3 t2 t3 vss sky130_fd_pr__res_high_po w=8 l=1.17
 xs4 t3 t4 vss sky130_fd_pr__res_high_po w=8 l=1.17
@@ -19,42 +19,35 @@ xs12 i3 i4 vss sky130_fd_pr__res_high_po w=8 l=1.17
 xs13 i4 i5 vss sky130_fd_pr__res_high_po w=8 l=1.17
 xs14 i5 i6 vss sky130_fd_pr__res_high_po w=8 l=1.17
 xs15 i6 i7 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs16 i7 i8 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs17 i8 i9 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs18 i9 c vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs19 c r1 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs20 r1 r2 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs21 r2 r3 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs22 r3 r4 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs23 r4 r5 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs24 r5 r6 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs25 r6 r7 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs26 r7 r8 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs27 r8 r9 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs28 r9 r10 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs29 r10 r11 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs30 r11 r12 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs31 r12 r13 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs32 r13 r14 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs33 r14 r15 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs34 r15 r16 vss sky130_fd_pr__res_high_po w=8 l=1.17
-xs36 r16 e vss sky130_fd_pr__res_high_po w=8 l=1.17  ; half unit, two in parallel
-xs37 r16 e vss sky130_fd_pr__res_high_po w=8 l=1.17
+xs16 i7 c vss sky130_fd_pr__res_high_po w=8 l=1.17
+xs17 c r1 vss sky130_fd_pr__res_high_po w=8 l=1.17
+xs18 r1 r2 vss sky130_fd_pr__res_high_po w=8 l=1.17
+xs19 r2 r3 vss sky130_fd_pr__res_high_po w=8 l=1.17
+xs20 r3 r4 vss sky130_fd_pr__res_high_po w=8 l=1.17
+xs21 r4 r5 vss sky130_fd_pr__res_high_po w=8 l=1.17
+xs22 r5 r6 vss sky130_fd_pr__res_high_po w=8 l=1.17
+xs23 r6 r7 vss sky130_fd_pr__res_high_po w=8 l=1.17
+xs24 r7 r8 vss sky130_fd_pr__res_high_po w=8 l=1.17
+xs25 r8 r9 vss sky130_fd_pr__res_high_po w=8 l=1.17
+xs26 r9 r10 vss sky130_fd_pr__res_high_po w=8 l=1.17
+xs27 r10 r11 vss sky130_fd_pr__res_high_po w=8 l=1.17
+xs28 r11 r12 vss sky130_fd_pr__res_high_po w=8 l=1.17
+xs29 r12 e vss sky130_fd_pr__res_high_po w=8 l=1.17
 xsink e nbref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=21.16  ; 100 uA, a copy of the NBREF diode
 
 * REPLICA
 * Four stage-1 units in parallel halve the replica's offset against one unit. Its input sits
-* 0.13 V under VDD, so the target nodes c and e straddle the replica's output common mode.
-xr1 rn a rt vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64  ; same 4 um fingers as the stages
-xr2 rp c rt vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64
-xlp1 vdd rp vss sky130_fd_pr__res_high_po w=9 l=17.5
-xlp2 vdd rp vss sky130_fd_pr__res_high_po w=9 l=17.5
-xlp3 vdd rp vss sky130_fd_pr__res_high_po w=9 l=17.5
-xlp4 vdd rp vss sky130_fd_pr__res_high_po w=9 l=17.5
-xln1 vdd rn vss sky130_fd_pr__res_high_po w=9 l=17.5
-xln2 vdd rn vss sky130_fd_pr__res_high_po w=9 l=17.5
-xln3 vdd rn vss sky130_fd_pr__res_high_po w=9 l=17.5
-xln4 vdd rn vss sky130_fd_pr__res_high_po w=9 l=17.5
+* 0.12 V under VDD, so the target nodes c and e straddle the replica's output common mode.
+xr1 rn a rt vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=54.96 ps=62.96  ; same 4 um fingers as the stages
+xr2 rp c rt vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=54.96 ps=62.96
+xlp1 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
+xlp2 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
+xlp3 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
+xlp4 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
+xln1 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
+xln2 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
+xln3 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
+xln4 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
 xrt rt nbpre vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=169.3 ps=189.3  ; four unit tails
 
 * ERROR SUM
@@ -68,13 +61,14 @@ xen2 c en vss sky130_fd_pr__res_high_po w=0.5 l=76.0
 * AMPLIFIER
 xa1 x1 ep ta vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16  ; weak inversion, large area for offset
 xa2 y1 en ta vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
-xta ta nbref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 20 uA
-xrx1 vdd x1 vss sky130_fd_pr__res_high_po w=0.5 l=91.4  ; 60 kohm, 0.6 V drop keeps the pair saturated
-xry1 vdd y1 vss sky130_fd_pr__res_high_po w=0.5 l=91.4
-xcc1 x1 y1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; dominant pole, 13 pF across the first stage
+xta ta nbref vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  ; about 2.5 uA keeps the first stage's gm, and so the loop's crossover, low
+xrx1 vdd x1 vss sky130_fd_pr__res_high_po w=0.5 l=230.1  ; 150 kohm
+xry1 vdd y1 vss sky130_fd_pr__res_high_po w=0.5 l=230.1
+xcc1 x1 y1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; dominant pole, 16 pF across the first stage
 xcc2 x1 y1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcc3 x1 y1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcc4 x1 y1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcc5 x1 y1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xb1 x2 x1 tb vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
 xb2 y2 y1 tb vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
 xtb tb nbref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 20 uA
@@ -88,12 +82,12 @@ xry3 vdd ctlo vss sky130_fd_pr__res_high_po w=0.5 l=57.5
 
 * TAIL DRIVE
 * The NBPRE diode gets the limiter current less what the sink takes, so the tails never exceed
-* 1.7 times their typical current and cannot latch in triode with the replica gain below target.
+* about twice their typical current and cannot latch in triode with the replica gain below target.
 xf vdd ctli f vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; level shift to the sink gate
 xtf f nbref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 10 uA
 xn nbpre f vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16  ; sink, rises with the gain error, wide for gm
 xnp pbl nbref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 50 uA into the limiter bias
 xpd pbl pbl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlim nbpre pbl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 60 uA limit, 1.7 times the typical diode current
+xlim nbpre pbl vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 nf=2 ad=4.06 as=4.06 pd=15.16 ps=29.16  ; 80 uA limit, about twice the typical diode current
 xd nbpre nbpre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1:20 to one unit tail, low gm for loop gain
 .ends vd_gain

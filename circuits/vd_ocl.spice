@@ -11,7 +11,7 @@ xc3 filtp filtn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc4 filtp filtn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * INJECTION PAIR
-xmp injp ctlp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16  ; gm/ID near 13, shared drain keeps stage 1 under 10 fF
-xmn injn ctln tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
-xmt tail nbref vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=41.74 ps=41.74  ; 0.3 mA from the 100 uA NBREF diode
+xmp injp ctlp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16  ; gm/ID near 13, shared drain keeps stage 1 near 10 fF
+xmn injn ctln tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16
+xmt tail nbref vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.5 nf=5 ad=13.05 as=13.05 pd=56.9 ps=56.9  ; 0.45 mA from the 100 uA NBREF diode, loop gain 5 at the hot corners
 .ends vd_ocl

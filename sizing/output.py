@@ -8,7 +8,7 @@ from sizing.gmid import table
 REFERENCE_DENSITY = 100e-6 / 10.0  # nbout diode, A/um at L = 0.5
 LSB = 3e-3 / 14  # low range; the high-range copy adds the same again
 SEGMENTS = {"base": 13, "bit0": 1, "bit1": 2, "bit2": 4}
-FINGER_CORRECTION = 0.98  # 5.25 um fingers mirror about 2 % high against the 5 um reference
+DRAIN_CORRECTION = 1.008  # mirror drains sit about 0.15 V below the reference diode
 SWITCH_RATIO = 0.5
 CURRENT_MAX = 2 * LSB * (SEGMENTS["base"] + 7)
 
@@ -60,7 +60,7 @@ def report():
     mirror = table("nfet", 0.5)
     vgs = np.interp(np.log(REFERENCE_DENSITY), np.log(mirror.rows[:, 1]), mirror.rows[:, 0])
     gm_id = np.interp(vgs, mirror.rows[:, 0], mirror.rows[:, 2])
-    lsb_width = LSB / REFERENCE_DENSITY * FINGER_CORRECTION
+    lsb_width = LSB / REFERENCE_DENSITY * DRAIN_CORRECTION
     print(f"mirror: L = 0.5, VGS {vgs:.2f} V, VDSAT about {2 / gm_id:.2f} V, {lsb_width:.1f} um per LSB")
     print("  segment   LSB   current   mirror W   switch W   (each range copy)")
     for name, units in SEGMENTS.items():

@@ -14,9 +14,9 @@ The pair is 150 um per side at L = 0.15 um (nf = 30), which puts the density at 
 
 | corner | off side |
 | --- | --- |
-| tt 1.8 V 27C | 0.31 % |
-| ss 1.71 V -40C | 0.09 % |
-| ss 1.71 V 85C | 0.69 % |
-| ff 1.89 V 85C | 0.79 % |
+| tt 1.8 V 27C | 0.17 % |
+| ss 1.71 V -40C | 0.04 % |
+| ss 1.71 V 85C | 0.49 % |
+| ff 1.89 V 85C | 0.54 % |
 
-The cost is gate load. The pair presents about 97 fF to each stage-4 output at 1 GHz (harness AC run at tt), against roughly 60 fF for the 80 um pair, so the total gate width is 300 um instead of the 150 to 200 um first planned. With the 88 ohm stage-4 load this adds about 4 ps to the time constant of that node. The pad capacitance with the pair off stays at 143 fF (tt).
+The cost is gate load. The pair presents 91 to 99 fF to each stage-4 output at 1 GHz (harness AC run, `cap.py`), against roughly 60 fF for the 80 um pair, so the total gate width is 300 um instead of the 150 to 200 um first planned. With the 88 ohm stage-4 load this adds about 4 ps to the time constant of that node. The pad capacitance with the pair off stays at 142 fF at tt and 161 fF at ss 85C.
