@@ -1,0 +1,5 @@
+from sizing import bias, output, stages
+
+for block in (stages, output, bias):
+    block.report()
+    print()

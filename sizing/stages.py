@@ -1,0 +1,102 @@
+"""Sizes of the input termination, the four gain stages, the replica and the offset loop."""
+
+import math
+
+from sizing.devices import length_for, ohms
+from sizing.gmid import table
+
+# CASCADE
+GAIN_TOTAL = math.e ** 2
+STAGES = round(2 * math.log(GAIN_TOTAL))
+STAGE_GAIN = GAIN_TOTAL ** (1 / STAGES)
+
+# UNIT STAGE
+FINGER = 4.0        # um; narrower fingers fall into a bin with a much higher threshold
+FINGERS = 3
+LENGTH = 0.15
+LOAD = 640.0        # ohm, res_high_po unit
+LOAD_WIDTH = 9.0
+TAIL_WIDTH = 40.0
+TAIL_LENGTH = 0.25
+DENSITY_LIMIT = 100e-6  # A/um of resistor width at res low
+
+# LOADS ON A STAGE OUTPUT, besides the next stage's gates
+DRAIN_PER_UM = 0.5e-15
+RESISTOR_CAP = 0.106e-15  # F/um^2 to substrate, half at each end
+WIRE = [5e-15, 6e-15, 8e-15, 20e-15]
+OUTPUT_PAIR_GATE = 95e-15  # measured on the output pair at 1 GHz
+OCL_DRAIN = 10e-15
+
+
+def unit_operating_point(current):
+    """gm, gm/ID and fT of one pair device carrying half the unit tail, from the L = 0.15 table."""
+    width = FINGER * FINGERS
+    lookup = table("nfet", LENGTH)
+    rows = lookup.rows
+    density = current / 2 / width
+    gm_id = float(_interp(density, rows[:, 1], rows[:, 2]))
+    ft = float(_interp(density, rows[:, 1], rows[:, 4]))
+    cgg = float(_interp(density, rows[:, 1], rows[:, 5]))
+    return gm_id, gm_id * current / 2, ft, cgg * width
+
+
+def _interp(x, xs, ys):
+    import numpy as np
+    order = np.argsort(xs)
+    return np.interp(x, xs[order], ys[order])
+
+
+def tail_current_for_gain(gain):
+    """Unit tail current at which gm * R of the table device reaches the stage gain."""
+    low, high = 50e-6, 3e-3
+    for _ in range(60):
+        middle = (low + high) / 2
+        if unit_operating_point(middle)[1] * LOAD < gain:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def report():
+    print("CASCADE")
+    print(f"  total gain {GAIN_TOTAL:.2f}, {STAGES} stages of {STAGE_GAIN:.3f}")
+
+    current = tail_current_for_gain(STAGE_GAIN)
+    gm_id, gm, ft, cgg = unit_operating_point(current)
+    swing = current * LOAD
+    print("UNIT STAGE (table at VDS 0.6 V, VSB 0; the gain loop sets the real current)")
+    print(f"  pair {FINGERS} x {FINGER:g} um / {LENGTH} um, load {LOAD:.0f} ohm "
+          f"(res_high_po w={LOAD_WIDTH:g} l={length_for(LOAD, LOAD_WIDTH):.2f})")
+    print(f"  tail {current * 1e3:.3f} mA, gm/ID {gm_id:.1f} S/A, gm {gm * 1e3:.2f} mS, swing {swing:.2f} V")
+    print(f"  fT at this gm/ID {ft / 1e9:.1f} GHz")
+    high_current = 1.4 * current
+    print(f"  load density at 1.4 times that current: "
+          f"{high_current / LOAD_WIDTH * 1e6:.0f} uA/um (limit {DENSITY_LIMIT * 1e6:.0f})")
+
+    print("STAGES (k = 1..4: width, load, tail and node capacitance scale by 2^(k-1))")
+    for stage in range(1, STAGES + 1):
+        scale = 2 ** (stage - 1)
+        resistance = LOAD / scale
+        own = FINGER * FINGERS * scale * DRAIN_PER_UM + scale * LOAD_WIDTH * length_for(LOAD, LOAD_WIDTH) * RESISTOR_CAP / 2
+        if stage < STAGES:
+            # half the next pair's gate capacitance loads each side in differential mode
+            following = cgg * 2 * scale / 2
+        else:
+            following = OUTPUT_PAIR_GATE
+        extra = OCL_DRAIN if stage == 1 else 0.0
+        capacitance = own + following + WIRE[stage - 1] + extra
+        bandwidth = 1 / (2 * math.pi * resistance * capacitance)
+        print(f"  stage {stage}: {FINGER * FINGERS * scale:5.0f} um pair, {resistance:6.1f} ohm, "
+              f"tail {current * scale * 1e3:5.2f} mA, node {capacitance * 1e15:5.1f} fF, -3 dB {bandwidth / 1e9:4.1f} GHz")
+
+    print("INPUT TERMINATION")
+    print(f"  50 ohm: res_high_po w=12 l={length_for(50, 12):.2f} ({ohms(12, 0.55):.1f} ohm at l=0.55)")
+    print(f"  divider units 3.6 kohm: w=1 l={length_for(3600, 1):.2f}, VCM = 0.8 VDD")
+
+    print("OFFSET LOOP")
+    print(f"  filter 100 kohm: w=0.5 l={length_for(100e3, 0.5):.0f}")
+
+
+if __name__ == "__main__":
+    report()

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The first `signoff sim signoff/weyvcseldrive.toml imod --corner tt` run gave 8.31 mA at the high-range maximum, while the block harness in /tmp/vd_out had shown 8.55 mA for the same netlist. The other three range ends were low by the same 2.5 to 3 %.
+The first `signoff sim signoff/weyvcseldrive.toml imod --corner tt` run gave 8.31 mA at the high-range maximum, while a block-level harness deck had shown 8.55 mA for the same netlist. The other three range ends were low by the same 2.5 to 3 %.
 
 ## Cause
 

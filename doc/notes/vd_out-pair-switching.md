@@ -2,7 +2,7 @@
 
 ## Symptom
 
-With the output pair at 80 um per side (160 um of gate in all, inside the budget set for the stage-4 load), the off side of the pair kept 2.3 % of the 8.6 mA tail at tt for a 0.40 V single-ended input swing. At 100 um per side it still kept 2.1 % at ss 1.71 V 85C. The requirement is 1 % or less at every corner (block harness in /tmp/vd_out, `bench.py`, high range, MOD = 7).
+With the output pair at 80 um per side (160 um of gate in all, inside the budget set for the stage-4 load), the off side of the pair kept 2.3 % of the 8.6 mA tail at tt for a 0.40 V single-ended input swing. At 100 um per side it still kept 2.1 % at ss 1.71 V 85C. The requirement is 1 % or less at every corner (block-level harness deck with an ideal 88 ohm driver, high range, MOD = 7).
 
 ## Cause
 
