@@ -8,7 +8,7 @@ from sizing.gmid import table
 REFERENCE_DENSITY = 100e-6 / 10.0  # nbout diode, A/um at L = 0.5
 LSB = 3e-3 / 14  # low range; the high-range copy adds the same again
 SEGMENTS = {"base": 13, "bit0": 1, "bit1": 2, "bit2": 4}
-DRAIN_CORRECTION = 1.008  # mirror drains sit about 0.15 V below the reference diode
+DRAIN_CORRECTION = 1.008 * 1.04  # mirror drains 0.15 V below the diode, and the tail loss at the hot corners
 SWITCH_RATIO = 0.5
 CURRENT_MAX = 2 * LSB * (SEGMENTS["base"] + 7)
 
