@@ -32,9 +32,9 @@ signoff/weyvcseldrive.toml`` unless another run is named.
      - vd_gain holds gm * R of a four-unit replica at 1.65 with a resistor-ratio target. The
        unit pair had to grow to three 4 um fingers before 1.65 was reachable at ss_hot (note
        stage-gain-ss-hot).
-     - Row stage_gain (1.62 to 1.71 over the corners). The high-range maximum still misses at
-       ss_hot (7.93 mA) and ff_hot (7.99 mA), for a reason in the output tail, listed in
-       signoff/pending.
+     - Row stage_gain (1.62 to 1.71 over the corners) and the imod rows at every corner. The
+       high-range maximum met 8.0 mA at ss_hot only after the tail mirrors were sized 4% wide
+       (note imod-hot-corners).
    * - 3
      - At the gm/ID that a 0.34 V swing needs, fT would be 20 to 22 GHz and each stage would
        close at about 3.9 GHz, too slow for the rise and fall rows.

@@ -35,24 +35,24 @@ Every figure below is from the transistor schematic with estimated wire loads, i
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | bit errors, 16-bit pattern at 2.5 Gb/s | 0 | 0 | 0 | met, every corner |
-| modulation current, high range, MOD = 0 | <= 6.0 mA | 5.49 mA | 5.49 mA (tt) | met |
-| modulation current, high range, MOD = 7 | >= 8.0 mA | 8.21 mA | 7.93 mA (ss_hot) | missed at ss_hot and ff_hot |
-| modulation current, low range, MOD = 0 | <= 3.0 mA | 2.78 mA | 2.81 mA (ff_hot) | met |
-| modulation current, low range, MOD = 7 | >= 4.0 mA | 4.26 mA | 4.16 mA (ss_hot) | met |
-| laser current rise, 20-80% | <= 160 ps | 81 ps | 83 ps (ss_cold) | met |
-| laser current fall, 80-20% | <= 160 ps | 96 ps | 100 ps (ss_hot) | met |
-| DJ p-p, PRBS7 at 2.5 Gb/s | <= 70 ps | 16.6 ps | 17.8 ps (ss_hot) | met |
-| vertical eye, PRBS7 at 2.5 Gb/s | >= 70% | 98.2% | 97.7% (ss_hot) | met |
-| pulse-width distortion, 30 mismatch samples | <= 15 ps | 10.5 to 20.6 ps | 20.6 ps | missed |
+| modulation current, high range, MOD = 0 | <= 6.0 mA | 5.73 mA | 5.73 mA (tt) | met |
+| modulation current, high range, MOD = 7 | >= 8.0 mA | 8.54 mA | 8.23 mA (ss_hot) | met |
+| modulation current, low range, MOD = 0 | <= 3.0 mA | 2.91 mA | 2.93 mA (ff_hot) | met |
+| modulation current, low range, MOD = 7 | >= 4.0 mA | 4.44 mA | 4.33 mA (ss_hot) | met |
+| laser current rise, 20-80% | <= 160 ps | 83 ps | 85 ps (ss_cold) | met |
+| laser current fall, 80-20% | <= 160 ps | 97 ps | 100 ps (ss_hot) | met |
+| DJ p-p, PRBS7 at 2.5 Gb/s | <= 70 ps | 15.9 ps | 16.9 ps (ss_hot) | met |
+| vertical eye, PRBS7 at 2.5 Gb/s | >= 70% | 98.3% | 97.7% (ss_hot) | met |
+| pulse-width distortion, 30 mismatch samples | <= 15 ps | 9.9 to 19.6 ps | 19.6 ps | missed |
 | bias current error, eight codes | <= 6% | 0.09% | 0.21% (ss_hot) | met |
-| supply power, MOD = 7, RANGE = 1, BIAS = 7 | <= 85 mW | 48.3 mW | | met (tt only) |
+| supply power, MOD = 7, RANGE = 1, BIAS = 7 | <= 85 mW | 49.0 mW | | met (tt only) |
 | offset loop phase margin | >= 60 deg | 97 deg | 95 deg (ss_cold) | met |
 | gain loop phase margin | >= 60 deg | 67 deg | 64.5 deg (ss_cold) | met |
 | model rise time against transistors | <= 15% | | | not built |
-| vertical eye, PRBS7 at 3.2 Gb/s (stretch) | open | | 96.6% (ss_hot) | met |
-| random jitter, estimate from .noise (stretch) | <= 2 ps | 0.87 ps | 1.11 ps (ss_cold) | met, an estimate |
+| vertical eye, PRBS7 at 3.2 Gb/s (stretch) | open | | 96.7% (ss_hot) | met |
+| random jitter, estimate from .noise (stretch) | <= 2 ps | 0.99 ps | 1.09 ps (ss_cold) | met, an estimate |
 
-The project's own rows hold the stage gain (1.62 to 1.71 over the corners), the offset-loop gain (5.65 to 10.9), the mean pin differential of each transient bench (within 0.5 mV) and the replica gain after a supply ramp from 0 V (1.58 to 1.65). The stage gain over the 30 mismatch samples spreads from 1.57 to 1.79 and misses its 5% band. Every open item, with its best figure and reason, is in signoff/pending.
+The project's own rows hold the stage gain (1.62 to 1.71 over the corners), the offset-loop gain (5.65 to 10.9), the mean pin differential of each transient bench (within 0.5 mV) and the replica gain after a supply ramp from 0 V (1.58 to 1.65). The tail mirrors of vd_out are 4% wide to cover a loss at the hot corners, and the low-range minimum sits 0.07 mA under its limit at ff_hot. The stage gain over the 30 mismatch samples spreads from 1.57 to 1.79 and misses its 5% band. Every open item, with its best figure and reason, is in signoff/pending.
 
 ![Eye of the 16-bit pattern at tt](doc/eye_pattern16_tt.png)
 
