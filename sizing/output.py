@@ -8,7 +8,9 @@ from sizing.gmid import table
 REFERENCE_DENSITY = 100e-6 / 10.0  # nbout diode, A/um at L = 0.5
 LSB = 3e-3 / 14  # low range; the high-range copy adds the same again
 SEGMENTS = {"base": 13, "bit0": 1, "bit1": 2, "bit2": 4}
-DRAIN_CORRECTION = 1.008 * 1.04  # mirror drains 0.15 V below the diode, and the tail loss at the hot corners
+DRAIN_CORRECTION = 1.008  # LSB trim from the first imod runs
+CASCODE_CORRECTION = 1.08  # mirror drains near 0.45 V under the tail cascode, against 0.81 V on the diode
+CASCODE_DENSITY = 30e-6  # A/um in the tail cascode and its bias replica
 SWITCH_RATIO = 0.5
 CURRENT_MAX = 2 * LSB * (SEGMENTS["base"] + 7)
 
@@ -61,11 +63,15 @@ def report():
     vgs = np.interp(np.log(REFERENCE_DENSITY), np.log(mirror.rows[:, 1]), mirror.rows[:, 0])
     gm_id = np.interp(vgs, mirror.rows[:, 0], mirror.rows[:, 2])
     lsb_width = LSB / REFERENCE_DENSITY * DRAIN_CORRECTION
-    print(f"mirror: L = 0.5, VGS {vgs:.2f} V, VDSAT about {2 / gm_id:.2f} V, {lsb_width:.1f} um per LSB")
+    mirror_lsb = lsb_width * CASCODE_CORRECTION
+    print(f"mirror: L = 0.5, VGS {vgs:.2f} V, VDSAT about {2 / gm_id:.2f} V, {mirror_lsb:.1f} um per LSB")
     print("  segment   LSB   current   mirror W   switch W   (each range copy)")
     for name, units in SEGMENTS.items():
-        print(f"  {name:8s} {units:4d}  {units * LSB * 1e3:6.3f} mA  {units * lsb_width:6.1f} um  "
+        print(f"  {name:8s} {units:4d}  {units * LSB * 1e3:6.3f} mA  {units * mirror_lsb:6.1f} um  "
               f"{units * lsb_width * SWITCH_RATIO:6.1f} um")
+
+    cascode = 2 * LSB * (SEGMENTS["base"] + 7) * CASCODE_CORRECTION / CASCODE_DENSITY
+    print(f"tail cascode: {cascode:.0f} um at L = 0.15, bias replica {150e-6 / CASCODE_DENSITY:.0f} um at 150 uA")
 
     nominal = termination_ohms(SHEET_NOMINAL)
     low = termination_ohms(SHEET_LOW)
