@@ -32,9 +32,9 @@ signoff/weyvcseldrive.toml`` unless another run is named.
      - vd_gain holds gm * R of a four-unit replica at 1.65 with a resistor-ratio target. The
        unit pair had to grow to three 4 um fingers before 1.65 was reachable at ss_hot (note
        stage-gain-ss-hot).
-     - Row stage_gain (1.62 to 1.71 over the corners) and the imod rows at every corner. The
-       high-range maximum met 8.0 mA at ss_hot only after the tail mirrors were sized 4% wide
-       (note imod-hot-corners).
+     - Row stage_gain (1.63 to 1.70 over the corners) and the imod rows at every corner
+       (high-range maximum 8.09 mA worst, at ss_hot). The tail mirrors are sized 8% wide for
+       their drain voltage (notes imod-hot-corners and pwd-tail-capacitance).
    * - 3
      - At the gm/ID that a 0.34 V swing needs, fT would be 20 to 22 GHz and each stage would
        close at about 3.9 GHz, too slow for the rise and fall rows.
@@ -43,7 +43,7 @@ signoff/weyvcseldrive.toml`` unless another run is named.
        L = 0.15 um at tt, so fT does not limit the stages in this kit. The quoted 20 to 22 GHz
        matches L = 0.25 um. The stages run near gm/ID 10, and the sizing report estimates 6.5 to
        10 GHz per stage with loads and wiring.
-     - Rise 83 ps and fall 100 ps worst over the corners. The drawn stage-4 row is not built yet.
+     - Rise 89 ps and fall 96 ps worst over the corners. The drawn stage-4 row is not built yet.
    * - 4
      - The offset loop cannot reach a loop gain of 20 from a small current when it injects into
        the stage-1 loads, and a cell large enough to try halves the stage-1 bandwidth.
@@ -51,8 +51,9 @@ signoff/weyvcseldrive.toml`` unless another run is named.
      - The target is a loop gain of at least 5. The injection pair runs at 0.45 mA with 20 um
        of shared-drain width, and the 100 kohm, 7.2 pF filter keeps the closed-loop corner
        under 1 MHz.
-     - Row ocl_loop_gain (5.65 to 10.9), row ocl_phase_margin (95 deg worst). PWD over mismatch
-       is still missed, mostly from a systematic output-stage part, listed in signoff/pending.
+     - Row ocl_loop_gain (5.70 to 10.7), row ocl_phase_margin (95 deg worst), and PWD over the
+       30 mismatch samples (4.3 to 10.4 ps), met after a tail cascode removed a systematic
+       output-stage part (note pwd-tail-capacitance).
    * - 5
      - 50 ohm back-terminations at 100 uA/um need at least 83 um of width, which adds about
        64 fF to each pad, over a 150 fF budget.
@@ -67,10 +68,11 @@ signoff/weyvcseldrive.toml`` unless another run is named.
        2 sigma a 50 mV replica input would set a stage gain of 1.35, and only PWD was judged
        over mismatch.
      - high
-     - The replica is four units in parallel with an 80 mV input, and the target is compared by
-       a passive resistor sum with a single large amplifier pair. This is not yet enough.
-     - Row stage_gain_mismatch over 30 samples: 1.57 to 1.79 against 1.5675 to 1.7325, missed and
-       listed. imod over mismatch has no row yet.
+     - The replica is sixteen units in parallel with an 80 mV input, the target is compared by a
+       passive resistor sum, and the single amplifier pair is 32 um by 2 um (note
+       replica-offset). The price is about 6 mA of supply current.
+     - Row stage_gain_mismatch over 30 samples: 1.60 to 1.71 against 1.5675 to 1.7325. imod over
+       mismatch has no row yet.
    * - 7
      - On power-up the gain loop can drive NBPRE to its rail, the tails then run in triode with a
        gain below 1.65, and the loop stays stuck at about 60 mA.
@@ -78,4 +80,4 @@ signoff/weyvcseldrive.toml`` unless another run is named.
      - The NBPRE diode gets a PMOS limiter current (about twice the typical one) less what the
        error sink takes, so the tails cannot exceed that limit whatever the amplifier does.
      - Bench startup and row startup_gain: the supply and reference ramp from 0 V in 1 us and
-       the replica gain settles at 1.58 to 1.65 at every corner.
+       the replica gain settles at 1.58 to 1.64 at every corner.

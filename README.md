@@ -35,24 +35,30 @@ Every figure below is from the transistor schematic with estimated wire loads, i
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | bit errors, 16-bit pattern at 2.5 Gb/s | 0 | 0 | 0 | met, every corner |
-| modulation current, high range, MOD = 0 | <= 6.0 mA | 5.73 mA | 5.73 mA (tt) | met |
-| modulation current, high range, MOD = 7 | >= 8.0 mA | 8.54 mA | 8.23 mA (ss_hot) | met |
-| modulation current, low range, MOD = 0 | <= 3.0 mA | 2.91 mA | 2.93 mA (ff_hot) | met |
-| modulation current, low range, MOD = 7 | >= 4.0 mA | 4.44 mA | 4.33 mA (ss_hot) | met |
-| laser current rise, 20-80% | <= 160 ps | 83 ps | 85 ps (ss_cold) | met |
-| laser current fall, 80-20% | <= 160 ps | 97 ps | 100 ps (ss_hot) | met |
-| DJ p-p, PRBS7 at 2.5 Gb/s | <= 70 ps | 15.9 ps | 16.9 ps (ss_hot) | met |
-| vertical eye, PRBS7 at 2.5 Gb/s | >= 70% | 98.3% | 97.7% (ss_hot) | met |
-| pulse-width distortion, 30 mismatch samples | <= 15 ps | 9.9 to 19.6 ps | 19.6 ps | missed |
+| modulation current, high range, MOD = 0 | <= 6.0 mA | 5.72 mA | 5.73 mA (ss_cold) | met |
+| modulation current, high range, MOD = 7 | >= 8.0 mA | 8.46 mA | 8.09 mA (ss_hot) | met |
+| modulation current, low range, MOD = 0 | <= 3.0 mA | 2.92 mA | 2.92 mA (tt) | met |
+| modulation current, low range, MOD = 7 | >= 4.0 mA | 4.45 mA | 4.33 mA (ss_hot) | met |
+| laser current rise, 20-80% | <= 160 ps | 86 ps | 89 ps (ss_cold) | met |
+| laser current fall, 80-20% | <= 160 ps | 92 ps | 96 ps (ss_hot) | met |
+| DJ p-p, PRBS7 at 2.5 Gb/s | <= 70 ps | 8.3 ps | 8.7 ps (ss_hot) | met |
+| vertical eye, PRBS7 at 2.5 Gb/s | >= 70% | 98.4% | 98.4% (tt, ss_hot) | met |
+| pulse-width distortion, 30 mismatch samples | <= 15 ps | 4.3 to 10.4 ps | 10.4 ps | met |
 | bias current error, eight codes | <= 6% | 0.09% | 0.21% (ss_hot) | met |
-| supply power, MOD = 7, RANGE = 1, BIAS = 7 | <= 85 mW | 49.0 mW | | met (tt only) |
+| supply power, MOD = 7, RANGE = 1, BIAS = 7 | <= 85 mW | 61.0 mW | | met (tt only) |
 | offset loop phase margin | >= 60 deg | 97 deg | 95 deg (ss_cold) | met |
-| gain loop phase margin | >= 60 deg | 67 deg | 64.5 deg (ss_cold) | met |
+| gain loop phase margin | >= 60 deg | 72 deg | 69 deg (ss_cold) | met |
 | model rise time against transistors | <= 15% | | | not built |
-| vertical eye, PRBS7 at 3.2 Gb/s (stretch) | open | | 96.7% (ss_hot) | met |
-| random jitter, estimate from .noise (stretch) | <= 2 ps | 0.99 ps | 1.09 ps (ss_cold) | met, an estimate |
+| vertical eye, PRBS7 at 3.2 Gb/s (stretch) | open | | 96.1% (ss_cold) | met |
+| random jitter, estimate from .noise (stretch) | <= 2 ps | 0.92 ps | 1.04 ps (ss_cold) | met, an estimate |
 
-The project's own rows hold the stage gain (1.62 to 1.71 over the corners), the offset-loop gain (5.65 to 10.9), the mean pin differential of each transient bench (within 0.5 mV) and the replica gain after a supply ramp from 0 V (1.58 to 1.65). The tail mirrors of vd_out are 4% wide to cover a loss at the hot corners, and the low-range minimum sits 0.07 mA under its limit at ff_hot. The stage gain over the 30 mismatch samples spreads from 1.57 to 1.79 and misses its 5% band. Every open item, with its best figure and reason, is in signoff/pending.
+The project's own rows are all met. They cover:
+- the stage gain, 1.63 to 1.70 over the corners and 1.60 to 1.71 over the 30 mismatch samples;
+- the offset-loop gain, 5.70 to 10.7;
+- the mean pin differential of each transient bench, within 0.5 mV;
+- the replica gain after a supply ramp from 0 V, 1.58 to 1.64.
+
+Two margins are small. The low-range minimum is 0.08 mA under its limit, because the tail mirrors are 8% wide to make up for their low drain voltage under the tail cascode. The gain loop's replica is sixteen units, for matching, which puts supply power at 61 mW. Every open item is in signoff/pending.
 
 ![Eye of the 16-bit pattern at tt](doc/eye_pattern16_tt.png)
 
