@@ -77,7 +77,7 @@ xrt rt nbpre vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.25 nf=64 ad=185.6 as=185.
 * ERROR SUM
 * Passive averaging leaves only the gain error at the amplifier, so its pair never leaves
 * its linear range, and the comparison rests on resistor ratios alone.
-xep1 rp ep vss sky130_fd_pr__res_high_po w=0.5 l=76.0  ; 50 kohm, loads the replica by 0.2%
+xep1 rp ep vss sky130_fd_pr__res_high_po w=0.5 l=76.0  ; 50 kohm, far above the 40 ohm replica load
 xep2 e ep vss sky130_fd_pr__res_high_po w=0.5 l=76.0
 xen1 rn en vss sky130_fd_pr__res_high_po w=0.5 l=76.0
 xen2 c en vss sky130_fd_pr__res_high_po w=0.5 l=76.0
