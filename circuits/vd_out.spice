@@ -5,9 +5,10 @@ xpairp outp inp tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=
 xpairn outn inn tail vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3  ; matches xpairp
 
 * TAIL SEGMENTS, LOW RANGE
-* The LSB is 21.6 um, 1 % over the ratio, because the mirror drains sit about 0.15 V below the
-* reference diode. Every segment has the same two switches, so the mirror drains agree.
-xmirror_base_low mirror_base_low nbout vss vss sky130_fd_pr__nfet_01v8 w=303.2 l=0.5 nf=52 ad=43.98 as=45.66 pd=319.5 ps=331.9  ; 13 LSB of 3/14 mA at the 10 uA/um of nbout, 8% wide, because their drains sit near 0.45 V under the cascode against 0.81 V on the nbout diode
+* The mirrors are 8% over their ratio to nbout, because their drains sit near 0.45 V under the tail
+* cascode against 0.81 V on the nbout diode. Every segment has the same two switches, so the mirror
+* drains agree.
+xmirror_base_low mirror_base_low nbout vss vss sky130_fd_pr__nfet_01v8 w=303.2 l=0.5 nf=52 ad=43.98 as=45.66 pd=319.5 ps=331.9  ; 13 LSB of 3/14 mA at the 10 uA/um of nbout
 xmod_base_low mid_base_low vdd mirror_base_low vss sky130_fd_pr__nfet_01v8 w=140.4 l=0.15 nf=26 ad=20.36 as=21.92 pd=147.9 ps=159.3  ; half the mirror width, under 40 mV each
 xrange_base_low stack vdd mid_base_low vss sky130_fd_pr__nfet_01v8 w=140.4 l=0.15 nf=26 ad=20.36 as=21.92 pd=147.9 ps=159.3  ; half the mirror width, under 40 mV each
 xmirror_bit0_low mirror_bit0_low nbout vss vss sky130_fd_pr__nfet_01v8 w=23.32 l=0.5 nf=4 ad=3.382 as=5.074 pd=24.58 ps=36.88  ; 1 LSB
