@@ -6,32 +6,11 @@ ibias: laser bias DAC current at the eight BIAS codes, pin forced to the loaded 
 * The ibias pin is tied to OUTP on the board, which rests at VDD - 25 ohm * (8.6 mA modulation + nominal bias).
 .param vpad = {vdd - 25 * (8.6m + inom)}
 
-vdd vdd 0 {vdd}
-iref vdd iref 100u
-
-* STATIC PINS
-rrange range prange 1k
-vrange prange 0 {range * vdd}
-rmod2 mod2 pmod2 1k
-vmod2 pmod2 0 {floor(mod / 4) * vdd}
-rmod1 mod1 pmod1 1k
-vmod1 pmod1 0 {(floor(mod / 2) - 2 * floor(mod / 4)) * vdd}
-rmod0 mod0 pmod0 1k
-vmod0 pmod0 0 {(mod - 2 * floor(mod / 2)) * vdd}
-rbias2 bias2 pbias2 1k
-vbias2 pbias2 0 {floor(bias / 4) * vdd}
-rbias1 bias1 pbias1 1k
-vbias1 pbias1 0 {(floor(bias / 2) - 2 * floor(bias / 4)) * vdd}
-rbias0 bias0 pbias0 1k
-vbias0 pbias0 0 {(bias - 2 * floor(bias / 2)) * vdd}
+.include benches/pins.inc
 
 * DATA SOURCE AT REST
 vsrcp srcp 0 0.9
 vsrcn srcn 0 0.9
-rsrcp srcp cplp 50
-rsrcn srcn cpln 50
-ccplp cplp inp 100n
-ccpln cpln inn 100n
 
 * PADS
 rpadp vdd outp 50

@@ -6,33 +6,12 @@ imod: modulation current at the four range ends, pads forced
 * Both pads sit at the loaded one-level of OUTP with BIAS = 7, VDD - 25 ohm * (nominal IMOD + 7 mA).
 .param vpad = {vdd - 25 * (inom + 7m)}
 
-vdd vdd 0 {vdd}
-iref vdd iref 100u
-
-* STATIC PINS
-rrange range prange 1k
-vrange prange 0 {range * vdd}
-rmod2 mod2 pmod2 1k
-vmod2 pmod2 0 {floor(mod / 4) * vdd}
-rmod1 mod1 pmod1 1k
-vmod1 pmod1 0 {(floor(mod / 2) - 2 * floor(mod / 4)) * vdd}
-rmod0 mod0 pmod0 1k
-vmod0 pmod0 0 {(mod - 2 * floor(mod / 2)) * vdd}
-rbias2 bias2 pbias2 1k
-vbias2 pbias2 0 {floor(bias / 4) * vdd}
-rbias1 bias1 pbias1 1k
-vbias1 pbias1 0 {(floor(bias / 2) - 2 * floor(bias / 4)) * vdd}
-rbias0 bias0 pbias0 1k
-vbias0 pbias0 0 {(bias - 2 * floor(bias / 2)) * vdd}
+.include benches/pins.inc
 
 * DATA SOURCE
 * 11110000 at 2.5 Gb/s from 1 ns, 200 mV p-p open circuit. The source rests at its midpoint until then.
 vsrcp srcp 0 pwl(0 0.9 1n 0.9 1.03n 0.95 2.6n 0.95 2.63n 0.85)
 vsrcn srcn 0 pwl(0 0.9 1n 0.9 1.03n 0.85 2.6n 0.85 2.63n 0.95)
-rsrcp srcp cplp 50
-rsrcn srcn cpln 50
-ccplp cplp inp 100n
-ccpln cpln inn 100n
 
 * FORCED PADS
 vpadp outp 0 {vpad}
