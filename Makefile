@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIG := signoff/weyvcseldrive.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gmid sizing stimulus test eye signoff clean
+.PHONY: setup gmid sizing stimulus test eye signoff crossings clean
 
 setup: $(VENV)/.done
 
@@ -33,6 +33,16 @@ eye: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# Each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md.
+CROSSINGS := ss_cold_reslow,tt_cold_reshigh,tt_hot_reshigh,ff_hot_reshigh,ff_hot_lowvdd,ff_hot_lowvdd_reshigh
+CROSSING_BENCHES := loops imod ibias bias_step
+JOBS ?= $(shell nproc)
+crossings: setup
+	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/crossings > build/crossings.log 2>&1
+	python3 crossings/report.py --values build/crossings/spec/values.csv --log build/crossings.log \
+		--command "make crossings (signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0)"
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
-startup: supply ramp from 0 V, settled replica and stage gain
+startup: supply and reference ramp from 0 V, then the 16-bit pattern
 .include circuits/weyvcseldrive.spice
+.include benches/stimulus/pattern16_startup.inc
 
 * SUPPLY AND REFERENCE RAMP
 * The supply rises in 1 us from 0 V. The reference and the static pins rise with it, so no
@@ -14,32 +15,56 @@ rbias2 bias2 vdd 1k
 rbias1 bias1 vdd 1k
 rbias0 bias0 vdd 1k
 
-* DATA SOURCE AT REST
-vsrc src 0 0.9
-rsrcp src cplp 50
-rsrcn src cpln 50
+* DATA SOURCE
+* At its midpoint until 2 us, then the pattern with 30 ps edges.
+rsrcp srcp cplp 50
+rsrcn srcn cpln 50
 ccplp cplp inp 100n
 ccpln cpln inn 100n
 
 * LASER AND PACKAGE
-rlaserp vdd outp 50
+* vibias only reads the bias current on its way to the OUTP pad.
+vlaser vdd laser 0
+rlaserp laser outp 50
 rlasern vdd outn 50
 cpadp outp 0 1p
 cpadn outn 0 1p
+vibias outp ibias 0
 
-xdut inp inn outp outn outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
+xdut inp inn outp outn ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.xgain.rp) v(xdut.xgain.rn) v(xdut.xgain.a) v(xdut.xgain.c) i(vdd) v(xdut.nbpre)
-tran 1n 4u 0 5n uic
+save v(vdd) i(vdd) i(vlaser) i(vibias) v(inp) v(inn) v(xdut.xgain.rp) v(xdut.xgain.rn) v(xdut.xgain.a) v(xdut.xgain.c)
+* The 50 ps step limit keeps eight samples a bit for the pattern without a second run.
+tran 50p 2.0136u 0 50p uic
+let tend = time[length(time) - 1]
+if tend < 2.0135e-6
+  echo startup: the run stopped early
+  quit 1
+end
+
+* SETTLED WINDOW BEFORE THE PATTERN
+* Averages come from vector sums, so a failed measurement cannot leave a stale value behind.
+let settled = (time ge 1.9e-6) * (time lt 2e-6)
+let early = (time ge 1.8e-6) * (time lt 1.9e-6)
 let gain = (v(xdut.xgain.rp) - v(xdut.xgain.rn)) / (v(xdut.xgain.a) - v(xdut.xgain.c))
-meas tran replica_gain avg gain from=3.5u to=4u
-let supply_ma = -1000 * i(vdd)
-meas tran supply_ma_settled avg supply_ma from=3.5u to=4u
-meas tran supply_ma_peak max supply_ma from=0 to=4u
-echo "start_gain = $&replica_gain"
-echo "start_supply_ma = $&supply_ma_settled"
-echo "start_peak_ma = $&supply_ma_peak"
+let start_gain = mean(gain * settled) / mean(settled)
+let start_supply_ma = -1e3 * mean(i(vdd) * settled) / mean(settled)
+let ibias_ma = 1e3 * mean(i(vibias) * settled) / mean(settled)
+let ibias_early_ma = 1e3 * mean(i(vibias) * early) / mean(early)
+let ibias_error_pct = 100 * abs(ibias_ma - 7.0) / 7.0
+let ibias_drift_pct = 100 * abs(ibias_ma - ibias_early_ma) / 7.0
+echo "start_gain = $&start_gain"
+echo "start_supply_ma = $&start_supply_ma"
+echo "ibias_ma = $&ibias_ma"
+echo "ibias_error_pct = $&ibias_error_pct"
+echo "ibias_drift_pct = $&ibias_drift_pct"
+
+* PATTERN FOR THE EYE MEASUREMENT
+let ilaser = i(vlaser)
+let vdiff = v(inp) - v(inn)
+let psupply = -i(vdd) * v(vdd)
+wrdata wave.txt ilaser vdiff psupply
 .endc
 .end
