@@ -101,11 +101,13 @@ let stage3 = mean(mag((v(s3p) - v(s3n)) / (v(s2p) - v(s2n))))
 let stage4 = mean(mag((v(s4p) - v(s4n)) / (v(s3p) - v(s3n))))
 let chain_gain = stage1 * stage2 * stage3 * stage4
 let stage_gain = chain_gain^(0.25)
+let unit_stage_gain = (stage1 * stage2 * stage3)^(1 / 3)
 echo "stage1_gain = $&stage1"
 echo "stage2_gain = $&stage2"
 echo "stage3_gain = $&stage3"
 echo "stage4_gain = $&stage4"
 echo "stage_gain = $&stage_gain"
+echo "unit_stage_gain = $&unit_stage_gain"
 echo "chain_gain = $&chain_gain"
 .endc
 .end

@@ -27,6 +27,17 @@ WIRE = [5e-15, 6e-15, 8e-15, 20e-15]
 OUTPUT_PAIR_GATE = 95e-15  # measured on the output pair at 1 GHz
 OCL_DRAIN = 10e-15
 
+# GAIN REPLICA AND REFERENCE STRING
+REPLICA_UNITS = 16
+STRING_UNIT = 80.0      # ohm, res_high_po w=8
+STRING_SHARE = 0.25     # string current over one unit tail
+STRING_TOP = 8          # units from VDD to the replica input
+STRING_INPUT = 8
+STRING_TARGET = 12.75   # last unit is one beside three in series
+DIODE_SHARE = 0.2       # NBPRE diode over one unit tail
+DRIVE_TAIL = 90e-6      # steering pair of the tail drive
+DRIVE_MIRROR = 5
+
 
 def unit_operating_point(current):
     """gm, gm/ID and fT of one pair device carrying half the unit tail, from the L = 0.15 table."""
@@ -89,6 +100,19 @@ def report():
         bandwidth = 1 / (2 * math.pi * resistance * capacitance)
         print(f"  stage {stage}: {FINGER * FINGERS * scale:5.0f} um pair, {resistance:6.1f} ohm, "
               f"tail {current * scale * 1e3:5.2f} mA, node {capacitance * 1e15:5.1f} fF, -3 dB {bandwidth / 1e9:4.1f} GHz")
+
+    print("GAIN REPLICA")
+    volts_per_unit = STRING_UNIT * STRING_SHARE * current
+    replica_input = STRING_INPUT * volts_per_unit
+    print(f"  {REPLICA_UNITS} units, string {STRING_TOP} + {STRING_INPUT} + {STRING_TARGET} units of "
+          f"{STRING_UNIT:.0f} ohm (res_high_po w=8 l={length_for(STRING_UNIT, 8):.2f})")
+    print(f"  string current {STRING_SHARE:g} of a unit tail, {STRING_SHARE * current * 1e6:.0f} uA here")
+    print(f"  replica input {replica_input * 1e3:.0f} mV, {replica_input / swing:.2f} of the stage swing at every corner")
+    print(f"  input common mode {(STRING_TOP + STRING_INPUT / 2) * volts_per_unit * 1e3:.0f} mV under VDD, "
+          f"stages {swing / 2 * 1e3:.0f} mV")
+    print(f"  target ratio {STRING_TARGET / STRING_INPUT:.4f}, set under {STAGE_GAIN:.3f} by the replica's compression")
+    print(f"  NBPRE diode {DIODE_SHARE * current * 1e6:.0f} uA here, "
+          f"drive balanced at {DRIVE_TAIL / 2 * DRIVE_MIRROR * 1e6:.0f} uA, at most {DRIVE_TAIL * DRIVE_MIRROR * 1e6:.0f} uA")
 
     print("INPUT TERMINATION")
     print(f"  50 ohm: res_high_po w=12 l={length_for(50, 12):.2f} ({ohms(12, 0.55):.1f} ohm at l=0.55)")
