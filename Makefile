@@ -31,6 +31,10 @@ eye: setup
 	python3 -m vdmeasure --wave build/signoff/weyvcseldrive.sim.pattern16/spec/pattern16/tt/wave.txt \
 		--pattern pattern16 --rate 2.5e9 --plot doc/eye_pattern16_tt.png
 
+# The drawn cores, vd_stage4 and vd_out, as build/gds/CELL.gds.
+layout: setup
+	python3 layout/cores.py --out build/gds
+
 signoff: setup
 	signoff run $(CONFIG)
 
