@@ -1,48 +1,65 @@
 .subckt vd_gain nbpre ctlo ctli nbref vdd vss
 
 * REFERENCE STRING
-* The string current is a quarter of a unit tail, so the replica input (a to c) is a quarter of the
-* stage swing and sits near the stages' common mode at every corner, and the replica compresses by
-* about the same share everywhere. The target (c to e) is the input times 12.75/8, set under 1.65
-* by that compression.
-xs1 vdd t1 vss sky130_fd_pr__res_high_po w=8 l=0.68  ; 80 ohm units
-xs2 t1 t2 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs3 t2 t3 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs4 t3 t4 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs5 t4 t5 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs6 t5 t6 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs7 t6 t7 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs8 t7 a vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs9 a i1 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs10 i1 i2 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs11 i2 i3 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs12 i3 i4 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs13 i4 i5 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs14 i5 i6 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs15 i6 i7 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs16 i7 c vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs17 c r1 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs18 r1 r2 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs19 r2 r3 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs20 r3 r4 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs21 r4 r5 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs22 r5 r6 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs23 r6 r7 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs24 r7 r8 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs25 r8 r9 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs26 r9 r10 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs27 r10 r11 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs28 r11 r12 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs29 r12 e vss sky130_fd_pr__res_high_po w=8 l=0.68  ; one unit beside three in series makes the last 0.75
-xs30 r12 q1 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs31 q1 q2 vss sky130_fd_pr__res_high_po w=8 l=0.68
-xs32 q2 e vss sky130_fd_pr__res_high_po w=8 l=0.68
-xsink e nbpre vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; one tail finger, a quarter of the unit current
+* The string current is half a unit tail, so the replica input (a to c) is 9/32 of the stage swing
+* and sits near the stages' common mode at every corner, and the replica compresses by about the
+* same share everywhere. The target (c to e) is 28.5/9 of the input. The weighted sum below halves
+* it, so the replica is held at 1.583, under 1.65 by that compression. The replica gain must stay
+* above 1.5675 for the start-up check, which bounds the input and so the share of replica offset.
+xs1 vdd t1 vss sky130_fd_pr__res_high_po w=32 l=2.64  ; 40 ohm units, wide and long so the heads add little mismatch
+xs2 t1 t2 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs3 t2 t3 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs4 t3 t4 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs5 t4 t5 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs6 t5 t6 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs7 t6 t7 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs8 t7 a vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs9 a i1 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs10 i1 i2 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs11 i2 i3 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs12 i3 i4 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs13 i4 i5 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs14 i5 i6 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs15 i6 i7 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs16 i7 i8 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs17 i8 c vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs18 c r1 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs19 r1 r2 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs20 r2 r3 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs21 r3 r4 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs22 r4 r5 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs23 r5 r6 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs24 r6 r7 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs25 r7 r8 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs26 r8 r9 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs27 r9 r10 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs28 r10 r11 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs29 r11 r12 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs30 r12 r13 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs31 r13 r14 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs32 r14 r15 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs33 r15 r16 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs34 r16 r17 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs35 r17 r18 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs36 r18 r19 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs37 r19 r20 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs38 r20 r21 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs39 r21 r22 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs40 r22 r23 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs41 r23 r24 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs42 r24 r25 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs43 r25 r26 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs44 r26 r27 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs45 r27 r28 vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs46 r28 e vss sky130_fd_pr__res_high_po w=32 l=2.64  ; two in parallel make the last half unit
+xs47 r28 e vss sky130_fd_pr__res_high_po w=32 l=2.64
+xsink e nbpre vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16  ; two tail fingers, half the unit current
 
 * REPLICA
-* Sixteen stage-1 units in parallel quarter the replica's offset against one unit.
-xr1 rn a rt vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=55.68 as=55.68 pd=219.8 ps=227.8  ; same 4 um fingers as the stages
-xr2 rp c rt vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=55.68 as=55.68 pd=219.8 ps=227.8
+* Its offset against the input sets most of the stage-gain spread over mismatch. Twenty stage-1
+* units bring it to 1.1 mV, 1.5% of the 72 mV input at ff_cold.
+xr1 rn a rt vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=69.6 as=69.6 pd=274.8 ps=282.8  ; same 4 um fingers as the stages
+xr2 rp c rt vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=69.6 as=69.6 pd=274.8 ps=282.8
 xlp1 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
 xlp2 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
 xlp3 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
@@ -59,6 +76,10 @@ xlp13 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
 xlp14 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
 xlp15 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
 xlp16 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
+xlp17 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
+xlp18 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
+xlp19 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
+xlp20 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
 xln1 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
 xln2 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
 xln3 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
@@ -75,26 +96,33 @@ xln13 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
 xln14 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
 xln15 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
 xln16 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xrt rt nbpre vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.25 nf=64 ad=185.6 as=185.6 pd=677.1 ps=697.1  ; sixteen unit tails
+xln17 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
+xln18 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
+xln19 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
+xln20 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
+xrt rt nbpre vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.25 nf=80 ad=232 as=232 pd=846.4 ps=866.4  ; twenty unit tails
 
 * ERROR SUM
-* Passive averaging leaves only the gain error at the amplifier, so its pair never leaves
-* its linear range, and the comparison rests on resistor ratios alone. The 20 kohm arms keep the
-* summing-node pole near 45 MHz against the amplifier's input capacitance.
-xep1 rp ep vss sky130_fd_pr__res_high_po w=0.5 l=29.76
-xep2 e ep vss sky130_fd_pr__res_high_po w=0.5 l=29.76
-xen1 rn en vss sky130_fd_pr__res_high_po w=0.5 l=29.76
-xen2 c en vss sky130_fd_pr__res_high_po w=0.5 l=29.76
+* Each summing node takes the replica side through one arm unit and the string side through two,
+* so the replica output carries two thirds of the weight and the amplifier offset counts 1.5 times
+* instead of twice. The comparison rests on unit ratios alone. The arms are 10 kohm units, so the
+* summing nodes stay fast against the larger amplifier pair.
+xep1 rp ep vss sky130_fd_pr__res_high_po w=4 l=121.99  ; 4 um wide for 0.1% matching
+xep2 ep em vss sky130_fd_pr__res_high_po w=4 l=121.99
+xep3 em e vss sky130_fd_pr__res_high_po w=4 l=121.99
+xen1 rn en vss sky130_fd_pr__res_high_po w=4 l=121.99
+xen2 en cm vss sky130_fd_pr__res_high_po w=4 l=121.99
+xen3 cm c vss sky130_fd_pr__res_high_po w=4 l=121.99
 
 * AMPLIFIER
-xa1 x1 ep ta vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=33.16 ps=65.16  ; weak inversion, 64 um^2 for 0.6 mV of offset
-xa2 y1 en ta vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=33.16 ps=65.16
+xa1 x1 ep ta vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=4 ad=18.56 as=18.56 pd=66.32 ps=98.32  ; weak inversion, 128 um^2 for 0.4 mV of offset
+xa2 y1 en ta vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=4 ad=18.56 as=18.56 pd=66.32 ps=98.32
 xta ta nbref vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  ; about 1.2 uA
 xrx1 vdd x1 vss sky130_fd_pr__res_high_po w=0.5 l=615.3  ; 400 kohm
 xry1 vdd y1 vss sky130_fd_pr__res_high_po w=0.5 l=615.3
-xcc1 x1 y1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; dominant pole, 3.2 pF across the first stage
-xb1 x2 x1 tb vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
-xb2 y2 y1 tb vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
+xcc1 x1 y1 sky130_fd_pr__cap_mim_m3_1 w=58 l=58  ; dominant pole, 6.7 pF across the first stage
+xb1 x2 x1 tb vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=34.32 ps=50.32
+xb2 y2 y1 tb vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=34.32 ps=50.32
 xtb tb nbref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 20 uA
 xrx2 vdd x2 vss sky130_fd_pr__res_high_po w=0.5 l=91.4
 xry2 vdd y2 vss sky130_fd_pr__res_high_po w=0.5 l=91.4
@@ -107,5 +135,5 @@ xc2 ctlo y2 tc vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.
 xtc tc nbref vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; 90 uA, 450 uA at most into NBPRE
 xpd ctlo ctlo vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
 xpo nbpre ctli vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=85.8 ps=101.8  ; 1:5, balanced at the hot corners' need
-xd nbpre nbpre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16  ; 1:5 to one unit tail, NBPRE pole near 50 MHz
+xd nbpre nbpre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16  ; 1:5 to one unit tail
 .ends vd_gain

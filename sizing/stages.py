@@ -28,15 +28,28 @@ OUTPUT_PAIR_GATE = 95e-15  # measured on the output pair at 1 GHz
 OCL_DRAIN = 10e-15
 
 # GAIN REPLICA AND REFERENCE STRING
-REPLICA_UNITS = 16
-STRING_UNIT = 80.0      # ohm, res_high_po w=8
-STRING_SHARE = 0.25     # string current over one unit tail
+REPLICA_UNITS = 20
+STRING_UNIT = 40.0      # ohm, res_high_po w=32
+STRING_WIDTH = 32.0
+STRING_SHARE = 0.5      # string current over one unit tail
 STRING_TOP = 8          # units from VDD to the replica input
-STRING_INPUT = 8
-STRING_TARGET = 12.75   # last unit is one beside three in series
+STRING_INPUT = 9
+STRING_TARGET = 28.5    # last unit is two in parallel
+SUM_WEIGHT = 2 / 3      # replica side of each summing node, one arm unit against two
+ARM_UNIT = 10e3         # ohm, res_high_po w=4
+AMPLIFIER_PAIR = (64.0, 2.0)  # um, first amplifier pair
+START_GAIN_MIN = 1.5675       # the start-up check reads the replica itself
 DIODE_SHARE = 0.2       # NBPRE diode over one unit tail
 DRIVE_TAIL = 90e-6      # steering pair of the tail drive
 DRIVE_MIRROR = 5
+
+# MATCHING, from the kit's nfet_01v8 mismatch model
+VT_MATCH = 3.356e-3     # V.um per device
+
+
+def threshold_sigma(width, length):
+    """Threshold sigma of one nfet_01v8, with the kit's short-channel factor."""
+    return VT_MATCH * (0.008 * 8 / length + 0.992) / math.sqrt(width * length)
 
 
 def unit_operating_point(current):
@@ -104,13 +117,21 @@ def report():
     print("GAIN REPLICA")
     volts_per_unit = STRING_UNIT * STRING_SHARE * current
     replica_input = STRING_INPUT * volts_per_unit
+    held = STRING_TARGET / STRING_INPUT * (1 - SUM_WEIGHT) / SUM_WEIGHT
     print(f"  {REPLICA_UNITS} units, string {STRING_TOP} + {STRING_INPUT} + {STRING_TARGET} units of "
-          f"{STRING_UNIT:.0f} ohm (res_high_po w=8 l={length_for(STRING_UNIT, 8):.2f})")
+          f"{STRING_UNIT:.0f} ohm (res_high_po w={STRING_WIDTH:g} l={length_for(STRING_UNIT, STRING_WIDTH):.2f})")
     print(f"  string current {STRING_SHARE:g} of a unit tail, {STRING_SHARE * current * 1e6:.0f} uA here")
-    print(f"  replica input {replica_input * 1e3:.0f} mV, {replica_input / swing:.2f} of the stage swing at every corner")
+    print(f"  replica input {replica_input * 1e3:.0f} mV, {replica_input / swing:.3f} of the stage swing at every corner")
     print(f"  input common mode {(STRING_TOP + STRING_INPUT / 2) * volts_per_unit * 1e3:.0f} mV under VDD, "
           f"stages {swing / 2 * 1e3:.0f} mV")
-    print(f"  target ratio {STRING_TARGET / STRING_INPUT:.4f}, set under {STAGE_GAIN:.3f} by the replica's compression")
+    print(f"  target {STRING_TARGET / STRING_INPUT:.4f} of the input, summed at weight {SUM_WEIGHT:.3f}, "
+          f"holds the replica at {held:.4f} (start-up check from {START_GAIN_MIN})")
+    print(f"  arms {ARM_UNIT / 1e3:.0f} kohm units (res_high_po w=4 l={length_for(ARM_UNIT, 4):.2f})")
+    replica_offset = math.sqrt(2) * threshold_sigma(FINGER * FINGERS * REPLICA_UNITS, LENGTH)
+    amplifier_offset = math.sqrt(2) * threshold_sigma(*AMPLIFIER_PAIR) / SUM_WEIGHT
+    print(f"  offsets against the input: replica pair {replica_offset * 1e3:.2f} mV "
+          f"({replica_offset / replica_input * 100:.1f}%), amplifier pair {amplifier_offset * 1e3:.2f} mV "
+          f"referred ({amplifier_offset / replica_input * 100:.1f}%)")
     print(f"  NBPRE diode {DIODE_SHARE * current * 1e6:.0f} uA here, "
           f"drive balanced at {DRIVE_TAIL / 2 * DRIVE_MIRROR * 1e6:.0f} uA, at most {DRIVE_TAIL * DRIVE_MIRROR * 1e6:.0f} uA")
 
