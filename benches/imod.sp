@@ -1,61 +1,85 @@
-imod: modulation current at the four range ends, pads forced
+imod: modulation current at the four range ends, and the off-side share of the output tail
 .include circuits/weyvcseldrive.spice
 
-.param range=1 mod=0 bias=7
+.param range=1 mod=0 bias=7 pinned=0
 .param inom = {(1 + range) * (2.8m + mod * 3m / 14)}
 * Both pads sit at the loaded one-level of OUTP with BIAS = 7, VDD - 25 ohm * (nominal IMOD + 7 mA).
 .param vpad = {vdd - 25 * (inom + 7m)}
+.param vforce = {pinned * vdd + (1 - pinned) * vpad}
 
 .include benches/pins.inc
 
 * DATA SOURCE
-* 11110000 at 2.5 Gb/s from 1 ns, 200 mV p-p open circuit. The source rests at its midpoint until then.
-vsrcp srcp 0 pwl(0 0.9 1n 0.9 1.03n 0.95 2.6n 0.95 2.63n 0.85)
-vsrcn srcn 0 pwl(0 0.9 1n 0.9 1.03n 0.85 2.6n 0.85 2.63n 0.95)
+* 11110000 at 2.5 Gb/s from 0.4 ns, 200 mV p-p open circuit. The source rests at its midpoint until then.
+vsrcp srcp 0 pwl(0 0.9 0.4n 0.9 0.43n 0.95 2n 0.95 2.03n 0.85)
+vsrcn srcn 0 pwl(0 0.9 0.4n 0.9 0.43n 0.85 2n 0.85 2.03n 0.95)
 
 * FORCED PADS
-vpadp outp 0 {vpad}
-vpadn outn 0 {vpad}
+* IBIAS has its own source at the pad voltage, so the pad sources carry only the output stage.
+vpadp outp 0 {vforce}
+vpadn outn 0 {vforce}
+vibias ibias 0 {vpad}
 
-xdut inp inn outp outn outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
+xdut inp inn outp outn ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
 
 .control
 set num_threads=1
-save i(vpadp) v(inp) v(inn)
+save i(vpadp) i(vpadn) v(inp) v(inn)
 set pin_worst = 0
-set ranges = ( 1 1 0 0 )
-set mods = ( 0 7 0 7 )
+set ranges = ( 1 1 0 0 1 )
+set mods = ( 0 7 0 7 7 )
+set pins = ( 0 0 0 0 1 )
 let index = 1
-foreach setting high_min high_max low_min low_max
+foreach setting high_min high_max low_min low_max off_share
   alterparam range = $ranges[$&index]
   alterparam mod = $mods[$&index]
+  alterparam pinned = $pins[$&index]
   reset
   destroy all
 
   * STALE-VALUE GUARDS
   * A failed meas keeps what the vector held, so every result starts at a sentinel.
   let tend = 0
-  tran 2p 4.2n
+  tran 2p 3.6n
   let tend = time[length(time) - 1]
-  let one = 1e99
-  let zero = 1e99
+  let one_p = 1e99
+  let zero_p = 1e99
+  let one_n = 1e99
+  let zero_n = 1e99
   let pin = 1e99
-  meas tran one avg i(vpadp) from=2.5n to=2.6n
-  meas tran zero avg i(vpadp) from=4.1n to=4.2n
+  meas tran one_p avg i(vpadp) from=1.9n to=2n
+  meas tran zero_p avg i(vpadp) from=3.5n to=3.6n
+  meas tran one_n avg i(vpadn) from=1.9n to=2n
+  meas tran zero_n avg i(vpadn) from=3.5n to=3.6n
   let vdiff = v(inp) - v(inn)
-  meas tran pin avg vdiff from=1n to=4.2n
-  if tend < 4.19e-9
+  meas tran pin avg vdiff from=0.4n to=3.6n
+  if tend < 3.59e-9
     echo imod: the $setting run stopped early
     quit 1
   end
-  if one > 1e90 or zero > 1e90 or pin > 1e90
+  if one_p > 1e90 or zero_p > 1e90 or one_n > 1e90 or zero_n > 1e90 or pin > 1e90
     echo imod: a measure of the $setting run failed
     quit 1
   end
 
   * The source current is positive out of the pad, so a sinking OUTP reads negative.
-  let ma = (zero - one) * 1e3
+  let ma = (zero_p - one_p) * 1e3
   set result_$setting = "$&ma"
+
+  * OFF-SIDE SHARE
+  * With both pads forced to VDD the back-terminations carry nothing, so each pad current is the drain
+  * current of its own pair device. The share is the off device's part of the two, the worse of the
+  * one and zero states, and it reads from the pins alone, so it works on an extracted vd_out as well.
+  if $pins[$&index] = 1
+    let share_one = 100 * one_n / (one_p + one_n)
+    let share_zero = 100 * zero_p / (zero_p + zero_n)
+    let share = share_one
+    if share_zero > share_one
+      let share = share_zero
+    end
+    set off_share = "$&share"
+  end
+
   let mv = pin * 1e3
   if abs(mv) > abs($pin_worst)
     set pin_worst = "$&mv"
@@ -67,6 +91,7 @@ echo high_min_ma = $result_high_min
 echo high_max_ma = $result_high_max
 echo low_min_ma = $result_low_min
 echo low_max_ma = $result_low_max
+echo off_share_pct = $off_share
 echo pin_mean_mv = $pin_worst
 .endc
 .end

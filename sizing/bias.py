@@ -18,6 +18,8 @@ PIN_CASCODE = ("nfet", 0.25, 100.0)
 RESISTOR_DROP = 0.47
 SWITCH_DROP = 7.5e-3  # 1.5 um finger at VGS = VDD, from the tt operating point
 
+TAIL_GATE_AREA = 2 * 297 * 3.0  # um^2 of L = 1 gate in the vd_out tail mirrors
+
 # Drain of nfet_01v8 (overlap plus junction with 0.29 um diffusion) at 1.4 V, from an AC run at 1 GHz.
 DRAIN_CAP_PER_UM = 0.49e-15
 
@@ -55,8 +57,10 @@ def report():
     copy = 3 * FINGER
     device_line("PMOS diode", "pfet", 0.5, 42.0, copy)
     device_line("PMOS mirror", "pfet", 0.5, 98.0, copy * 14 / 6)
-    device_line("NBREF/NBOUT", "nfet", 0.5, 10.0, IREF)
-    print(f"copy to PMOS diode {copy * 1e6:.1f} uA, NBREF and NBOUT {copy * 14 / 6 * 1e6:.1f} uA each")
+    device_line("NBREF diode", "nfet", 0.5, 10.0, IREF)
+    print(f"copy to PMOS diode {copy * 1e6:.1f} uA, NBREF {copy * 14 / 6 * 1e6:.1f} uA")
+    tail_gates = TAIL_GATE_AREA * mirror["cgg_per_um"] / MIRROR[1]
+    print(f"nbout is the master gate: output-tail gates {tail_gates * 1e12:.1f} pF beside the DAC's")
     print(f"resistor {RESISTOR_DROP / IREF / 1e3:.2f} kOhm for {RESISTOR_DROP} V")
 
     print("\nDAC SEGMENTS (unit 142.9 uA, 10 fingers)")
