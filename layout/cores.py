@@ -6,7 +6,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from shapes import ROW_GAP, Channel, Island, Sheet, mim, resistor_bank, snap, tap_ring, trunk  # noqa: E402
+from shapes import (BAR, BAR_GAP, ROW_GAP, TAP_GAP, Channel, Island, Sheet, mim, resistor_bank, snap,  # noqa: E402
+                    tap_ring, trunk)
 
 # SIZES
 # Copied from circuits/vd_stage4.spice and circuits/vd_out.spice: total width, length and fingers
@@ -14,35 +15,42 @@ from shapes import ROW_GAP, Channel, Island, Sheet, mim, resistor_bank, snap, ta
 STAGE4 = {
     "pair": {"w": 96, "l": 0.15, "nf": 24},        # xm1 (inp, outn), xm2 (inn, outp)
     "tail": {"w": 320, "l": 0.25, "nf": 32},       # xmt
-    "load": {"w": 9, "l": 24.38, "units": 8},      # xrp1..8, xrn1..8
+    "load": {"w": 9, "l": 21.95, "units": 8},      # xrp1..8, xrn1..8
     "load_rows": 2,
 }
 
 OUT = {
-    "pair": {"w": 150, "l": 0.15, "nf": 30},       # xpairp (inp, outp), xpairn (inn, outn)
-    # Segment: mirror on nbout, mod switch under its source, range switch over its drain, mod gate
+    "pair": {"w": 200, "l": 0.18, "nf": 20},       # xpairp (inp, outp), xpairn (inn, outn)
+    # Segment: mirror on nbout over its own mod switch, range switch in its drain, mod gate
     "segments": {
-        "base": ({"w": 585, "l": 1, "nf": 195}, {"w": 292.5, "l": 0.15, "nf": 195}, {"w": 97.5, "l": 0.15, "nf": 65}, "vdd"),
-        "bit0": ({"w": 45, "l": 1, "nf": 15}, {"w": 22.5, "l": 0.15, "nf": 15}, {"w": 7.5, "l": 0.15, "nf": 5}, "mod0"),
-        "bit1": ({"w": 90, "l": 1, "nf": 30}, {"w": 45, "l": 0.15, "nf": 30}, {"w": 15, "l": 0.15, "nf": 10}, "mod1"),
-        "bit2": ({"w": 180, "l": 1, "nf": 60}, {"w": 90, "l": 0.15, "nf": 60}, {"w": 30, "l": 0.15, "nf": 20}, "mod2"),
+        "base": ({"w": 576, "l": 1, "nf": 24}, {"w": 288, "l": 0.15, "nf": 24}, {"w": 96, "l": 0.15, "nf": 12}, "vdd"),
+        "bit0": ({"w": 48, "l": 1, "nf": 2}, {"w": 24, "l": 0.15, "nf": 2}, {"w": 8, "l": 0.15, "nf": 1}, "mod0"),
+        "bit1": ({"w": 96, "l": 1, "nf": 4}, {"w": 48, "l": 0.15, "nf": 4}, {"w": 16, "l": 0.15, "nf": 2}, "mod1"),
+        "bit2": ({"w": 192, "l": 1, "nf": 8}, {"w": 96, "l": 0.15, "nf": 8}, {"w": 32, "l": 0.15, "nf": 4}, "mod2"),
     },
     "range_gates": {"low": "vdd", "high": "range"},
-    "cascode": {"w": 150, "l": 0.15, "nf": 30},
-    "cas_sink": {"w": 30, "l": 1, "nf": 10},
+    # Reference diode on nbout, drawn in the middle of the segment rows
+    "ref_mirror": {"w": 96, "l": 1, "nf": 4},
+    "ref_switch": {"w": 48, "l": 0.15, "nf": 4},
+    "ref_range": {"w": 16, "l": 0.15, "nf": 2},
+    "ref_cascode": {"w": 16, "l": 0.15, "nf": 2},
+    "cascode": {"w": 300, "l": 0.15, "nf": 30},
+    "cas_sink": {"w": 24, "l": 1, "nf": 1},
     "cas_pfet": {"w": 10, "l": 0.25, "nf": 2},     # xcas_pdiode, xcas_psource
-    "cas_replica": {"w": 2.5, "l": 0.15, "nf": 1},
-    "cas_res": {"w": 2, "l": 20.2},
+    "cas_replica": {"w": 5, "l": 0.15, "nf": 1},
+    "cas_res": {"w": 2, "l": 21.5},
     "cas_decap": {"w": 40, "l": 40},
     "term": {"w": 15, "l": 12.56, "units": 6},     # xtermp0..5, xtermn0..5
     "term_rows": 2,
-    "row_width": 120,
+    "row_width": 150,
 }
 
 RING = 0.41
 MARGIN = 1.5
 UNIT_GAP = 0.4
 TRUNK_PITCH = 1.2
+LATCH_REACH = 14.0     # LU.2 allows 15 um from n-diffusion to a p-tap
+GATE_TAP_ROOM = 1.0    # rows of wider fingers get a second tap beyond their gates
 
 
 def pair_order(units):
@@ -203,8 +211,20 @@ def spread(groups):
     return [unit for _, _, unit in sorted(keyed, key=lambda item: item[:2])]
 
 
-def finger_units(nf):
-    return [2] * (nf // 2) + [1] * (nf % 2)
+def finger_units(device, outer, inner, gate):
+    """A device as units of two fingers around an inner strip, and one single finger for an odd count."""
+    nf = device["nf"]
+    return [(device, [outer, inner, outer][:n + 1], [gate] * n) for n in [2] * (nf // 2) + [1] * (nf % 2)]
+
+
+def column_units(mirror, switch, source, drain, mod_gate):
+    assert mirror["nf"] == switch["nf"], "every mirror finger has its own switch finger"
+    return list(zip(finger_units(mirror, source, drain, "nbout"), finger_units(switch, "vss", source, mod_gate)))
+
+
+def middle(units, inserted):
+    half = len(units) // 2
+    return units[:half] + inserted + units[half:]
 
 
 def chop(units, width_of, limit):
@@ -225,22 +245,41 @@ class Stack:
         self.sheet, self.y = sheet, y
         self.channels, self.islands = [], []
 
-    def row(self, factories, gate_buses, strip_buses, tap=True):
-        """factories build islands at (x0, y0); the row is centred on x = 0."""
+    def row(self, factories, gate_buses, strip_buses, tap=True, centres=None):
+        """factories build islands at (x0, y0); the row is centred on x = 0, or each island on its own centre."""
         gate = Channel(self.y, 1, gate_buses)
         probes = [factory(0, 0) for factory in factories]
-        top = gate.y_end + 0.6 + 0.53 + max(probe.width for probe in probes)
-        total = sum(probe.x1 - probe.x0 for probe in probes) + UNIT_GAP * (len(probes) - 1)
-        x = -total / 2
-        islands = []
-        for factory, probe in zip(factories, probes):
-            islands.append(factory(x, top))
-            x += probe.x1 - probe.x0 + UNIT_GAP
+        widest = max(probe.width for probe in probes)
+        tapped_gates = bool(tap) and widest + TAP_GAP > LATCH_REACH
+        top = gate.y_end + 0.6 + 0.53 + widest + GATE_TAP_ROOM * tapped_gates
+        centres = centres or row_centres(probes)
+        islands = [factory(centre - (probe.x1 - probe.x0) / 2, top)
+                   for factory, probe, centre in zip(factories, probes, centres)]
         strip = Channel(top + ROW_GAP, 1, strip_buses)
         self.channels += [gate, strip]
-        self.islands.append((islands, strip, gate, tap))
+        self.islands.append((islands, strip, gate, tap, tapped_gates))
         self.y = strip.y_end + 1.0
         return gate, strip, islands
+
+
+def gate_tap(sheet, island, span):
+    """p-tap beyond the gate contacts of a row, clear of the npc over the gate bars."""
+    far = island.width + BAR_GAP + BAR
+    low, high = island.y(far + 0.45), island.y(far + 0.86)
+    sheet.rect("tap", span[0], low, span[1], high)
+    sheet.rect("li", span[0], low, span[1], high)
+    sheet.rect("psdm", span[0], island.y(far + 0.325), span[1], island.y(far + 0.985))
+    sheet.cuts("licon", span[0] + 0.12, low, span[1] - 0.12, high, pitch=0.51)
+
+
+def row_centres(probes):
+    """Centres of islands placed side by side, the row centred on x = 0."""
+    total = sum(probe.x1 - probe.x0 for probe in probes) + UNIT_GAP * (len(probes) - 1)
+    x, centres = -total / 2, []
+    for probe in probes:
+        centres.append(x + (probe.x1 - probe.x0) / 2)
+        x += probe.x1 - probe.x0 + UNIT_GAP
+    return centres
 
 
 def net_trunks(sheet, channels, nets, xs):
@@ -313,33 +352,40 @@ def output_stage(size=OUT):
               [("vss", 0.8), ("cas_p", 0.5), ("cas_r", 0.5), ("vcas", 0.5), ("vdd", 0.8)], tap="split")
 
     # TAIL SEGMENTS
-    mirrors, mods, ranges = [], [], []
+    # A column is a mirror unit over its own mod switch unit. The reference columns and the reference
+    # range and cascode units go in the middle, because they set the ratio.
+    columns, ranges = [], []
     for copy, range_gate in size["range_gates"].items():
         for name, (mirror, switch, series, mod_gate) in size["segments"].items():
             source, drain = f"source_{name}_{copy}", f"drain_{name}_{copy}"
-            mirrors.append((name, [(n, mirror, [source, drain, source][:n + 1], ["nbout"] * n)
-                                   for n in finger_units(mirror["nf"])]))
-            mods.append((name, [(n, switch, ["vss", source, "vss"][:n + 1], [mod_gate] * n)
-                                for n in finger_units(switch["nf"])]))
-            ranges.append((name, [(n, series, ["stack", drain, "stack"][:n + 1], [range_gate] * n)
-                                  for n in finger_units(series["nf"])]))
+            columns.append((name, column_units(mirror, switch, source, drain, mod_gate)))
+            ranges.append((name, finger_units(series, "stack", drain, range_gate)))
+    reference = column_units(size["ref_mirror"], size["ref_switch"], "ref_source", "ref_drain", "vdd")
+    reference_ranges = (finger_units(size["ref_range"], "ref_stack", "ref_drain", "vdd")
+                        + finger_units(size["ref_cascode"], "nbout", "ref_stack", "vcas"))
+    columns = middle(spread(columns), reference)
+    ranges = middle(spread(ranges), reference_ranges)
 
     def unit_factory(unit):
-        n, device, strips, gates = unit
+        device, strips, gates = unit
         return lambda x0, y0: Island(x0, y0, -1, snap(device["w"] / device["nf"]), device["l"], strips, gates)
 
     def unit_width(unit):
-        n, device = unit[0], unit[1]
-        return 0.3 * (n + 1) + device["l"] * n + UNIT_GAP
+        device, gates = unit[0], unit[2]
+        return 0.3 * (len(gates) + 1) + device["l"] * len(gates) + UNIT_GAP
 
-    for groups, strip_of, gate_of in ((mirrors, lambda u: u[2], lambda u: u[3]),
-                                      (mods, lambda u: u[2], lambda u: u[3]),
-                                      (ranges, lambda u: u[2], lambda u: u[3])):
-        for units in chop(spread(groups), unit_width, size["row_width"]):
-            strip_nets = sorted({net for unit in units for net in unit[2]})
-            gate_nets = sorted({net for unit in units for net in unit[3]})
-            stack.row([unit_factory(unit) for unit in units], [(net, 0.5) for net in gate_nets],
-                      [(net, 0.8 if net in ("vss", "stack") else 0.5) for net in strip_nets])
+    def tail_row(units, centres=None):
+        strip_nets = sorted({net for unit in units for net in unit[1]})
+        gate_nets = sorted({net for unit in units for net in unit[2]})
+        return stack.row([unit_factory(unit) for unit in units], [(net, 0.5) for net in gate_nets],
+                         [(net, 0.8 if net in ("vss", "stack") else 0.5) for net in strip_nets], centres=centres)
+
+    for row in chop(columns, lambda column: unit_width(column[0]), size["row_width"]):
+        centres = row_centres([unit_factory(mirror)(0, 0) for mirror, _ in row])
+        tail_row([switch for _, switch in row], centres)
+        tail_row([mirror for mirror, _ in row], centres)
+    for row in chop(ranges, unit_width, size["row_width"]):
+        tail_row(row)
 
     # CASCODE
     cascode = size["cascode"]
@@ -358,7 +404,7 @@ def output_stage(size=OUT):
         return pair_island(x0, y0, -1, pair_size, "inp", "inn", "outp", "outn", "tail")
 
     pair_gate, pair_strip, _ = stack.row([pair], [("inp", 0.5), ("inn", 0.5)],
-                                         [("tail", 1.0), ("outp", 0.8), ("outn", 0.8)], tap=False)
+                                         [("tail", 1.0), ("outp", 0.8), ("outn", 0.8)])
 
     # BACK-TERMINATIONS
     rows = size["term_rows"]
@@ -378,7 +424,7 @@ def output_stage(size=OUT):
     tap_ring(sheet, x_left, 0, x_right + RING, y_top + RING)
     inside = (x_left + RING, x_right)
 
-    for islands, strip, gate, tap in stack.islands:
+    for islands, strip, gate, tap, has_gate_tap in stack.islands:
         for index, island in enumerate(islands):
             if tap == "split":
                 # The p-tap stops short of the n-well on each side.
@@ -388,9 +434,11 @@ def output_stage(size=OUT):
                     span = (x_left + RING, wells[0].x0 - 1.5)
                 elif index == len(islands) - 1:
                     span = (wells[-1].x1 + 1.5, x_right)
-                island.draw(sheet, strip, gate, span)
             else:
-                island.draw(sheet, strip, gate, inside if tap and index == 0 else None)
+                span = inside if tap and index == 0 else None
+            island.draw(sheet, strip, gate, span)
+            if has_gate_tap and span:
+                gate_tap(sheet, max(islands, key=lambda other: other.width), span)
     for channel in stack.channels:
         if "vss" in channel.buses:
             ring_vias(sheet, channel, "vss", x_left, x_right)
@@ -433,7 +481,7 @@ class _Padded:
     def __init__(self, island, before, after):
         self.island, self.before, self.after = island, before, after
         self.x0, self.x1 = island.x0 - before, island.x1 + after
-        self.width, self.kind = island.width, island.kind
+        self.width, self.kind, self.y = island.width, island.kind, island.y
 
     def draw(self, *args):
         self.island.draw(*args)

@@ -4,28 +4,47 @@ Both cores are drawn by `layout/cores.py` (device shapes in `layout/shapes.py`) 
 
 ## Construction
 
-Each transistor is a row of fingers on one diffusion. Source and drain strips are contacted over their whole width and strapped in met1 to horizontal met2 buses on one side of the row, and the gates are joined in poly bars and strapped to buses on the other side. Nets that appear in more than one channel are joined by vertical met3 trunks. Every row has a p-tap along its strip side, tied in li to the substrate ring, which also carries the block's single VSS.
+Each transistor is a row of fingers on one diffusion. Source and drain strips are contacted over their whole width and strapped in met1 to horizontal met2 buses on one side of the row, and the gates are joined in poly bars and strapped to buses on the other side. Nets that appear in more than one channel are joined by vertical met3 trunks. Every row has a p-tap along its strip side, tied in li to the substrate ring, which also carries the block's single VSS. A row of fingers wider than 14 um gets a second tap beyond its gate bars.
 
 | Part | vd_stage4 | vd_out |
 |---|---|---|
-| input pair | ABBA in two-finger units, one dummy finger at each end | same, 15 units a side, so the middle unit pair is AB |
-| tail | one 32-finger row with end dummies | mirror, mod switch and range switch units interleaved over the rows, so every segment spans the array |
+| input pair | ABBA in two-finger units, 12 units a side, one dummy finger at each end | same, 10 units a side of 10 um fingers |
+| tail | one 32-finger row with end dummies | columns of two 24 um mirror fingers over their own two 12 um switch fingers, interleaved so that every segment spans the array, and a row of 8 um range-switch units below the cascode |
+| reference | | two columns in the middle of the tail, the reference range and cascode units in the middle of the range row |
 | loads | two mirrored banks of 2 x 4 res_high_po units, a dummy bar at each row end | back-terminations as two mirrored banks of 2 x 3 units with end dummies |
 | other | | cascode row, cascode bias row (p-devices in their own n-well), cas_res, cas_decap as a MIM |
 
 Ports are labelled on met2 in the top cell. Dummy fingers have their gate tied in li to their outer strip, which carries the same net as the inner strip, so they are shorted on every terminal and drop out of LVS. Dummy resistor bars are plain poly under rpm, with no marker and no contacts.
 
+In vd_out the MIM and cas_res sit at the bottom, and the rows above them run from VSS to the pads: cascode bias, mod switches, mirrors, range switches, cascode, output pair and back-terminations. Each switch unit is centred under its own mirror unit. The block is 203 x 251 um (51,000 um^2, against 79,000 um^2 with the 3 um tail units).
+
 ## Extraction checks
 
 The extracted sizes agree with the schematic: res_high_po extracts with l equal to the drawn 66/13 marker length, and the nfet fingers as w = w/nf each. Resistor widths of 9, 15 and 2 um avoid the fixed-width devices (0.35, 0.69, 1.41, 2.85, 5.73 um).
+
+Magic extracts every finger as its own transistor. The extracted vd_out holds 280 of them (the 278 fingers of the schematic and the two pair dummies), against about 1,500 with the 3 um tail units. Every matched finger is 7 um or wider, so one finger falls in the same model bin as the multi-finger device of the schematic. The out_block runs at the five corners now take 132 s in all on two cores, against 245 s before.
 
 ## Problems met
 
 - Tail shorted to VSS in the first vd_stage4 (`signoff extract signoff/vd_stage4.toml vd_stage4`). The met1 straps of two rows facing one channel overlapped where their strip pitches drifted apart. Straps now stop in the near part of their bus, and a channel between two rows holds at most one shared net, in the middle.
 - The pair dummies stayed in the layout netlist. signoff drops a dummy only when drain, gate and source are one net, so the dummy gate was moved from VSS to its own strip.
-- Magic's LU.2 (n-diffusion within 15 um of a p-tap) failed in the middle of the rows, which is why each row has its own tap.
+- Magic's LU.2 (n-diffusion within 15 um of a p-tap) failed in the middle of the rows, which is why each row has its own tap. The gate end of a 24 um finger is still too far from the strip-side tap, so the mirror row and the cascode bias row (24 um sink) have the second tap. The 10 um output-pair fingers are too far from the cascode tap below, so the pair row has its own tap under the drain straps.
 - Implants and npc of side-by-side unit islands left 0.15 to 0.2 um gaps (nsdm.1, npc.2). They now run 0.2 um past each island, so neighbours merge.
 
-## Stage-4 bandwidth and wiring
+## Stage 4 behind the output pair
 
-With the 640 ohm load units, the first vd_stage4 draw cut the stage-4 bandwidth at tt from 6.17 GHz (schematic) to 4.92 GHz (`signoff sim signoff/vd_stage4.toml stage4_block --corner tt`, run build/h3/s4sim). Channel buses that ran the full width of the block added about 12 fF between OUTP and OUTN and 33 fF from OUTP to the tail. With each bus cut to the span that reaches it, narrower straps and no tap under the pair, the extracted bandwidth rose to 5.28 GHz at tt and 4.40 GHz at ss_cold (`signoff run signoff/vd_stage4.toml`, run build/h3/s4). With the 928 ohm units now in the schematic it reads 3.52 GHz at tt and 2.87 GHz at ss_cold, against 3.28 GHz at ss_cold on the schematic. The remaining OUTP load is mostly the met1 straps of the drains running beside the tail straps, about 22 fF to the tail and 20 fF to VSS per side.
+Stage 4 limits, and its block row is the share of the output-pair current left in the off device: at most 1 % at RANGE = 1, MOD = 7. Both pads are held at VDD, so the back-terminations carry nothing and each pad current is the drain current of its own pair device, and the worse of the two data states counts. The same bench prints the settled swing and the stage-4 bandwidth, which have no row. For the AC run the pads see the 50 ohm of the board's laser load.
+
+`signoff run signoff/vd_stage4.toml` with the drawn stage 4, schematic bandwidth from `signoff sim signoff/vd_stage4.toml stage4_block --schematic`:
+
+| corner | off side | swing | -3 dB, drawn | -3 dB, schematic |
+|---|---|---|---|---|
+| tt | 0.34 % | 0.351 V | 3.08 GHz | 3.44 GHz |
+| ss_cold | 0.33 % | 0.306 V | 2.56 GHz | 2.85 GHz |
+| ss_hot | 0.66 % | 0.367 V | 3.35 GHz | 3.74 GHz |
+| ff_hot | 0.52 % | 0.375 V | 3.95 GHz | 4.44 GHz |
+| ff_cold | 0.42 % | 0.286 V | 2.68 GHz | 2.97 GHz |
+
+The bandwidth misses the 4.5 GHz budget of a linear stage at every corner, on the schematic as well, because the 840 ohm loads were chosen for swing. The drawing takes about 10 % off the bandwidth, mostly through the met1 straps of the drains running beside the tail straps (about 22 fF to the tail and 20 fF to VSS per side).
+
+With the first drawing and 640 ohm load units the stage-4 bandwidth at tt fell from 6.17 GHz (schematic) to 4.92 GHz. Channel buses that ran the full width of the block added about 12 fF between OUTP and OUTN and 33 fF from OUTP to the tail, and cutting each bus to the span that reaches it, with narrower straps and no tap under the pair, brought it back to 5.28 GHz.
