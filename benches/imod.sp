@@ -2,7 +2,7 @@ imod: modulation current at the four range ends, and the off-side share of the o
 .include circuits/weyvcseldrive.spice
 
 .param range=1 mod=0 bias=7 pinned=0
-.param inom = {(1 + range) * (2.8m + mod * 3m / 14)}
+.param inom = {(1 + range) * (24 + 2 * mod) * 0.8m / 7}
 * Both pads sit at the loaded one-level of OUTP with BIAS = 7, VDD - 25 ohm * (nominal IMOD + 7 mA).
 .param vpad = {vdd - 25 * (inom + 7m)}
 .param vforce = {pinned * vdd + (1 - pinned) * vpad}

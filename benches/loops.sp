@@ -23,8 +23,6 @@ cws2p s2p 0 6f
 cws2n s2n 0 6f
 cws3p s3p 0 8f
 cws3n s3n 0 8f
-cws4p s4p 0 20f
-cws4n s4n 0 20f
 cwnbpre nbpre 0 30f
 
 * LOOP BREAKS

@@ -1,12 +1,12 @@
 .subckt vd_stage4 inp inn outp outn nbpre vdd vss
 
 * PAIR
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=103.0 ps=111.5  ; eight stage-1 units
-xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=103.0 ps=111.5
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=15.08 pd=99.5 ps=107.8  ; eight stage-1 units in 8 um fingers, see vd_stage4-finger-bin
+xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=15.08 pd=99.5 ps=107.8
 
 * LOADS
-* Loads 30 % above the unit-stage ratio make this a limiting stage: about 0.37 V of swing at ss_hot, where the
-* output pair needs 0.34 V to leave 1 % of its tail in the off side. The unit stages keep their gain of 1.65.
+* Loads 30 % above the unit-stage ratio make this a limiting stage, with about 0.37 V of swing at ss_hot, where the
+* output pair needs 0.35 V to leave 1 % of its tail in the off side. The unit stages keep their gain of 1.65.
 xrp1 vdd outp vss sky130_fd_pr__res_high_po w=9 l=21.95  ; 840 ohm unit, 9 um wide keeps 0.85 mA under 100 uA/um
 xrp2 vdd outp vss sky130_fd_pr__res_high_po w=9 l=21.95
 xrp3 vdd outp vss sky130_fd_pr__res_high_po w=9 l=21.95

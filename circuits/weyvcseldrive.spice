@@ -16,6 +16,7 @@ xout s4p s4n outp outn nbout range mod2 mod1 mod0 vdd vss vd_out
 xbias iref nbref nbout ibias bias2 bias1 bias0 vdd vss vd_bias
 
 * WIRE LOADS
+* Stage 4 to the output pair runs inside the two drawn cores, so their extraction carries it.
 cwinp inp vss 15f
 cwinn inn vss 15f
 cws1p s1p vss 5f
@@ -24,8 +25,6 @@ cws2p s2p vss 6f
 cws2n s2n vss 6f
 cws3p s3p vss 8f
 cws3n s3n vss 8f
-cws4p s4p vss 20f  ; stage 4 to the output pair, the longest signal run
-cws4n s4n vss 20f
 cwoutp outp vss 40f  ; pad route
 cwoutn outn vss 40f
 cwibias ibias vss 20f

@@ -13,7 +13,7 @@ from shapes import (BAR, BAR_GAP, ROW_GAP, TAP_GAP, Channel, Island, Sheet, mim,
 # Copied from circuits/vd_stage4.spice and circuits/vd_out.spice: total width, length and fingers
 # per device, resistor width and length. Every unit of a bank is one instance of the schematic.
 STAGE4 = {
-    "pair": {"w": 96, "l": 0.15, "nf": 24},        # xm1 (inp, outn), xm2 (inn, outp)
+    "pair": {"w": 96, "l": 0.15, "nf": 12},        # xm1 (inp, outn), xm2 (inn, outp)
     "tail": {"w": 320, "l": 0.25, "nf": 32},       # xmt
     "load": {"w": 9, "l": 21.95, "units": 8},      # xrp1..8, xrn1..8
     "load_rows": 2,

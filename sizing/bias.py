@@ -18,7 +18,9 @@ PIN_CASCODE = ("nfet", 0.25, 100.0)
 RESISTOR_DROP = 0.47
 SWITCH_DROP = 7.5e-3  # 1.5 um finger at VGS = VDD, from the tt operating point
 
-TAIL_GATE_AREA = 2 * 297 * 3.0  # um^2 of L = 1 gate in the vd_out tail mirrors
+# OUTPUT-TAIL REFERENCE
+OUTPUT_FINGERS = 32  # master fingers in xmirror_out, 457.1 uA
+PMOS_OUTPUT = ("pfet", 1.0, 2560.0)  # xpmos_out_diode and xpmos_out, 1:1
 
 # Drain of nfet_01v8 (overlap plus junction with 0.29 um diffusion) at 1.4 V, from an AC run at 1 GHz.
 DRAIN_CAP_PER_UM = 0.49e-15
@@ -59,8 +61,11 @@ def report():
     device_line("PMOS mirror", "pfet", 0.5, 98.0, copy * 14 / 6)
     device_line("NBREF diode", "nfet", 0.5, 10.0, IREF)
     print(f"copy to PMOS diode {copy * 1e6:.1f} uA, NBREF {copy * 14 / 6 * 1e6:.1f} uA")
-    tail_gates = TAIL_GATE_AREA * mirror["cgg_per_um"] / MIRROR[1]
-    print(f"nbout is the master gate: output-tail gates {tail_gates * 1e12:.1f} pF beside the DAC's")
+    output = OUTPUT_FINGERS * IREF / 7
+    device_line("output copy", MIRROR[0], MIRROR[1], OUTPUT_FINGERS * MIRROR[2], output)
+    pmos = device_line("output PMOS", *PMOS_OUTPUT, output)
+    print(f"output reference {output * 1e6:.1f} uA into nbout, PMOS diode at {VDD_MIN - pmos['vgs']:.2f} V "
+          f"(VDD_MIN, tt table), which must clear the master drain plus the cascode VDSAT")
     print(f"resistor {RESISTOR_DROP / IREF / 1e3:.2f} kOhm for {RESISTOR_DROP} V")
 
     print("\nDAC SEGMENTS (unit 142.9 uA, 10 fingers)")

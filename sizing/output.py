@@ -7,15 +7,25 @@ from sizing.gmid import table
 # MASTER FINGER IN VD_BIAS
 IREF = 100e-6
 MASTER_FINGERS = 7
-MIRROR_FINGER = 3.0  # um at L = 1
-SWITCH_FINGER = 1.5  # um at L = 0.15, gate on VDD
+MASTER_AREA = 7 * 3.0 * 1.0  # um^2, 7 fingers of 3 um at L = 1
+OUTPUT_COPY_AREA = 32 * 3.0 * 1.0  # xmirror_out, 32 master fingers
+PMOS_AREA = 2560 * 1.0  # xpmos_out_diode and xpmos_out, each
+NFET_AVT = 3.356e-3  # V um
+PFET_AVT = 5.9e-3
+
+# TAIL FINGER, SHARED BY THE REFERENCE AND THE SEGMENTS
+# 24 um sits in the widest nfet bin, so one extracted finger and the whole schematic device use the same model.
+MIRROR_FINGER = 24.0  # um at L = 1
+SWITCH_FINGER = 12.0  # um at L = 0.15, under each mirror finger
+RANGE_FINGER = 8.0  # um at L = 0.15, one per two mirror fingers
 MIRROR_LENGTH = 1.0
-UNIT = IREF / MASTER_FINGERS  # one mirror finger over one switch finger
+UNIT = IREF / MASTER_FINGERS * MIRROR_FINGER / 3.0  # 114.3 uA a finger
+REFERENCE_FINGERS = 4  # 457.1 uA from vd_bias
 
 # SEGMENTS, EACH RANGE COPY
-UNITS_PER_LSB = 16  # 228.6 uA
-SEGMENTS = {"base": 194, "bit0": 16, "bit1": 32, "bit2": 64}
-RANGE_SHARE = 3  # units per range-switch finger
+FINGERS_PER_LSB = 2  # 228.6 uA
+SEGMENTS = {"base": 24, "bit0": 2, "bit1": 4, "bit2": 8}
+RANGE_SHARE = 2  # mirror fingers per range-switch finger
 LIMITS = {"high": (6.0e-3, 8.0e-3), "low": (3.0e-3, 4.0e-3)}
 
 # OUTPUT PAIR
@@ -26,7 +36,7 @@ SWING_MIN = 0.37  # stage-4 swing at ss_hot, the least over the corners
 # TAIL CASCODE AND ITS BIAS
 CASCODE_WIDTH = 300.0
 REPLICA_WIDTH = 5.0
-CASCODE_BIAS = 140e-6  # cas_sink, 10 master fingers, from the tt operating point
+CASCODE_BIAS = 126e-6  # cas_sink, one tail finger with its source on VSS, from the tt operating point
 MIRROR_DRAIN = 0.33  # V at tt; 0.05 V under the master drain buys the cascode headroom at ss_hot
 RANGE_DROP = 0.03  # V across a range switch at tt
 STACK_OFFSET = -0.045  # V, stack minus the replica source at tt (body effect and density)
@@ -84,22 +94,34 @@ def report():
     finger_density = UNIT / MIRROR_FINGER
     vgs = np.interp(np.log(finger_density), np.log(mirror.rows[:, 1]), mirror.rows[:, 0])
     gm_id = np.interp(vgs, mirror.rows[:, 0], mirror.rows[:, 2])
-    area = MASTER_FINGERS * MIRROR_FINGER * MIRROR_LENGTH
-    sigma = gm_id * 3.356e-3 / np.sqrt(area)
-    print(f"tail unit: {MIRROR_FINGER:g} um finger at L = {MIRROR_LENGTH:g} over a {SWITCH_FINGER:g} um switch finger, "
-          f"{UNIT * 1e6:.2f} uA, VGS {vgs:.2f} V, gm/ID {gm_id:.1f}")
-    print(f"  master mismatch alone {sigma * 100:.2f} % sigma, common to every end")
-    print("  segment  units   LSB    current   mirror W  switch W  range W   (each range copy)")
-    for name, units in SEGMENTS.items():
-        range_fingers = round(units / RANGE_SHARE)
-        print(f"  {name:8s} {units:5d} {units / UNITS_PER_LSB:5.1f}  {units * UNIT * 1e3:6.3f} mA  "
-              f"{units * MIRROR_FINGER:6.1f} um {units * SWITCH_FINGER:6.1f} um {range_fingers * SWITCH_FINGER:6.1f} um")
-    for name, (low, high) in ends.items():
+    pmos = table("pfet", 1.0)
+    pmos_density = REFERENCE_FINGERS * UNIT / (PMOS_AREA / 1.0)
+    pmos_gm_id = float(np.interp(np.log(pmos_density), np.log(pmos.rows[::-1, 1]), pmos.rows[::-1, 2]))
+    print(f"tail finger: {MIRROR_FINGER:g} um at L = {MIRROR_LENGTH:g} over a {SWITCH_FINGER:g} um switch finger, "
+          f"{UNIT * 1e6:.1f} uA, VGS {vgs:.2f} V, gm/ID {gm_id:.1f}; reference {REFERENCE_FINGERS} fingers")
+    shares = {
+        "master": gm_id * NFET_AVT / np.sqrt(MASTER_AREA),
+        "copy": gm_id * NFET_AVT / np.sqrt(OUTPUT_COPY_AREA),
+        "pmos pair": np.sqrt(2) * pmos_gm_id * PFET_AVT / np.sqrt(PMOS_AREA),
+        "reference": gm_id * NFET_AVT / np.sqrt(REFERENCE_FINGERS * MIRROR_FINGER * MIRROR_LENGTH),
+    }
+    for name, sigma in shares.items():
+        print(f"  {name:10s} {sigma * 100:.2f} % sigma")
+    print("  segment  fingers  LSB    current   mirror W  switch W  range W   (each range copy)")
+    for name, fingers in SEGMENTS.items():
+        print(f"  {name:8s} {fingers:5d} {fingers / FINGERS_PER_LSB:5.1f}  {fingers * UNIT * 1e3:6.3f} mA  "
+              f"{fingers * MIRROR_FINGER:6.1f} um {fingers * SWITCH_FINGER:6.1f} um "
+              f"{fingers / RANGE_SHARE * RANGE_FINGER:6.1f} um")
+    common = np.sqrt(sum(sigma ** 2 for sigma in shares.values()))
+    for name, (low, high) in range_ends().items():
         floor, ceiling = LIMITS[name]
+        ends = [current / UNIT * MIRROR_FINGER * MIRROR_LENGTH for current in (low, high)]
+        sigma = [np.sqrt(common ** 2 + (gm_id * NFET_AVT) ** 2 / area) for area in ends]
         window = np.sqrt((floor / low) * (ceiling / high))
         margin = (floor / low) / window - 1
         print(f"  {name} range: {low * 1e3:.3f} to {high * 1e3:.3f} mA nominal, "
-              f"window centre {window:.3f}, +-{margin * 100:.1f} % to the limits")
+              f"window centre {window:.3f}, +-{margin * 100:.1f} % to the limits, "
+              f"sigma {sigma[0] * 100:.2f} and {sigma[1] * 100:.2f} %")
 
     cascode_density = current_max / CASCODE_WIDTH
     replica_density = CASCODE_BIAS / REPLICA_WIDTH

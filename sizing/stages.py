@@ -15,6 +15,7 @@ FINGER = 4.0        # um; narrower fingers fall into a bin with a much higher th
 FINGERS = 3
 LENGTH = 0.15
 LOAD = 640.0        # ohm, res_high_po unit
+LIMITING_LOAD = 840.0  # ohm, stage 4's own unit, so it limits and switches the output pair
 LOAD_WIDTH = 9.0
 TAIL_WIDTH = 40.0
 TAIL_LENGTH = 0.25
@@ -23,8 +24,8 @@ DENSITY_LIMIT = 100e-6  # A/um of resistor width at res low
 # LOADS ON A STAGE OUTPUT, besides the next stage's gates
 DRAIN_PER_UM = 0.5e-15
 RESISTOR_CAP = 0.106e-15  # F/um^2 to substrate, half at each end
-WIRE = [5e-15, 6e-15, 8e-15, 20e-15]
-OUTPUT_PAIR_GATE = 95e-15  # measured on the output pair at 1 GHz
+WIRE = [5e-15, 6e-15, 8e-15, 0.0]  # stage 4 to the pair is in the extraction of the drawn cores
+OUTPUT_PAIR_GATE = 150e-15  # the 95 fF measured on the 150 um pair at L = 0.15, scaled to 200 um at L = 0.18
 OCL_DRAIN = 10e-15
 
 # GAIN REPLICA AND REFERENCE STRING
@@ -101,8 +102,9 @@ def report():
     print("STAGES (k = 1..4: width, load, tail and node capacitance scale by 2^(k-1))")
     for stage in range(1, STAGES + 1):
         scale = 2 ** (stage - 1)
-        resistance = LOAD / scale
-        own = FINGER * FINGERS * scale * DRAIN_PER_UM + scale * LOAD_WIDTH * length_for(LOAD, LOAD_WIDTH) * RESISTOR_CAP / 2
+        unit = LIMITING_LOAD if stage == STAGES else LOAD
+        resistance = unit / scale
+        own = FINGER * FINGERS * scale * DRAIN_PER_UM + scale * LOAD_WIDTH * length_for(unit, LOAD_WIDTH) * RESISTOR_CAP / 2
         if stage < STAGES:
             # half the next pair's gate capacitance loads each side in differential mode
             following = cgg * 2 * scale / 2

@@ -18,3 +18,5 @@ nbout is the master gate net itself, with no resistor, so the tail gates only ad
 | ss_cold | 200 | 0 |
 
 Other values were tried at tt: about 150 ohm in series gave 179 ns (nothing gained over a plain net), and 100 kOhm gave 186 ns but left nbout lagging IREF by about 1 us, too slow for the start-up bench.
+
+This arrangement no longer holds. The output tail now copies its own reference diode in vd_out, and nbout is driven from a PMOS mirror in vd_bias, so the master gate (nbias) carries only the DAC gates, the copies and a 2 pF decap. `signoff sim signoff/weyvcseldrive.toml bias_step --corner tt,ss_hot,ff_cold --samples 0` then gives settle_ns 152, 168 and 165 with no overshoot.

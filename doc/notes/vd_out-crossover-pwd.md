@@ -25,4 +25,4 @@ A common dip of the tail current delays the OUTP turn-on and advances its turn-o
 | cascode 300 um, stack 25 mV lower | 8.1 | 9.1 | 10.8 |
 | pair at L = 0.18, stack 25 mV lower again | 6.4 | 9.1 | 6.2 |
 
-Each line is pattern16 with `--samples 0`, in ps. A cascode at L = 0.25 or 0.35 did not help, and neither did a narrower one. The tail cascode is now 300 um at L = 0.15, its bias decap 40 x 40 um, and the pair 200 um at L = 0.18. The mirror drains sit about 50 mV under the master drain (0.33 V at tt, 0.27 V at ss_hot), which leaves the cascode its headroom at ss_hot and costs 0.5 to 1 % of the tail current.
+Each line is pattern16 with `--samples 0`, in ps. A cascode at L = 0.25 or 0.35 did not help, and neither did a narrower one. The tail cascode is now 300 um at L = 0.15, its bias decap 40 x 40 um, and the pair 200 um at L = 0.18. The mirror drains sit near 0.32 V at tt and 0.27 V at ss_hot (high range, MOD = 7, inputs balanced), which leaves the cascode its headroom at ss_hot. The tail reference in vd_out is built like a segment and sits on the same vcas, so its drain follows the tail drains.

@@ -12,26 +12,26 @@ The master finger itself sets a floor. Its 7 fingers of 3 um at L = 1 give 0.73 
 
 ## Fix
 
-The tail mirrors copy the master directly. nbout is now the master mirror gate in vd_bias, and each tail unit is one 3 um finger at L = 1 over one 1.5 um switch finger, the same two devices as a master finger and its switch, so a unit carries 1/7 of IREF with no width correction. The MOD switch moved under the mirror source for this, and the RANGE switch stayed in the drain at a third of the width. An LSB is 16 units and the base 194, a span of 12.1 to 19.1 LSB, wider than the first 13 to 20, which centres both ranges over the corners.
+The first fix let the tail mirrors copy the master finger in vd_bias directly, one 3 um unit per master finger. That unit was later replaced, because an extracted vd_out held about 1,500 fingers and its 3 um fingers fell in a narrower model bin than the schematic master (vd_out-extracted-speed-and-bins.md).
 
-`signoff sim signoff/weyvcseldrive.toml imod --corner CORNER --samples 30`, sigma over mean:
+The tail now copies a reference inside vd_out, a cascoded diode of four 24 um x 1 um fingers built like a tail segment. vd_bias feeds it 457.1 uA from a cascoded copy of 32 master fingers through a 1:1 PMOS mirror of 2560 um x 1 um per side. Only the master's 7 fingers are small, so the master sets most of the spread and the path to the tail adds little.
 
-| corner | high_min | high_max | low_min | low_max |
-| --- | --- | --- | --- | --- |
-| tt | 0.84 % | 0.88 % | 0.82 % | 0.85 % |
-| ss_hot | 0.66 % | 0.68 % | 0.62 % | 0.64 % |
-| ff_hot | 0.82 % | 0.88 % | 0.80 % | 0.83 % |
-| ff_cold | 0.85 % | 0.86 % | 0.84 % | 0.82 % |
+`signoff sim signoff/weyvcseldrive.toml imod --corner tt --samples 30`, 29 of the 30 samples:
 
-The part above the master's 0.73 % comes mostly from the off-side share of the pair, which follows the stage currents that the gain loop sets.
+| end | limit | mean | sigma over mean | least | greatest |
+| --- | --- | --- | --- | --- | --- |
+| high_min_ma | <= 6.0 | 5.538 | 0.87 % | 5.458 | 5.632 |
+| high_max_ma | >= 8.0 | 8.635 | 0.86 % | 8.511 | 8.779 |
+| low_min_ma | <= 3.0 | 2.779 | 0.88 % | 2.734 | 2.823 |
+| low_max_ma | >= 4.0 | 4.373 | 0.88 % | 4.304 | 4.449 |
 
-The ends at `--samples 0` and the extremes of the 30 samples at the corner where each end is tightest:
+The ends at `--samples 0`:
 
-| end | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | tightest | 30 samples there |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| high_min_ma | <= 6.0 | 5.551 | 5.533 | 5.531 | 5.591 | 5.529 | ff_hot | 5.697 |
-| high_max_ma | >= 8.0 | 8.624 | 8.620 | 8.490 | 8.617 | 8.620 | ss_hot | 8.450 |
-| low_min_ma | <= 3.0 | 2.795 | 2.784 | 2.799 | 2.821 | 2.780 | ff_hot | 2.878 |
-| low_max_ma | >= 4.0 | 4.379 | 4.367 | 4.366 | 4.404 | 4.363 | ff_cold | 4.299 |
+| end | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| high_min_ma | 5.532 | 5.477 | 5.554 | 5.609 | 5.483 |
+| high_max_ma | 8.631 | 8.571 | 8.577 | 8.693 | 8.573 |
+| low_min_ma | 2.776 | 2.749 | 2.791 | 2.816 | 2.754 |
+| low_max_ma | 4.369 | 4.333 | 4.377 | 4.420 | 4.341 |
 
-The imod transient starts from the balanced operating point, so the first edge moves the mirror drains by about 12 mV, and their overlap kicks nbout by about 0.7 mV for longer than the run. While nbout hung on its own 10 kOhm branch this read the ends 0.7 % high. With nbout on the master net the kick is shared with the DAC gates and mostly gone, and the figures above are within about 0.3 % of the settled currents.
+The tightest ends are high_min and low_min at ff_hot and high_max and low_max at ss_cold. With 3 sigma at 0.9 % each keeps about 3 % to its limit. The first 8 samples at ff_hot gave 0.94 to 1.00 % sigma, with high_min at most 5.690 mA and low_min at most 2.856 mA.
