@@ -26,7 +26,7 @@ test: setup gmid
 	python3 -m pytest -q tests
 
 # The driver at typical: the 16-bit pattern with its figures and the eye plot.
-eye: setup
+eye: layout
 	signoff sim $(CONFIG) pattern16 --corner tt --samples 0
 	python3 -m vdmeasure --wave build/signoff/weyvcseldrive.sim.pattern16/spec/pattern16/tt/wave.txt \
 		--pattern pattern16 --rate 2.5e9 --plot doc/eye_pattern16_tt.png

@@ -2,7 +2,7 @@ out_block: vd_out modulation current at the high-range maximum, driven by the re
 .include circuits/weyvcseldrive.spice
 
 .param range=1 mod=7 bias=7
-.param inom = {(1 + range) * (2.8m + mod * 3m / 14)}
+.param inom = {(1 + range) * (24 + 2 * mod) * 0.8m / 7}
 * Both pads sit at the loaded one-level of OUTP with BIAS = 7, as in the imod bench.
 .param vpad = {vdd - 25 * (inom + 7m)}
 

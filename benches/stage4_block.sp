@@ -2,7 +2,7 @@ stage4_block: off-side share of the output pair behind the drawn stage 4, with t
 .include circuits/weyvcseldrive.spice
 
 .param range=1 mod=7 bias=7 rpad=1m
-.param inom = {(1 + range) * (2.8m + mod * 3m / 14)}
+.param inom = {(1 + range) * (24 + 2 * mod) * 0.8m / 7}
 .param vpad = {vdd - 25 * (inom + 7m)}
 
 .include benches/pins.inc

@@ -29,7 +29,7 @@ signoff/weyvcseldrive.toml`` unless another run is named.
      - With fixed tails the stage gain falls to about 1.3 at ss_hot, the output pair sees about
        140 mV and switches only part of its tail, and the 8.6 mA code misses 8.0 mA.
      - high
-     - vd_gain holds gm * R of a four-unit replica at 1.65 with a resistor-ratio target. The
+     - vd_gain holds gm * R of a replica of twenty stage-1 units at 1.65 with a resistor-ratio target. The
        unit pair had to grow to three 4 um fingers before 1.65 was reachable at ss_hot (note
        stage-gain-ss-hot).
      - Row stage_gain (1.63 to 1.70 over the corners) and the imod rows at every corner
@@ -68,9 +68,9 @@ signoff/weyvcseldrive.toml`` unless another run is named.
        2 sigma a 50 mV replica input would set a stage gain of 1.35, and only PWD was judged
        over mismatch.
      - high
-     - The replica is sixteen units in parallel with an 80 mV input, the target is compared by a
-       passive resistor sum, and the single amplifier pair is 32 um by 2 um (note
-       replica-offset). The price is about 6 mA of supply current.
+     - The replica is twenty units in parallel, with an input that is a fixed share of the stage swing, the target is compared by a
+       passive resistor sum weighted 2:1, and the single amplifier pair is 64 um by 2 um (note
+       replica-offset, gain-loop-mismatch). The price is about 10 mA of supply current.
      - Row stage_gain_mismatch over 30 samples: 1.60 to 1.71 against 1.5675 to 1.7325. imod over
        mismatch has no row yet.
    * - 7
@@ -81,3 +81,53 @@ signoff/weyvcseldrive.toml`` unless another run is named.
        error sink takes, so the tails cannot exceed that limit whatever the amplifier does.
      - Bench startup and row startup_gain: the supply and reference ramp from 0 V in 1 us and
        the replica gain settles at 1.58 to 1.64 at every corner.
+   * - 8
+     - Over 30 mismatch samples at tt the modulation-current ends spread by about 3% sigma, and
+       high_min, high_max and low_min crossed their limits. NBOUT reached the tail through three
+       small mirrors and then about 1:93.
+     - high
+     - The tail copies a cascoded reference of its own unit fingers inside vd_out (24 um by
+       1 um, 114.3 uA each, an LSB of two and a base of 24), fed from a 32-finger copy of the
+       vd_bias master and a 2560 um PMOS mirror. The span is 12 to 19 LSB, so each end sits
+       about 8.6% inside its limit. Every finger is 7 um or wider, so the drawn tail and its
+       reference share a model bin (notes vd_out-nbout-reference, vd_out-extracted-speed-and-bins).
+     - Rows imod_high_min_mismatch, imod_high_max_mismatch, imod_low_min_mismatch and
+       imod_low_max_mismatch over 30 samples at tt and at each end's tightest corner, and
+       imod_high_max_sigma and imod_low_min_sigma (sigma over mean, at most 1%), extracted.
+       Figures: MISMATCH_FIGURES.
+   * - 9
+     - Stage 4 swung 0.26 V at the slow corners against the 0.40 V for which the output pair
+       was sized, and the off side kept 5.5% of the tail at ss_hot.
+     - high
+     - Stage 4 limits with its own 840 ohm load units, the pair is 200 um at L = 0.18, and the
+       8% width fit of the tail mirrors is gone (notes vd_stage4-limiting, vd_out-crossover-pwd).
+     - Row off_share at every corner (at most 1%; OFF_SHARE_FIGURES) and the vd_stage4 block
+       row stage4_off_share in signoff/vd_stage4.toml, both extracted.
+   * - 10
+     - At ff_cold the gain loop had 16.8 deg of phase margin and the stages ran at 1.744 while
+       the replica read 1.626.
+     - high
+     - The reference string is fed from a copy of the unit tail, so the replica input is a
+       fixed share of the stage swing; a steered pair drives the NBPRE diode, and one 6.7 pF
+       capacitor compensates the loop (notes gain-loop-fast-cold, vd_gain-replica-tracking,
+       gain-loop-mismatch). Stage 4 now has its own ratio, so stage_gain is the geometric mean
+       of stages 1 to 3.
+     - Rows gain_phase_margin and stage_gain at all five corners and stage_gain_mismatch over
+       30 samples (LOOP_FIGURES).
+   * - 11
+     - The self-biased master of vd_bias was shown to start only through the replica gain after
+       a supply ramp.
+     - medium
+     - The startup bench now runs the 16-bit pattern 1 us after a 1 us supply and reference
+       ramp from 0 V and reads IBIAS before it. A new bench steps IREF by 10%.
+     - Rows startup, startup_bias and startup_gain at every corner, and the project rows
+       bias_master_overshoot and bias_master_settle (STEP_FIGURES).
+   * - 12
+     - Stale texts (replica size and current, pair and mirror comments in vd_out, the pad
+       capacitance missing from the README), and PWD and the bias error judged over mismatch
+       at tt only.
+     - medium
+     - Rows 2 and 6 of this table and the vd_out comments were corrected, and the README states
+       the pad capacitance of the drawn vd_out.
+     - Rows pwd_worst_corner (30 samples at ss_hot) and bias_error_mismatch (30 samples at tt
+       and ff_cold), PWD_BIAS_FIGURES.

@@ -1,0 +1,100 @@
+"""Rewrite the README's results table from the values.csv of a whole sign-off run."""
+
+import argparse
+import csv
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIGS = ["signoff/weyvcseldrive.limits.toml", "signoff/weyvcseldrive.toml"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
+BEGIN = "<!-- results table: written by doc/results.py"
+END = "<!-- end of results table -->"
+
+
+def specs_of(paths):
+    specs = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            specs += tomllib.load(handle).get("spec", [])
+    return specs
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec and "max" in spec and spec["min"] == spec["max"]:
+        return f"= {spec['min']:g}"
+    if "min" in spec:
+        parts.append(f">= {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"<= {spec['max']:g}")
+    return " and ".join(parts)
+
+
+def holds(spec, value):
+    return spec.get("min", -float("inf")) <= value <= spec.get("max", float("inf"))
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def table(values_path):
+    corner_values, sample_values, netlists = {}, {}, {}
+    with open(values_path) as handle:
+        for record in csv.DictReader(handle):
+            where = record["where"].split()
+            value = float(record["value"])
+            netlists.setdefault(record["row"], set()).add(record["netlist"])
+            if len(where) == 3 and where[1] == "sample":
+                sample_values.setdefault(record["row"], {}).setdefault(where[0], []).append(value)
+            else:
+                corner_values[(record["row"], where[0])] = value
+
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | 30 mismatch samples | Netlist | Status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
+    for spec in specs_of(CONFIGS):
+        name = spec["name"]
+        unit = spec.get("unit", "")
+        values = [corner_values.get((name, corner)) for corner in CORNERS]
+        samples = sample_values.get(name, {})
+        if all(value is None for value in values) and not samples:
+            lines.append(f"| {name} | {limit_text(spec)} {unit} | " + " | ".join("" for _ in CORNERS)
+                         + " | | | no value in this run |")
+            continue
+        cells = [number(value) if value is not None else "" for value in values]
+        spread = []
+        for corner, run in samples.items():
+            sigma = statistics.pstdev(run)
+            spread.append(f"{corner}: {number(min(run))} to {number(max(run))}, sigma {number(sigma)}")
+        judged = [value for value in values if value is not None] + [v for run in samples.values() for v in run]
+        if spec.get("stretch"):
+            status = "stretch, " + ("met" if all(holds(spec, value) for value in judged) else "missed")
+        else:
+            status = "met" if all(holds(spec, value) for value in judged) else "missed"
+        netlist = ", ".join(sorted(netlists.get(name, [])))
+        lines.append(f"| {name} | {limit_text(spec)} {unit} | " + " | ".join(cells)
+                     + f" | {'; '.join(spread)} | {netlist} | {status} |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--values", default="build/signoff/weyvcseldrive/spec/values.csv")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--run", required=True, help="the command that made the values, for the caption")
+    args = parser.parse_args()
+
+    text = Path(args.readme).read_text()
+    if BEGIN not in text or END not in text:
+        sys.exit(f"{args.readme} has no results-table markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    block = (f"{BEGIN} from {args.values} of `{args.run}`; do not edit by hand -->\n\n"
+             f"{table(args.values)}\n\n{END}")
+    Path(args.readme).write_text(head + block + tail)
+
+
+if __name__ == "__main__":
+    main()

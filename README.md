@@ -30,43 +30,36 @@ IREF -> vd_bias -+- NBREF -> vd_gain, vd_ocl                                 |  
 
 ## Results
 
-Every figure below is from the transistor schematic with estimated wire loads, in the run `signoff run signoff/weyvcseldrive.toml` of this revision. No block is drawn or extracted yet, and the Verilog-A model does not exist yet. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, res and cap high), ss_hot (1.71 V, 85 C, res low, cap high) and ff_hot (1.89 V, 85 C, res and cap low).
+The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` of this revision. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other seven blocks are schematics with estimated wire loads. The Netlist column says which. The model does not exist yet, so model_rise has no value. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
 
-| Figure | Limit | tt | Worst corner | Status |
+| Corner | Process | VDD | Temperature | res, cap |
 |---|---|---|---|---|
-| bit errors, 16-bit pattern at 2.5 Gb/s | 0 | 0 | 0 | met, every corner |
-| modulation current, high range, MOD = 0 | <= 6.0 mA | 5.72 mA | 5.73 mA (ss_cold) | met |
-| modulation current, high range, MOD = 7 | >= 8.0 mA | 8.46 mA | 8.09 mA (ss_hot) | met |
-| modulation current, low range, MOD = 0 | <= 3.0 mA | 2.92 mA | 2.92 mA (tt) | met |
-| modulation current, low range, MOD = 7 | >= 4.0 mA | 4.45 mA | 4.33 mA (ss_hot) | met |
-| laser current rise, 20-80% | <= 160 ps | 86 ps | 89 ps (ss_cold) | met |
-| laser current fall, 80-20% | <= 160 ps | 92 ps | 96 ps (ss_hot) | met |
-| DJ p-p, PRBS7 at 2.5 Gb/s | <= 70 ps | 8.3 ps | 8.7 ps (ss_hot) | met |
-| vertical eye, PRBS7 at 2.5 Gb/s | >= 70% | 98.4% | 98.4% (tt, ss_hot) | met |
-| pulse-width distortion, 30 mismatch samples | <= 15 ps | 4.3 to 10.4 ps | 10.4 ps | met |
-| bias current error, eight codes | <= 6% | 0.09% | 0.21% (ss_hot) | met |
-| supply power, MOD = 7, RANGE = 1, BIAS = 7 | <= 85 mW | 61.0 mW | | met (tt only) |
-| offset loop phase margin | >= 60 deg | 97 deg | 95 deg (ss_cold) | met |
-| gain loop phase margin | >= 60 deg | 72 deg | 69 deg (ss_cold) | met |
-| model rise time against transistors | <= 15% | | | not built |
-| vertical eye, PRBS7 at 3.2 Gb/s (stretch) | open | | 96.1% (ss_cold) | met |
-| random jitter, estimate from .noise (stretch) | <= 2 ps | 0.92 ps | 1.04 ps (ss_cold) | met, an estimate |
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ss_hot | ss | 1.71 V | 85 C | low, cap high |
+| ff_hot | ff | 1.89 V | 85 C | low |
+| ff_cold | ff | 1.89 V | -40 C | high |
 
-The project's own rows are all met. They cover:
-- the stage gain, 1.63 to 1.70 over the corners and 1.60 to 1.71 over the 30 mismatch samples;
-- the offset-loop gain, 5.70 to 10.7;
-- the mean pin differential of each transient bench, within 0.5 mV;
-- the replica gain after a supply ramp from 0 V, 1.58 to 1.64.
+<!-- results table: written by doc/results.py -->
+<!-- end of results table -->
 
-Two margins are small. The low-range minimum is 0.08 mA under its limit, because the tail mirrors are 8% wide to make up for their low drain voltage under the tail cascode. The gain loop's replica is sixteen units, for matching, which puts supply power at 61 mW. Every open item is in signoff/pending.
+The crossings of the ranges that the five corners leave out are in [doc/crossings.md](doc/crossings.md), from `make crossings`.
+
+Figures that the rows do not hold:
+- The pad capacitance of the drawn vd_out at 1 GHz is 242 to 287 fF with its side of the pair on and 227 to 267 fF with it off over the five corners, above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap`, extracted). Most of it is the back-termination resistors, which must be 90 um wide for their current density. Rise and fall still meet their rows.
+- Stage 4 is a limiting stage with its own load ratio, so its small-signal bandwidth (2.6 to 4.0 GHz drawn, `signoff run signoff/vd_stage4.toml`) is under the 4.5 GHz budget of a linear stage. Its row is the off-side share of the output pair that it drives.
+
+The drawn cores are signed off in their own configurations, signoff/vd_stage4.toml and signoff/vd_out.toml (kind analog: Magic and KLayout DRC, netgen LVS and one row on the block alone, with the planted missing contact caught by LVS).
+
+![vd_out layout](doc/layout_vd_out.png) ![vd_stage4 layout](doc/layout_vd_stage4.png)
 
 ![Eye of the 16-bit pattern at tt](doc/eye_pattern16_tt.png)
 
-The eye above is the laser current of the 16-bit pattern at tt, from `make eye` (schematic).
+The eye above is the laser current of the 16-bit pattern at tt, from `make eye` (vd_stage4 and vd_out extracted).
 
 ## Using it
 
-The benches, the measurement and the sizing need Python 3 with numpy, scipy and matplotlib, ngspice 45, the sky130A PDK under $PDK_ROOT and the `signoff` command, which the project needs as its sign-off tool. Only a last line of SIGNOFF PASS from `signoff` is signed off. Until the layout and the model exist, the run ends in SIGNOFF OPEN at best, with the open items listed in signoff/pending.
+The benches, the measurement, the sizing and the layout script need Python 3 with numpy, scipy, matplotlib and gdstk, ngspice 45, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT and the `signoff` command, which the project needs as its sign-off tool. Only a last line of SIGNOFF PASS from `signoff` is signed off. Until the model exists, the run ends in SIGNOFF OPEN at best, with the open items listed in signoff/pending.
 
 On a fresh machine, these two commands do all the set-up:
 
@@ -75,7 +68,7 @@ make eye     # the driver at tt: prints the 16-bit pattern figures and writes do
 make test    # the gm/ID sweep, the sizing report and the tests (the command that CI runs)
 ```
 
-Other targets: `make gmid` writes the gm/ID tables to build/gmid, `make sizing` prints every block's sizes, `make stimulus` rewrites the data sources in benches/stimulus, and `make signoff` runs the whole sign-off. CI runs `.ci/run`, which installs what it needs, calls `make test` and runs `signoff run` on every configuration in signoff/.
+Other targets: `make gmid` writes the gm/ID tables to build/gmid, `make sizing` prints every block's sizes, `make stimulus` rewrites the data sources in benches/stimulus, `make layout` draws vd_stage4 and vd_out into build/gds, `make signoff` runs the whole sign-off, and `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites doc/crossings.md (outside CI). CI runs `.ci/run`, which installs what it needs, calls `make test` and `make layout`, and runs `signoff run` on every configuration in signoff/.
 
 ## Layout of the repository
 
@@ -85,6 +78,8 @@ Other targets: `make gmid` writes the gm/ID tables to build/gmid, `make sizing` 
 | benches/ | ngspice decks for every row, the shared board, and the generated data sources |
 | vdmeasure/ | eye and jitter measurement used by the transient benches |
 | sizing/ | gm/ID sweep and the sizing scripts |
-| signoff/ | the configuration, the locked limits and corners, and the pending list |
+| layout/ | the gdstk script that draws vd_stage4 and vd_out, and its plot |
+| crossings/ | the crossing corners and the report script of `make crossings` |
+| signoff/ | the main configuration, the two drawn-core configurations, the locked limits and corners, and the pending list |
 | tests/ | pytest cases and planted faults |
 | doc/ | the design review table, design notes and plots |
