@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation, and a second
-review of the plan added two cases. Each row below gives the failing case, its severity, what we
-did about it and what covers it now. Figures are from the schematic in ``signoff run
-signoff/weyvcseldrive.toml`` unless another run is named.
+review of the plan added two cases. Rows 8 to 12 come from the review of the first circuit. Each
+row below gives the failing case, its severity, what we did about it and what covers it now.
+Figures are from ``signoff run signoff/weyvcseldrive.toml`` with vd_stage4 and vd_out extracted
+and the other blocks as schematics, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -32,9 +33,9 @@ signoff/weyvcseldrive.toml`` unless another run is named.
      - vd_gain holds gm * R of a replica of twenty stage-1 units at 1.65 with a resistor-ratio target. The
        unit pair had to grow to three 4 um fingers before 1.65 was reachable at ss_hot (note
        stage-gain-ss-hot).
-     - Row stage_gain (1.63 to 1.70 over the corners) and the imod rows at every corner
-       (high-range maximum 8.09 mA worst, at ss_hot). The tail mirrors are sized 8% wide for
-       their drain voltage (notes imod-hot-corners and pwd-tail-capacitance).
+     - Row stage_gain (1.625 to 1.661 over the five corners) and the imod rows at every corner
+       (high-range maximum 8.531 mA worst, at ss_hot, cores extracted). The 8% width fit of the
+       tail mirrors is gone (row 9).
    * - 3
      - At the gm/ID that a 0.34 V swing needs, fT would be 20 to 22 GHz and each stage would
        close at about 3.9 GHz, too slow for the rise and fall rows.
@@ -43,7 +44,8 @@ signoff/weyvcseldrive.toml`` unless another run is named.
        L = 0.15 um at tt, so fT does not limit the stages in this kit. The quoted 20 to 22 GHz
        matches L = 0.25 um. The stages run near gm/ID 10, and the sizing report estimates 6.5 to
        10 GHz per stage with loads and wiring.
-     - Rise 89 ps and fall 96 ps worst over the corners. The drawn stage-4 row is not built yet.
+     - Rise 90.7 ps and fall 107.6 ps worst (ss_cold), cores extracted. Stage 4 now limits, and
+       its drawn block row holds the off-side share of the pair (row 9).
    * - 4
      - The offset loop cannot reach a loop gain of 20 from a small current when it injects into
        the stage-1 loads, and a cell large enough to try halves the stage-1 bandwidth.
@@ -51,18 +53,20 @@ signoff/weyvcseldrive.toml`` unless another run is named.
      - The target is a loop gain of at least 5. The injection pair runs at 0.45 mA with 20 um
        of shared-drain width, and the 100 kohm, 7.2 pF filter keeps the closed-loop corner
        under 1 MHz.
-     - Row ocl_loop_gain (5.70 to 10.7), row ocl_phase_margin (95 deg worst), and PWD over the
-       30 mismatch samples (4.3 to 10.4 ps), met after a tail cascode removed a systematic
-       output-stage part (note pwd-tail-capacitance).
+     - Row ocl_loop_gain (6.6 to 13.0), row ocl_phase_margin (94.4 deg worst), and PWD over the
+       30 mismatch samples at tt (2.9 to 11.7 ps), met after a tail cascode removed a systematic
+       output-stage part (note pwd-tail-capacitance). At ss_hot PWD misses in 3 of 30 samples
+       (row 12).
    * - 5
      - 50 ohm back-terminations at 100 uA/um need at least 83 um of width, which adds about
        64 fF to each pad, over a 150 fF budget.
      - medium
      - Six parallel 15 um res_high_po units per side (93 uA/um at res low), with a pad budget of
        200 fF.
-     - The sizing report prints each density. The pad reads 124 to 161 fF with the pair off and
-       up to 337 fF with it on (vd_out block deck at 1 GHz), so the 200 fF budget is not met in
-       the on state. Rise and fall still meet their rows.
+     - The sizing report prints each density. The drawn vd_out pad reads 227 to 267 fF with its
+       side of the pair off and 242 to 287 fF with it on over the five corners
+       (``signoff sim signoff/vd_out.toml pad_cap``, extracted), so the 200 fF budget is not met.
+       Rise and fall still meet their rows.
    * - 6
      - An offset in the replica or its amplifier moves the gain of all four stages together. At
        2 sigma a 50 mV replica input would set a stage gain of 1.35, and only PWD was judged
@@ -71,8 +75,8 @@ signoff/weyvcseldrive.toml`` unless another run is named.
      - The replica is twenty units in parallel, with an input that is a fixed share of the stage swing, the target is compared by a
        passive resistor sum weighted 2:1, and the single amplifier pair is 64 um by 2 um (note
        replica-offset, gain-loop-mismatch). The price is about 10 mA of supply current.
-     - Row stage_gain_mismatch over 30 samples: 1.60 to 1.71 against 1.5675 to 1.7325. imod over
-       mismatch has no row yet.
+     - Row stage_gain_mismatch over 30 samples at tt: 1.588 to 1.680 against 1.5675 to 1.7325.
+       imod over mismatch: row 8.
    * - 7
      - On power-up the gain loop can drive NBPRE to its rail, the tails then run in triode with a
        gain below 1.65, and the loop stays stuck at about 60 mA.
@@ -94,14 +98,18 @@ signoff/weyvcseldrive.toml`` unless another run is named.
      - Rows imod_high_min_mismatch, imod_high_max_mismatch, imod_low_min_mismatch and
        imod_low_max_mismatch over 30 samples at tt and at each end's tightest corner, and
        imod_high_max_sigma and imod_low_min_sigma (sigma over mean, at most 1%), extracted.
-       Figures: MISMATCH_FIGURES.
+       Figures: sigma over mean 0.91% (high_max) and 0.74% (low_min) at
+       tt, and every sample inside its limit (high_min at most 5.655 mA at ff_hot, high_max
+       at least 8.379 mA at ss_cold, low_min at most 2.846 mA at ff_hot, low_max at least
+       4.253 mA at ss_cold).
    * - 9
      - Stage 4 swung 0.26 V at the slow corners against the 0.40 V for which the output pair
        was sized, and the off side kept 5.5% of the tail at ss_hot.
      - high
      - Stage 4 limits with its own 840 ohm load units, the pair is 200 um at L = 0.18, and the
        8% width fit of the tail mirrors is gone (notes vd_stage4-limiting, vd_out-crossover-pwd).
-     - Row off_share at every corner (at most 1%; OFF_SHARE_FIGURES) and the vd_stage4 block
+     - Row off_share at every corner (at most 1%; 0.39 to 0.91% with nominal devices. Over the 30 imod
+       samples at ff_hot the share reaches 1.54% and at tt 1.08%, which no row holds yet) and the vd_stage4 block
        row stage4_off_share in signoff/vd_stage4.toml, both extracted.
    * - 10
      - At ff_cold the gain loop had 16.8 deg of phase margin and the stages ran at 1.744 while
@@ -113,7 +121,8 @@ signoff/weyvcseldrive.toml`` unless another run is named.
        gain-loop-mismatch). Stage 4 now has its own ratio, so stage_gain is the geometric mean
        of stages 1 to 3.
      - Rows gain_phase_margin and stage_gain at all five corners and stage_gain_mismatch over
-       30 samples (LOOP_FIGURES).
+       30 samples (72.3 deg worst, at ff_cold; stage gain 1.625 to 1.661, and
+       1.588 to 1.680 over mismatch).
    * - 11
      - The self-biased master of vd_bias was shown to start only through the replica gain after
        a supply ramp.
@@ -121,7 +130,8 @@ signoff/weyvcseldrive.toml`` unless another run is named.
      - The startup bench now runs the 16-bit pattern 1 us after a 1 us supply and reference
        ramp from 0 V and reads IBIAS before it. A new bench steps IREF by 10%.
      - Rows startup, startup_bias and startup_gain at every corner, and the project rows
-       bias_master_overshoot and bias_master_settle (STEP_FIGURES).
+       bias_master_overshoot and bias_master_settle (0 bit errors, bias error 0.32% worst, settling 135 to 178 ns with
+       no overshoot).
    * - 12
      - Stale texts (replica size and current, pair and mirror comments in vd_out, the pad
        capacitance missing from the README), and PWD and the bias error judged over mismatch
@@ -130,4 +140,6 @@ signoff/weyvcseldrive.toml`` unless another run is named.
      - Rows 2 and 6 of this table and the vd_out comments were corrected, and the README states
        the pad capacitance of the drawn vd_out.
      - Rows pwd_worst_corner (30 samples at ss_hot) and bias_error_mismatch (30 samples at tt
-       and ff_cold), PWD_BIAS_FIGURES.
+       and ff_cold), cores extracted. PWD at ss_hot spreads 3.8 to 16.0 ps and
+       misses in 3 of 30 samples, so pwd_worst_corner stands in signoff/pending (note
+       pwd-ss-hot-mismatch). The bias error reaches 1.83% (ff_cold).

@@ -36,18 +36,34 @@ def holds(spec, value):
     return spec.get("min", -float("inf")) <= value <= spec.get("max", float("inf"))
 
 
+def netlist_text(labels):
+    # The tool labels a row by its whole netlist; the drawn cores come from their extraction in every row.
+    return "cores extracted" if DRAWN and labels else ", ".join(sorted(labels))
+
+
+def drawn_cells(path="signoff/weyvcseldrive.toml"):
+    with open(path, "rb") as handle:
+        return [cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")]
+
+
+DRAWN = drawn_cells()
+
+
 def number(value):
     return f"{value:.4g}"
 
 
 def table(values_path):
-    corner_values, sample_values, netlists = {}, {}, {}
+    corner_values, sample_values, statistics_of, netlists = {}, {}, {}, {}
     with open(values_path) as handle:
         for record in csv.DictReader(handle):
             where = record["where"].split()
             value = float(record["value"])
             netlists.setdefault(record["row"], set()).add(record["netlist"])
-            if len(where) == 3 and where[1] == "sample":
+            if "," in record["where"]:
+                # a statistic over the samples, such as "tt, sigma/mean of 30 samples"
+                statistics_of.setdefault(record["row"], []).append((record["where"], value))
+            elif len(where) == 3 and where[1] == "sample":
                 sample_values.setdefault(record["row"], {}).setdefault(where[0], []).append(value)
             else:
                 corner_values[(record["row"], where[0])] = value
@@ -59,6 +75,13 @@ def table(values_path):
         unit = spec.get("unit", "")
         values = [corner_values.get((name, corner)) for corner in CORNERS]
         samples = sample_values.get(name, {})
+        statistic = statistics_of.get(name, [])
+        if statistic:
+            text = "; ".join(f"{where}: {number(value)}" for where, value in statistic)
+            status = "met" if all(holds(spec, value) for _, value in statistic) else "missed"
+            lines.append(f"| {name} | {limit_text(spec)} {unit} | " + " | ".join("" for _ in CORNERS)
+                         + f" | {text} | {netlist_text(netlists.get(name, []))} | {status} |")
+            continue
         if all(value is None for value in values) and not samples:
             lines.append(f"| {name} | {limit_text(spec)} {unit} | " + " | ".join("" for _ in CORNERS)
                          + " | | | no value in this run |")
@@ -73,7 +96,7 @@ def table(values_path):
             status = "stretch, " + ("met" if all(holds(spec, value) for value in judged) else "missed")
         else:
             status = "met" if all(holds(spec, value) for value in judged) else "missed"
-        netlist = ", ".join(sorted(netlists.get(name, [])))
+        netlist = netlist_text(netlists.get(name, []))
         lines.append(f"| {name} | {limit_text(spec)} {unit} | " + " | ".join(cells)
                      + f" | {'; '.join(spread)} | {netlist} | {status} |")
     return "\n".join(lines)

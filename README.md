@@ -30,7 +30,7 @@ IREF -> vd_bias -+- NBREF -> vd_gain, vd_ocl                                 |  
 
 ## Results
 
-The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` of this revision. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other seven blocks are schematics with estimated wire loads. The Netlist column says which. The model does not exist yet, so model_rise has no value. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
+The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` of this revision. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other seven blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The model does not exist yet, so model_rise has no value. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
 
 | Corner | Process | VDD | Temperature | res, cap |
 |---|---|---|---|---|
@@ -40,7 +40,49 @@ The table below is written by `doc/results.py` from the `spec/values.csv` of the
 | ff_hot | ff | 1.89 V | 85 C | low |
 | ff_cold | ff | 1.89 V | -40 C | high |
 
-<!-- results table: written by doc/results.py -->
+<!-- results table: written by doc/results.py from build/signoff/weyvcseldrive/spec/values.csv of `signoff run signoff/weyvcseldrive.toml`; do not edit by hand -->
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | 30 mismatch samples | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| function_tt | = 0 bits | 0 |  |  |  |  |  | cores extracted | met |
+| function | = 0 bits | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
+| imod_high_min | <= 6 mA | 5.526 | 5.472 | 5.54 | 5.587 | 5.488 |  | cores extracted | met |
+| imod_high_max | >= 8 mA | 8.603 | 8.554 | 8.531 | 8.625 | 8.576 |  | cores extracted | met |
+| imod_low_min | <= 3 mA | 2.775 | 2.748 | 2.787 | 2.813 | 2.756 |  | cores extracted | met |
+| imod_low_max | >= 4 mA | 4.365 | 4.33 | 4.369 | 4.408 | 4.344 |  | cores extracted | met |
+| rise | <= 160 ps | 82.15 | 90.66 | 82.64 | 73.16 | 86.05 |  | cores extracted | met |
+| fall | <= 160 ps | 101.4 | 107.6 | 104.8 | 93.04 | 100.1 |  | cores extracted | met |
+| dj | <= 70 ps | 9.651 | 10.84 | 12.76 | 8.893 | 8.758 |  | cores extracted | met |
+| eye | >= 70 % | 98.44 | 98.38 | 98.08 | 98.65 | 98.64 |  | cores extracted | met |
+| pwd | <= 15 ps |  |  |  |  |  | tt: 2.901 to 11.73, sigma 2.033 | cores extracted | met |
+| bias_error | <= 6 % | 0.09107 | 0.1412 | 0.2089 | 0.1451 | 0.3211 |  | cores extracted | met |
+| power | <= 85 mW | 65.49 |  |  |  |  |  | cores extracted | met |
+| model_rise | <= 15 % |  |  |  |  |  | | | no value in this run |
+| ocl_phase_margin | >= 60 deg | 96.42 | 94.78 | 98.26 | 98.66 | 94.35 |  | cores extracted | met |
+| gain_phase_margin | >= 60 deg | 81.06 | 75.3 | 89.04 | 85.95 | 72.3 |  | cores extracted | met |
+| startup | = 0 bits | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
+| startup_bias | <= 6 % | 0.08846 | 0.1086 | 0.1972 | 0.1283 | 0.3201 |  | cores extracted | met |
+| eye_3g2 | >= 0 % |  | 96.12 | 96.91 |  |  |  | cores extracted | stretch, met |
+| rj | <= 2 ps | 1.151 | 1.307 | 1.091 | 0.9933 | 1.39 |  | cores extracted | stretch, met |
+| input_balance_pattern16 | >= -2 and <= 2 mV | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 |  | cores extracted | met |
+| input_balance_prbs7 | >= -2 and <= 2 mV | 0.3978 | 0.4194 | 0.3719 | 0.3723 | 0.4197 |  | cores extracted | met |
+| stage_gain | >= 1.5675 and <= 1.7325  | 1.636 | 1.625 | 1.628 | 1.65 | 1.661 |  | cores extracted | met |
+| stage_gain_mismatch | >= 1.5675 and <= 1.7325  |  |  |  |  |  | tt: 1.588 to 1.68, sigma 0.02228 | cores extracted | met |
+| ocl_loop_gain | >= 5  | 8.867 | 11.82 | 6.925 | 6.608 | 12.97 |  | cores extracted | met |
+| startup_gain | >= 1.5675 and <= 1.7325  | 1.585 | 1.584 | 1.586 | 1.581 | 1.585 |  | cores extracted | met |
+| bias_master_overshoot | <= 5 % | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
+| bias_master_settle | <= 300 ns | 151.8 | 178.2 | 168.2 | 134.8 | 165.2 |  | cores extracted | met |
+| input_balance_startup | >= -2 and <= 2 mV | -0.0023 | -0.0022 | -0.0032 | -0.0026 | -0.0025 |  | cores extracted | met |
+| imod_high_min_mismatch | <= 6 mA |  |  |  |  |  | tt: 5.436 to 5.597, sigma 0.04298; ff_hot: 5.489 to 5.655, sigma 0.04374 | cores extracted | met |
+| imod_high_max_mismatch | >= 8 mA |  |  |  |  |  | tt: 8.435 to 8.73, sigma 0.07671; ss_cold: 8.379 to 8.695, sigma 0.08418 | cores extracted | met |
+| imod_low_min_mismatch | <= 3 mA |  |  |  |  |  | tt: 2.731 to 2.814, sigma 0.02024; ff_hot: 2.765 to 2.846, sigma 0.01996 | cores extracted | met |
+| imod_low_max_mismatch | >= 4 mA |  |  |  |  |  | tt: 4.293 to 4.423, sigma 0.03231; ss_cold: 4.253 to 4.398, sigma 0.03635 | cores extracted | met |
+| imod_high_max_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.009076 | cores extracted | met |
+| imod_low_min_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.007418 | cores extracted | met |
+| off_share | <= 1 % | 0.5005 | 0.3934 | 0.8723 | 0.913 | 0.4843 |  | cores extracted | met |
+| pwd_worst_corner | <= 15 ps |  |  |  |  |  | ss_hot: 3.767 to 16.03, sigma 2.685 | cores extracted | missed |
+| bias_error_mismatch | <= 6 % |  |  |  |  |  | tt: 0.08946 to 1.32, sigma 0.3204; ff_cold: 0.05639 to 1.826, sigma 0.4651 | cores extracted | met |
+
 <!-- end of results table -->
 
 The crossings of the ranges that the five corners leave out are in [doc/crossings.md](doc/crossings.md), from `make crossings`.

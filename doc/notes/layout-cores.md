@@ -8,7 +8,7 @@ Each transistor is a row of fingers on one diffusion. Source and drain strips ar
 
 | Part | vd_stage4 | vd_out |
 |---|---|---|
-| input pair | ABBA in two-finger units, 12 units a side, one dummy finger at each end | same, 10 units a side of 10 um fingers |
+| input pair | ABBA in two-finger units of 8 um fingers, 6 units a side, one dummy finger at each end | same, 10 units a side of 10 um fingers |
 | tail | one 32-finger row with end dummies | columns of two 24 um mirror fingers over their own two 12 um switch fingers, interleaved so that every segment spans the array, and a row of 8 um range-switch units below the cascode |
 | reference | | two columns in the middle of the tail, the reference range and cascode units in the middle of the range row |
 | loads | two mirrored banks of 2 x 4 res_high_po units, a dummy bar at each row end | back-terminations as two mirrored banks of 2 x 3 units with end dummies |
@@ -35,7 +35,7 @@ Magic extracts every finger as its own transistor. The extracted vd_out holds 28
 
 Stage 4 limits, and its block row is the share of the output-pair current left in the off device: at most 1 % at RANGE = 1, MOD = 7. Both pads are held at VDD, so the back-terminations carry nothing and each pad current is the drain current of its own pair device, and the worse of the two data states counts. The same bench prints the settled swing and the stage-4 bandwidth, which have no row. For the AC run the pads see the 50 ohm of the board's laser load.
 
-`signoff run signoff/vd_stage4.toml` with the drawn stage 4, schematic bandwidth from `signoff sim signoff/vd_stage4.toml stage4_block --schematic`:
+`signoff run signoff/vd_stage4.toml` with the drawn stage 4, schematic bandwidth from `signoff sim signoff/vd_stage4.toml stage4_block --schematic`. These figures were taken with the pair in 4 um fingers, before it moved to 8 um fingers (vd_stage4-finger-bin.md):
 
 | corner | off side | swing | -3 dB, drawn | -3 dB, schematic |
 |---|---|---|---|---|
