@@ -25,6 +25,8 @@ def corners_of(path):
 
 def limit_text(spec):
     parts = []
+    if "min" in spec and "max" in spec and spec["min"] == spec["max"]:
+        return f"= {spec['min']:g}"
     if "min" in spec:
         parts.append(f">= {spec['min']:g}")
     if "max" in spec:

@@ -7,6 +7,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from crossings.report import holds, limit_text  # noqa: E402
+
 CONFIGS = ["signoff/weyvcseldrive.limits.toml", "signoff/weyvcseldrive.toml"]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 BEGIN = "<!-- results table: written by doc/results.py"
@@ -19,21 +22,6 @@ def specs_of(paths):
         with open(path, "rb") as handle:
             specs += tomllib.load(handle).get("spec", [])
     return specs
-
-
-def limit_text(spec):
-    parts = []
-    if "min" in spec and "max" in spec and spec["min"] == spec["max"]:
-        return f"= {spec['min']:g}"
-    if "min" in spec:
-        parts.append(f">= {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"<= {spec['max']:g}")
-    return " and ".join(parts)
-
-
-def holds(spec, value):
-    return spec.get("min", -float("inf")) <= value <= spec.get("max", float("inf"))
 
 
 def netlist_text(labels):
