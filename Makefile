@@ -42,7 +42,7 @@ signoff: setup
 CROSSINGS := ss_cold_reslow,tt_cold_reshigh,tt_hot_reshigh,ff_hot_reshigh,ff_hot_lowvdd,ff_hot_lowvdd_reshigh
 CROSSING_BENCHES := loops imod ibias bias_step
 JOBS ?= $(shell nproc)
-crossings: setup
+crossings: layout
 	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out build/crossings > build/crossings.log 2>&1
 	python3 crossings/report.py --values build/crossings/spec/values.csv --log build/crossings.log \

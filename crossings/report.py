@@ -58,7 +58,7 @@ def report(values_path, corners_path, command, log_path):
         "",
         "The five sign-off corners hold the rows in CI. The crossings below are the other combinations "
         "of process, supply, temperature and passives that the specification's ranges allow, and each "
-        "block's shortest bench runs once at each of them, on the schematic, outside CI:",
+        "block's shortest bench runs once at each of them, outside CI, with vd_stage4 and vd_out extracted as in the sign-off run:",
         "",
         f"    {command}",
         "",
