@@ -89,7 +89,7 @@ The crossings of the ranges that the five corners leave out are in [doc/crossing
 
 Figures that the rows do not hold:
 - The pad capacitance of the drawn vd_out at 1 GHz is 242 to 287 fF with its side of the pair on and 227 to 267 fF with it off over the five corners, above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap`, extracted). Most of it is the back-termination resistors, which must be 90 um wide for their current density. Rise and fall still meet their rows.
-- Stage 4 is a limiting stage with its own load ratio, so its small-signal bandwidth (2.6 to 4.0 GHz drawn, `signoff run signoff/vd_stage4.toml`) is under the 4.5 GHz budget of a linear stage. Its row is the off-side share of the output pair that it drives.
+- Stage 4 is a limiting stage with its own load ratio, so its small-signal bandwidth (2.7 to 4.2 GHz drawn, `signoff run signoff/vd_stage4.toml`) is under the 4.5 GHz budget of a linear stage. Its row is the off-side share of the output pair that it drives.
 
 The drawn cores are signed off in their own configurations, signoff/vd_stage4.toml and signoff/vd_out.toml (kind analog: Magic and KLayout DRC, netgen LVS and one row on the block alone, with the planted missing contact caught by LVS).
 

@@ -35,15 +35,17 @@ Magic extracts every finger as its own transistor. The extracted vd_out holds 28
 
 Stage 4 limits, and its block row is the share of the output-pair current left in the off device: at most 1 % at RANGE = 1, MOD = 7. Both pads are held at VDD, so the back-terminations carry nothing and each pad current is the drain current of its own pair device, and the worse of the two data states counts. The same bench prints the settled swing and the stage-4 bandwidth, which have no row. For the AC run the pads see the 50 ohm of the board's laser load.
 
-`signoff run signoff/vd_stage4.toml` with the drawn stage 4, schematic bandwidth from `signoff sim signoff/vd_stage4.toml stage4_block --schematic`. These figures were taken with the pair in 4 um fingers, before it moved to 8 um fingers (vd_stage4-finger-bin.md):
+`signoff run signoff/vd_stage4.toml` with the drawn stage 4 in 8 um fingers:
 
-| corner | off side | swing | -3 dB, drawn | -3 dB, schematic |
-|---|---|---|---|---|
-| tt | 0.34 % | 0.351 V | 3.08 GHz | 3.44 GHz |
-| ss_cold | 0.33 % | 0.306 V | 2.56 GHz | 2.85 GHz |
-| ss_hot | 0.66 % | 0.367 V | 3.35 GHz | 3.74 GHz |
-| ff_hot | 0.52 % | 0.375 V | 3.95 GHz | 4.44 GHz |
-| ff_cold | 0.42 % | 0.286 V | 2.68 GHz | 2.97 GHz |
+| corner | off side | swing | -3 dB, drawn |
+|---|---|---|---|
+| tt | 0.50 % | 0.335 V | 3.28 GHz |
+| ss_cold | 0.39 % | 0.301 V | 2.69 GHz |
+| ss_hot | 0.87 % | 0.352 V | 3.53 GHz |
+| ff_hot | 0.91 % | 0.346 V | 4.22 GHz |
+| ff_cold | 0.48 % | 0.282 V | 2.89 GHz |
+
+With the pair still in 4 um fingers the same run gave 0.33 to 0.66 % off side, and the schematic bandwidth was 2.85 to 4.44 GHz against 2.56 to 3.95 GHz drawn.
 
 The bandwidth misses the 4.5 GHz budget of a linear stage at every corner, on the schematic as well, because the 840 ohm loads were chosen for swing. The drawing takes about 10 % off the bandwidth, mostly through the met1 straps of the drains running beside the tail straps (about 22 fF to the tail and 20 fF to VSS per side).
 
