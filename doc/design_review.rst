@@ -50,13 +50,13 @@ and the other blocks as schematics, unless another run is named.
      - The offset loop cannot reach a loop gain of 20 from a small current when it injects into
        the stage-1 loads, and a cell large enough to try halves the stage-1 bandwidth.
      - medium
-     - The target is a loop gain of at least 5. The injection pair runs at 0.45 mA with 20 um
-       of shared-drain width, and the 100 kohm, 7.2 pF filter keeps the closed-loop corner
-       under 1 MHz.
-     - Row ocl_loop_gain (6.6 to 13.0), row ocl_phase_margin (94.4 deg worst), and PWD over the
-       30 mismatch samples at tt (2.9 to 11.7 ps), met after a tail cascode removed a systematic
-       output-stage part (note pwd-tail-capacitance). At ss_hot PWD misses in 3 of 30 samples
-       (row 12).
+     - The injection pair runs at 0.45 mA with 20 um of shared-drain width, so the stage-1 loads
+       see about 10 fF. The loop gain comes from an error amplifier in vd_ocl ahead of the
+       pair (weak inversion, 30 kohm loads, 1 pF on each output), and the 440 kohm, 7.2 pF filter
+       keeps the closed-loop corner under 1.6 MHz.
+     - Row ocl_loop_gain (29 at ss_hot to 90 at ff_cold) and row ocl_phase_margin (69.5 deg at
+       ff_cold), from `signoff sim signoff/weyvcseldrive.toml loops` at the five corners. PWD
+       over the 30 mismatch samples at ss_hot runs from 10.2 to 14.5 ps (row 12).
    * - 5
      - 50 ohm back-terminations at 100 uA/um need at least 83 um of width, which adds about
        64 fF to each pad, over a 150 fF budget.
@@ -140,6 +140,7 @@ and the other blocks as schematics, unless another run is named.
      - Rows 2 and 6 of this table and the vd_out comments were corrected, and the README states
        the pad capacitance of the drawn vd_out.
      - Rows pwd_worst_corner (30 samples at ss_hot) and bias_error_mismatch (30 samples at tt
-       and ff_cold), cores extracted. PWD at ss_hot spreads 3.8 to 16.0 ps and
-       misses in 3 of 30 samples, so pwd_worst_corner stands in signoff/pending (note
+       and ff_cold), cores extracted. With the error amplifier in the offset loop, PWD at
+       ss_hot spreads 10.2 to 14.5 ps and pwd_worst_corner holds. Its mean plus three sigma is
+       15.6 ps, so the row pwd_worst_corner_3sigma stands in signoff/pending (note
        pwd-ss-hot-mismatch). The bias error reaches 1.83% (ff_cold).

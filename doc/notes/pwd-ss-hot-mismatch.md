@@ -2,12 +2,25 @@
 
 ## Symptom
 
-The project row pwd_worst_corner runs pattern16 over the 30 fixed-seed samples at ss_hot, with vd_stage4 and vd_out extracted. In `signoff run signoff/weyvcseldrive.toml` three samples missed the 15 ps limit, the worst at 16.0 ps, and the samples spread from 3.8 to 16.0 ps. With nominal devices ss_hot gives 11.6 ps, tt 8.4 ps, and the 30 samples at tt stay between 2.9 and 11.7 ps, inside the locked pwd row.
+The project row pwd_worst_corner runs pattern16 over the 30 fixed-seed samples at ss_hot, with vd_stage4 and vd_out extracted. In `signoff run signoff/weyvcseldrive.toml` three samples missed the 15 ps limit, the worst at 16.0 ps, and the samples spread from 3.8 to 16.0 ps. With nominal devices ss_hot gave 11.6 ps, tt 8.4 ps, and the 30 samples at tt stayed between 2.9 and 11.7 ps, inside the locked pwd row.
 
 ## Cause
 
-Two parts add at this corner. The systematic part is the largest of the five corners: the tail node dips at each crossover and the pair sits at L = 0.18 with the OUTP drain lower than OUTN by the bias current (vd_out-crossover-pwd.md), and the extracted cores add about 2 ps to the schematic's 9.3 ps. The random part comes from the stage offsets, which the offset loop divides by one plus its loop gain, and that gain is lowest here (6.9 against 8.9 at tt).
+Two parts add at this corner.
 
-## Fix
+- The systematic part is the largest of the five corners (7.7 ps at ff_hot to 11.5 ps at ss_hot, every corner with the rising laser crossing late). The tail node dips at each crossover and the common dip of the tail current shortens the OUTP pulse (vd_out-crossover-pwd). Running pattern16 at ss_hot with BIAS = 0, 3 and 7 gave 10.7, 11.0 and 11.5 ps, so the IBIAS drop on OUTP adds only about 1 ps of it.
+- The random part is the residual offset at the stage-4 output. The 16-bit run is far shorter than the offset loop, so the loop acts on the operating point with balanced inputs and leaves the stage offsets divided by one plus its loop gain, 6.9 at ss_hot. Two samples written out with every stage output (sample 20 at 16.0 ps, sample 9 at 3.8 ps) had 6.9 mV and +17.1 mV of static offset at stage 4. Between them the stage-4 PWD moved by 10.4 ps and the laser PWD by 13.5 ps, about 0.4 ps per millivolt at stage 4.
 
-None yet. The row stands in signoff/pending with its best figure. The levers are a higher offset-loop gain at the hot corners, without more load on the stage-1 outputs, and a smaller systematic part from the output stage.
+## Attempts
+
+| attempt | change | ss_hot, 30 samples | mean + 3 sigma |
+| --- | --- | --- | --- |
+| first run | injection pair 20 um x 0.25 um, loop gain 6.9 | 3.8 to 16.0 ps, 3 misses | |
+| 1 | injection pair 40 um x 0.5 um, four times the gate area | 4.6 to 16.1 ps, 4 misses | |
+| 2 | error amplifier in vd_ocl ahead of the injection pair, loop gain 29 at ss_hot | 10.2 to 14.5 ps, no miss | 15.6 ps |
+
+Each line is `signoff sim signoff/weyvcseldrive.toml pattern16 --corner ss_hot --samples 30` with the cores extracted. The first attempt showed that the injection pair's own offset is not the main part. The error amplifier runs in weak inversion at 10 uA a side into 30 kohm loads, a gain near 6. Its outputs carry 1 pF each, because without them the Cgd of the injection drains moved the gates and cut the stage-1 gain by 4%. The filter resistors went from 100 to 440 kohm, so the loop still crosses over below 1.6 MHz (offset-loop phase margin 69.5 degrees at ff_cold).
+
+## State
+
+pwd_worst_corner now holds, with a sample mean of 12.1 ps and a sigma of 1.14 ps. The project row pwd_worst_corner_3sigma judges the mean plus three sigma at ss_hot against the same 15 ps and misses it at 15.6 ps, so it stands in signoff/pending. What is left is the systematic part of the output stage, about 11.5 ps at ss_hot.
