@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIG := signoff/weyvcseldrive.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gmid sizing stimulus test eye signoff crossings clean
+.PHONY: setup gmid sizing stimulus test eye model signoff crossings clean
 
 setup: $(VENV)/.done
 
@@ -34,6 +34,13 @@ eye: layout
 # The drawn cores, vd_stage4 and vd_out, as build/gds/CELL.gds.
 layout: setup
 	python3 layout/cores.py --out build/gds
+
+# The Verilog-A model, compiled for ngspice.
+model: build/model/weyvcseldrive.osdi
+
+build/model/weyvcseldrive.osdi: model/weyvcseldrive.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 signoff: setup
 	signoff run $(CONFIG)
