@@ -14,8 +14,8 @@ xc4 filtp filtn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Without it the stage offsets reach stage 4 divided by a loop gain of only 7 at ss_hot, and each
 * millivolt there moves the pulse width by about 0.4 ps. Weak inversion at 10 uA a side and a 0.3 V
 * load drop give a gain near 6 and leave the injection gates near stage 4's common mode.
-xap ampn ctlp amptail vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  ; 20 um2 holds its offset near 1.5 mV
-xan ampp ctln amptail vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xap ampn ctlp amptail vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48  ; 80 um2 holds its offset near 0.8 mV
+xan ampp ctln amptail vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 xrap vdd ampn vss sky130_fd_pr__res_high_po w=1 l=94.4  ; 30 kohm, 0.3 V at 10 uA
 xran vdd ampp vss sky130_fd_pr__res_high_po w=1 l=94.4
 xcap ampp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF, so that the injection drains' Cgd cannot move the gates at data rates and load stage 1

@@ -52,11 +52,11 @@ and the other blocks as schematics, unless another run is named.
      - medium
      - The injection pair runs at 0.45 mA with 20 um of shared-drain width, so the stage-1 loads
        see about 10 fF. The loop gain comes from an error amplifier in vd_ocl ahead of the
-       pair (weak inversion, 30 kohm loads, 1 pF on each output), and the 440 kohm, 7.2 pF filter
+       pair (weak inversion, a 40 um x 2 um pair, 30 kohm loads, 1 pF on each output), and the 440 kohm, 7.2 pF filter
        keeps the closed-loop corner under 1.6 MHz.
-     - Row ocl_loop_gain (29 at ss_hot to 90 at ff_cold) and row ocl_phase_margin (69.5 deg at
+     - Row ocl_loop_gain (29 at ss_hot to 94 at ff_cold) and row ocl_phase_margin (68.4 deg at
        ff_cold), from `signoff sim signoff/weyvcseldrive.toml loops` at the five corners. PWD
-       over the 30 mismatch samples at ss_hot runs from 10.2 to 14.5 ps (row 12).
+       over the 30 mismatch samples at ss_hot runs from 10.2 to 14.4 ps (row 12).
    * - 5
      - 50 ohm back-terminations at 100 uA/um need at least 83 um of width, which adds about
        64 fF to each pad, over a 150 fF budget.
@@ -141,6 +141,6 @@ and the other blocks as schematics, unless another run is named.
        the pad capacitance of the drawn vd_out.
      - Rows pwd_worst_corner (30 samples at ss_hot) and bias_error_mismatch (30 samples at tt
        and ff_cold), cores extracted. With the error amplifier in the offset loop, PWD at
-       ss_hot spreads 10.2 to 14.5 ps and pwd_worst_corner holds. Its mean plus three sigma is
-       15.6 ps, so the row pwd_worst_corner_3sigma stands in signoff/pending (note
-       pwd-ss-hot-mismatch). The bias error reaches 1.83% (ff_cold).
+       ss_hot spreads 10.2 to 14.4 ps and pwd_worst_corner holds. Its mean plus three sigma is
+       15.3 ps after three attempts, so the row pwd_worst_corner_3sigma stands in signoff/pending
+       (note pwd-ss-hot-mismatch). The bias error reaches 1.83% (ff_cold).

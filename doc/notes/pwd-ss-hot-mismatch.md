@@ -18,9 +18,13 @@ Two parts add at this corner.
 | first run | injection pair 20 um x 0.25 um, loop gain 6.9 | 3.8 to 16.0 ps, 3 misses | |
 | 1 | injection pair 40 um x 0.5 um, four times the gate area | 4.6 to 16.1 ps, 4 misses | |
 | 2 | error amplifier in vd_ocl ahead of the injection pair, loop gain 29 at ss_hot | 10.2 to 14.5 ps, no miss | 15.6 ps |
+| 3 | error-amplifier pair 40 um x 2 um instead of 20 um x 1 um, four times the gate area | 10.2 to 14.4 ps, no miss | 15.3 ps |
 
-Each line is `signoff sim signoff/weyvcseldrive.toml pattern16 --corner ss_hot --samples 30` with the cores extracted. The first attempt showed that the injection pair's own offset is not the main part. The error amplifier runs in weak inversion at 10 uA a side into 30 kohm loads, a gain near 6. Its outputs carry 1 pF each, because without them the Cgd of the injection drains moved the gates and cut the stage-1 gain by 4%. The filter resistors went from 100 to 440 kohm, so the loop still crosses over below 1.6 MHz (offset-loop phase margin 69.5 degrees at ff_cold).
+Each line is `signoff sim signoff/weyvcseldrive.toml pattern16 --corner ss_hot --samples 30` with the cores extracted. The first attempt showed that the injection pair's own offset is not the main part. Between the second and third attempts the injection pair was also run at twice its current and width (0.9 mA, 40 um), for a loop gain of 56 at ss_hot, but the extra output conductance on the stage-1 loads cut the stage-1 gain from 1.58 to 1.47 and brought stage_gain to 1.575 at ss_cold, 0.5% inside its limit, so that change was not kept. The error amplifier runs in weak inversion at 10 uA a side into 30 kohm loads, a gain near 6. Its outputs carry 1 pF each, because without them the Cgd of the injection drains moved the gates and cut the stage-1 gain by 4%. The filter resistors went from 100 to 440 kohm, so the loop still crosses over below 1.6 MHz (offset-loop phase margin 69.5 degrees at ff_cold).
 
 ## State
 
-pwd_worst_corner now holds, with a sample mean of 12.1 ps and a sigma of 1.14 ps. The project row pwd_worst_corner_3sigma judges the mean plus three sigma at ss_hot against the same 15 ps and misses it at 15.6 ps, so it stands in signoff/pending. What is left is the systematic part of the output stage, about 11.5 ps at ss_hot.
+pwd_worst_corner now holds, with a sample mean of 12.2 ps and a sigma of 1.04 ps. The project row pwd_worst_corner_3sigma judges the mean plus three sigma at ss_hot against the same 15 ps and misses it at 15.3 ps after three attempts, so it stands in signoff/pending with that figure. Two parts are left.
+
+- The stage offsets still reach stage 4 divided by a loop gain of 29, about 0.8 ps of the sigma. A second gain stage in the error amplifier would divide them further, but its pole and the filter would need a resistor of about 2 Mohm per side to keep 60 degrees of phase margin at ff_cold.
+- The systematic part of the output stage, about 11.5 ps at ss_hot.
