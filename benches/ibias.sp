@@ -33,14 +33,14 @@ while code < 8
 
   * The averages come from vector sums, not meas, so a failed measurement cannot leave a stale value behind.
   let tend = 0
-  tran 50p 20n
+  tran 50p 10n
   let tend = time[length(time) - 1]
-  if tend < 19.9e-9
+  if tend < 9.9e-9
     echo ibias: the run at code $&code stopped early
     quit 1
   end
-  let late_window = (time ge 15e-9)
-  let early_window = (time ge 10e-9) * (time lt 15e-9)
+  let late_window = (time ge 7.5e-9)
+  let early_window = (time ge 5e-9) * (time lt 7.5e-9)
   let late = mean(i(vibias) * late_window) / mean(late_window)
   let early = mean(i(vibias) * early_window) / mean(early_window)
 

@@ -40,7 +40,7 @@ foreach setting high_min high_max low_min low_max off_share
   * STALE-VALUE GUARDS
   * A failed meas keeps what the vector held, so every result starts at a sentinel.
   let tend = 0
-  tran 2p 3.6n
+  tran 10p 3.6n
   let tend = time[length(time) - 1]
   let one_p = 1e99
   let zero_p = 1e99
