@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIG := signoff/weyvcseldrive.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gmid sizing stimulus test eye model signoff crossings clean
+.PHONY: setup gmid sizing stimulus test eye model signoff crossings prbs15 datasheet clean
 
 setup: $(VENV)/.done
 
@@ -54,6 +54,26 @@ crossings: layout
 		--out build/crossings > build/crossings.log 2>&1
 	python3 crossings/report.py --values build/crossings/spec/values.csv --log build/crossings.log \
 		--command "make crossings (signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0)"
+
+# PRBS15 eyes of the fitted model, outside CI; writes doc/prbs15.md and doc/prbs15_eye_*.png.
+PRBS15_FIT := build/prbs15/fit/spec/model
+prbs15: export OPENBLAS_NUM_THREADS := 1
+prbs15: export OMP_NUM_THREADS := 1
+prbs15: model layout
+	signoff sim $(CONFIG) model --corner tt,ss_hot,ss_cold --samples 0 -j 2 --out build/prbs15/fit
+	rm -f build/prbs15/results.json
+	-python3 -m benches.prbs15 -j 2 --out build/prbs15 --plots doc \
+		--card tt=$(PRBS15_FIT)/tt/model.inc --card ss_hot=$(PRBS15_FIT)/ss_hot/model.inc \
+		--card ss_cold=$(PRBS15_FIT)/ss_cold/model.inc
+	python3 doc/prbs15.py --results build/prbs15/results.json --fit $(PRBS15_FIT) --out doc/prbs15.md
+
+# The MOD sweep and the datasheet plots and table from the last whole sign-off run, outside CI.
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+SIGNOFF_RUN ?= build/signoff/weyvcseldrive
+datasheet: layout
+	signoff sim datasheet/datasheet.toml imod_codes --corner $(DATASHEET_CORNERS) --samples 0 -j $(JOBS) \
+		--out build/datasheet
+	python3 doc/datasheet.py --run "signoff run $(CONFIG)" --signoff $(SIGNOFF_RUN) --sweeps build/datasheet
 
 clean:
 	rm -rf build

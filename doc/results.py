@@ -85,6 +85,8 @@ def table(values_path):
         else:
             status = "met" if all(holds(spec, value) for value in judged) else "missed"
         netlist = netlist_text(netlists.get(name, []))
+        if spec["figure"].startswith("model."):
+            netlist = "model, against " + netlist
         lines.append(f"| {name} | {limit_text(spec)} {unit} | " + " | ".join(cells)
                      + f" | {'; '.join(spread)} | {netlist} | {status} |")
     return "\n".join(lines)

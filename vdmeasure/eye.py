@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import cached_property
 
 import numpy as np
@@ -18,6 +18,7 @@ FIGURES = ("bit_errors", "rise_ps", "fall_ps", "pwd_ps", "dj_ps", "eye_pct", "po
 DEFAULT_FIGURES = {
     "pattern16": ("bit_errors", "rise_ps", "fall_ps", "pwd_ps", "power_mw", "pin_mean_mv", "amplitude_ma"),
     "prbs7": ("dj_ps", "eye_pct", "bit_errors", "pin_mean_mv", "amplitude_ma"),
+    "prbs15": ("dj_ps", "eye_pct", "bit_errors", "pin_mean_mv", "amplitude_ma"),
 }
 
 
@@ -72,7 +73,11 @@ class Eye:
     def __init__(self, wave, pattern, rate, t0=1e-9, max_latency=4e-9):
         if not rate > 0:
             raise MeasureError(f"bit rate {rate:g} must be positive")
-        self.wave = wave
+        # Keep every column contiguous. A column sliced from the file's table is strided, and
+        # np.interp and np.searchsorted would copy it on every call of the per-bit loops.
+        self.wave = replace(wave, **{name: np.ascontiguousarray(getattr(wave, name))
+                                     for name in ("time", "laser", "vdiff", "power")
+                                     if getattr(wave, name) is not None})
         self.pattern = pattern
         self.bits = np.array(patterns.bits(pattern))
         self.first, self.count = patterns.judged(pattern)

@@ -4,33 +4,46 @@ PATTERN16 = [int(bit) for bit in "1111000010100110"]
 LEAD_IN = 16
 
 
-def prbs7_period():
-    # Fibonacci register x^7 + x^6 + 1 (taps 7 and 6) seeded with all ones. The bit leaving the
-    # register is sent, so the period opens with the seven seed ones.
-    sequence = [1] * 7
-    for n in range(7, 127):
-        sequence.append(sequence[n - 6] ^ sequence[n - 7])
+def prbs_period(order, tap):
+    # Fibonacci register x^order + x^tap + 1 seeded with all ones. The bit leaving the register is
+    # sent, so the period opens with the seed ones.
+    sequence = [1] * order
+    for n in range(order, 2 ** order - 1):
+        sequence.append(sequence[n - tap] ^ sequence[n - order])
     return sequence
 
 
-NAMES = ("pattern16", "prbs7")
+def prbs7_period():
+    return prbs_period(7, 6)
+
+
+def prbs15_period():
+    return prbs_period(15, 14)
+
+
+PERIODS = {"prbs7": prbs7_period, "prbs15": prbs15_period}
+NAMES = ("pattern16", "prbs7", "prbs15")
+
+
+def unknown(name):
+    return ValueError(f"unknown pattern {name!r}, expected one of {', '.join(NAMES)}")
 
 
 def bits(name):
     if name == "pattern16":
         return PATTERN16 + PATTERN16
-    if name == "prbs7":
-        period = prbs7_period()
+    if name in PERIODS:
+        period = PERIODS[name]()
         return period[-LEAD_IN:] + period
-    raise ValueError(f"unknown pattern {name!r}, expected one of {', '.join(NAMES)}")
+    raise unknown(name)
 
 
 def judged(name):
     if name == "pattern16":
         return LEAD_IN, len(PATTERN16)
-    if name == "prbs7":
-        return LEAD_IN, 127
-    raise ValueError(f"unknown pattern {name!r}, expected one of {', '.join(NAMES)}")
+    if name in PERIODS:
+        return LEAD_IN, len(PERIODS[name]())
+    raise unknown(name)
 
 
 def pwl(name, rate, t0, edge, vhigh, vlow, vmid):

@@ -30,7 +30,7 @@ IREF -> vd_bias -+- NBREF -> vd_gain, vd_ocl                                 |  
 
 ## Results
 
-The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` of this revision. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other seven blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The model does not exist yet, so model_rise has no value. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
+The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` of this revision. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other seven blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
 
 | Corner | Process | VDD | Temperature | res, cap |
 |---|---|---|---|---|
@@ -99,9 +99,32 @@ The drawn cores are signed off in their own configurations, signoff/vd_stage4.to
 
 The eye above is the laser current of the 16-bit pattern at tt, from `make eye` (vd_stage4 and vd_out extracted).
 
+## Behavioural model
+
+model/weyvcseldrive.va is a Verilog-A model of the whole macro with the same pins as the subcircuit. `make model` compiles it with OpenVAF into build/model/weyvcseldrive.osdi, which ngspice loads with `pre_osdi`. An instance name starts with N and takes a card `.model vdmodel weyvcseldrive_model name=value ...`. The model is continuous in time and uses only ddt and tanh:
+
+- Each stage k holds y_k + dy_k/dt / (2 pi pole_k) = level_k tanh(gain_k y_(k-1) / level_k), with y_0 the pin difference.
+- The output pair steers share = (1 + tanh(y_out / vswitch)) / 2 of the modulation current into OUTP and the rest into OUTN, where y_out follows y_4 behind pole_out. Each pad has rback to VDD and cpad to VSS.
+- The modulation current runs linearly with MOD between the fitted ends of the selected range, the bias current linearly with BIAS, and both scale with the IREF current over 100 uA.
+- The supply draws iquiet beside the pad and bias currents.
+
+The bench `model` (`python3 -m model.fit`, a command bench of the main configuration) fits a card at its corner from block runs on the same netlist as the rows, with vd_stage4 and vd_out extracted, and writes it to model.inc in its run folder.
+
+| Parameters | Block run |
+|---|---|
+| gain1 to gain4, pole1 to pole4 | AC of the whole driver on its board: each stage's output over its input at 100 MHz, and the single pole where that ratio falls by 3 dB |
+| level1 to level4 | DC sweep of each stage alone, biased from the driver's operating point and loaded by the next stage; the level makes the tanh give the sweep's output at the amplitude that reaches the stage in the pattern |
+| vswitch | DC sweep of vd_out with vd_bias, pads forced: the tanh steers the same share of the tail as the pair at the stage-4 amplitude |
+| pole_out | the pair's transconductance into the pads from the AC run, which stays flat past 40 GHz, so the pole sits at the sweep's end |
+| rback, cpad | AC current into OUTP: the pad's own admittance at 1 GHz, less the far-end load and the package |
+| imod ends, ibias_min, ibias_max | the imod and ibias decks run on the same netlist; the bias line is a least-squares fit over the eight codes |
+| iquiet, vcm_ratio | the driver's operating point |
+
+The bench then runs the 16-bit pattern on the model and on the transistors and prints rise_error_pct for the row model_rise, with the fall, amplitude and DJ errors beside it. The model has no offset or gain loop, no noise and no mismatch, and its edges are symmetric, so its fall time and its PWD and DJ are not those of the transistors. It is for the records that are too long for the transistors, such as the PRBS15 eyes.
+
 ## Using it
 
-The benches, the measurement, the sizing and the layout script need Python 3 with numpy, scipy, matplotlib and gdstk, ngspice 45, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT and the `signoff` command, which the project needs as its sign-off tool. Only a last line of SIGNOFF PASS from `signoff` is signed off. Until the model exists, the run ends in SIGNOFF OPEN at best, with the open items listed in signoff/pending.
+The benches, the measurement, the sizing and the layout script need Python 3 with numpy, scipy, matplotlib and gdstk, ngspice 45, OpenVAF, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT and the `signoff` command, which the project needs as its sign-off tool. Only a last line of SIGNOFF PASS from `signoff` is signed off. While an item stands in signoff/pending, the run ends in SIGNOFF OPEN at best.
 
 On a fresh machine, these two commands do all the set-up:
 
@@ -121,6 +144,7 @@ Other targets: `make gmid` writes the gm/ID tables to build/gmid, `make sizing` 
 | vdmeasure/ | eye and jitter measurement used by the transient benches |
 | sizing/ | gm/ID sweep and the sizing scripts |
 | layout/ | the gdstk script that draws vd_stage4 and vd_out, and its plot |
+| model/ | the Verilog-A model and its fit, the bench `model` |
 | crossings/ | the crossing corners and the report script of `make crossings` |
 | signoff/ | the main configuration, the two drawn-core configurations, the locked limits and corners, and the pending list |
 | tests/ | pytest cases and planted faults |

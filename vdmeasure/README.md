@@ -3,7 +3,7 @@
 We measure the eye of the laser current after every pattern bench. The bench writes its transient with `wrdata wave.txt i_laser vdiff psupply`, and `python3 -m vdmeasure` reads it and prints one `name = number` line per figure. The units are part of the names.
 
 ```
-python3 -m vdmeasure --wave PATH --pattern pattern16|prbs7 --rate 2.5e9 [--t0 1e-9] [--figures a,b] [--plot eye.png]
+python3 -m vdmeasure --wave PATH --pattern pattern16|prbs7|prbs15 --rate 2.5e9 [--t0 1e-9] [--figures a,b] [--plot eye.png]
 ```
 
 When `--wave` is left out, the file is `$SIGNOFF_DIR/wave.txt`. The command is run from the repository root.
@@ -28,8 +28,9 @@ The source sits at its midpoint until `--t0` (1 ns), and bit k then occupies t0 
 | --- | --- | --- |
 | `pattern16` | `1111000010100110` twice | 16 to 31 |
 | `prbs7` | the last 16 bits of the period, then one period | 16 to 142 |
+| `prbs15` | the last 16 bits of the period, then one period | 16 to 32782 |
 
-The PRBS7 register is x^7 + x^6 + 1 seeded with all ones, and the bit leaving the register is sent, so the period opens with seven ones. The lead-in runs straight into the period.
+The PRBS7 register is x^7 + x^6 + 1 and the PRBS15 register x^15 + x^14 + 1, each seeded with all ones. The bit leaving the register is sent, so a period opens with its seed ones. The lead-in runs straight into the period.
 
 ## Timing lock
 
@@ -56,7 +57,7 @@ The two averages use the judged bits as sent, not delayed by the driver. The lea
 The default sets are:
 
 - `pattern16`: bit_errors, rise_ps, fall_ps, pwd_ps, power_mw, pin_mean_mv, amplitude_ma
-- `prbs7`: dj_ps, eye_pct, bit_errors, pin_mean_mv, amplitude_ma
+- `prbs7` and `prbs15`: dj_ps, eye_pct, bit_errors, pin_mean_mv, amplitude_ma
 
 `--plot` writes a 600 x 400 eye diagram of the judged bits, folded over two UI around the eye centre.
 
