@@ -1,10 +1,10 @@
 .subckt vd_ocl sensep sensen filtp filtn ctlp ctln injp injn nbref vdd vss
 
 * LOW-PASS
-* 440 kohm per side into 7.2 pF across the pair puts the filter near 25 kHz, so the closed loop
-* stays under 1.6 MHz with the error amplifier's gain of about 6.
-xrp sensep filtp vss sky130_fd_pr__res_high_po w=0.5 l=689
-xrn sensen filtn vss sky130_fd_pr__res_high_po w=0.5 l=689
+* 825 kohm per side into 7.2 pF across the pair puts the filter near 13 kHz, so the closed loop
+* stays under 1 MHz with the error amplifier's gain of about 6.
+xrp sensep filtp vss sky130_fd_pr__res_high_po w=0.5 l=1300
+xrn sensen filtn vss sky130_fd_pr__res_high_po w=0.5 l=1300
 xc1 filtp filtn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2 filtp filtn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc3 filtp filtn sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -52,10 +52,10 @@ and the other blocks as schematics, unless another run is named.
      - medium
      - The injection pair runs at 0.45 mA with 20 um of shared-drain width, so the stage-1 loads
        see about 10 fF. The loop gain comes from an error amplifier in vd_ocl ahead of the
-       pair (weak inversion, a 40 um x 2 um pair, 30 kohm loads, 1 pF on each output), and the 440 kohm, 7.2 pF filter
-       keeps the closed-loop corner under 1.6 MHz.
-     - Row ocl_loop_gain (29 at ss_hot to 94 at ff_cold) and row ocl_phase_margin (68.4 deg at
-       ff_cold), from `signoff sim signoff/weyvcseldrive.toml loops` at the five corners. PWD
+       pair (weak inversion, a 40 um x 2 um pair, 30 kohm loads, 1 pF on each output), and the 825 kohm, 7.2 pF filter
+       keeps the closed-loop corner under 1 MHz.
+     - Row ocl_loop_gain (29 at ss_hot to 94 at ff_cold), row ocl_phase_margin (77.8 deg at
+       ff_cold, where the loop crosses over at 0.91 MHz), from `signoff sim signoff/weyvcseldrive.toml loops` at the five corners. PWD
        over the 30 mismatch samples at ss_hot runs from 10.2 to 14.4 ps (row 12).
    * - 5
      - 50 ohm back-terminations at 100 uA/um need at least 83 um of width, which adds about

@@ -20,7 +20,7 @@ Two parts add at this corner.
 | 2 | error amplifier in vd_ocl ahead of the injection pair, loop gain 29 at ss_hot | 10.2 to 14.5 ps, no miss | 15.6 ps |
 | 3 | error-amplifier pair 40 um x 2 um instead of 20 um x 1 um, four times the gate area | 10.2 to 14.4 ps, no miss | 15.3 ps |
 
-Each line is `signoff sim signoff/weyvcseldrive.toml pattern16 --corner ss_hot --samples 30` with the cores extracted. The first attempt showed that the injection pair's own offset is not the main part. Between the second and third attempts the injection pair was also run at twice its current and width (0.9 mA, 40 um), for a loop gain of 56 at ss_hot, but the extra output conductance on the stage-1 loads cut the stage-1 gain from 1.58 to 1.47 and brought stage_gain to 1.575 at ss_cold, 0.5% inside its limit, so that change was not kept. The error amplifier runs in weak inversion at 10 uA a side into 30 kohm loads, a gain near 6. Its outputs carry 1 pF each, because without them the Cgd of the injection drains moved the gates and cut the stage-1 gain by 4%. The filter resistors went from 100 to 440 kohm, so the loop still crosses over below 1.6 MHz (offset-loop phase margin 69.5 degrees at ff_cold).
+Each line is `signoff sim signoff/weyvcseldrive.toml pattern16 --corner ss_hot --samples 30` with the cores extracted. The first attempt showed that the injection pair's own offset is not the main part. Between the second and third attempts the injection pair was also run at twice its current and width (0.9 mA, 40 um), for a loop gain of 56 at ss_hot, but the extra output conductance on the stage-1 loads cut the stage-1 gain from 1.58 to 1.47 and brought stage_gain to 1.575 at ss_cold, 0.5% inside its limit, so that change was not kept. The error amplifier runs in weak inversion at 10 uA a side into 30 kohm loads, a gain near 6. Its outputs carry 1 pF each, because without them the Cgd of the injection drains moved the gates and cut the stage-1 gain by 4%. The filter resistors went from 100 to 825 kohm, so the loop still crosses over below 1 MHz at its highest-gain corner (0.91 MHz and 77.8 degrees of phase margin at ff_cold, `signoff sim signoff/weyvcseldrive.toml loops`).
 
 ## State
 
