@@ -18,8 +18,8 @@ STIMULI = {
 }
 
 
-def source_lines(name, node, points):
-    values = [f"{time:.6g} {value:.6g}" for time, value in points]
+def source_lines(name, node, points, digits=6):
+    values = [f"{time:.{digits}g} {value:.{digits}g}" for time, value in points]
     lines = [f"{name} {node} 0 pwl("]
     for start in range(0, len(values), 8):
         lines.append("+ " + " ".join(values[start:start + 8]))

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from benches.make_stimulus import COMMON, EDGE, HALF_SWING, START
+from benches.make_stimulus import COMMON, EDGE, HALF_SWING, START, source_lines
 from vdmeasure import patterns
 from vdmeasure.eye import DEFAULT_FIGURES
 
@@ -59,24 +59,15 @@ class Result:
 
 
 # STIMULUS
-def source_lines(name, node, points):
-    # Times are written with twelve digits because six would round the edges of a 13 us pattern
-    # to 10 ps and add jitter of their own.
-    values = [f"{time:.12g} {value:.12g}" for time, value in points]
-    lines = [f"{name} {node} 0 pwl("]
-    for start in range(0, len(values), 8):
-        lines.append("+ " + " ".join(values[start:start + 8]))
-    lines.append("+ )")
-    return lines
-
-
 def stimulus_text(rate):
     high, low = COMMON + HALF_SWING, COMMON - HALF_SWING
     positive = patterns.pwl(PATTERN, rate, START, EDGE, high, low, COMMON)
     negative = patterns.pwl(PATTERN, rate, START, EDGE, low, high, COMMON)
     lines = [f"* {PATTERN} at {rate / 1e9:g} Gb/s, written by benches/prbs15.py"]
-    lines += source_lines("vsrcp", "srcp", positive)
-    lines += source_lines("vsrcn", "srcn", negative)
+    # Times are written with twelve digits because six would round the edges of a 13 us pattern
+    # to 10 ps and add jitter of their own.
+    lines += source_lines("vsrcp", "srcp", positive, digits=12)
+    lines += source_lines("vsrcn", "srcn", negative, digits=12)
     return "\n".join(lines) + "\n"
 
 

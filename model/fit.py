@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from benches.make_stimulus import HALF_SWING
+from benches.make_stimulus import EDGE, HALF_SWING
 from vdmeasure.eye import Eye
 from vdmeasure.wave import MeasureError, read_wave
 
@@ -28,6 +28,8 @@ STAGES = 4
 FREQUENCY_GAIN = 100e6  # in band, where the offset loop has long let go
 FREQUENCY_PAD = 1e9
 INPUT_AMPLITUDE = HALF_SWING  # pin difference: the open-circuit half swing per side, halved at matched pins, twice
+STEP_RISE, STEP_FALL, STEP_END = 1.0e-9, 2.6e-9, 4.2e-9  # one edge each way for the pair's pole
+STEP_GRID = 0.25e-12
 SWEEP_HALF = 0.6
 SWEEP_POINTS = 41
 FAR_END = 50.0  # laser and far-end loads of benches/board.inc
@@ -145,6 +147,33 @@ def read_complex(path, vectors, where):
     return frequency, values
 
 
+def sweep_control(common, output):
+    """Control block that steps the input difference about its common mode and echoes the output."""
+    return f""".control
+let step = {2 * SWEEP_HALF / (SWEEP_POINTS - 1):.9g}
+let input = -{SWEEP_HALF}
+while input < {SWEEP_HALF + 1e-9}
+  alter vinp dc = {common:.9g} + input / 2
+  alter vinn dc = {common:.9g} - input / 2
+  op
+  let output = {output}
+  echo sweep $&input $&output
+  let input = input + step
+end
+.endc
+.end"""
+
+
+def sweep_points(text, where):
+    rows = re.findall(r"^sweep\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE)
+    if len(rows) != SWEEP_POINTS:
+        raise FitError(f"{where}: {len(rows)} sweep points of {SWEEP_POINTS}")
+    try:
+        return np.array(rows, dtype=float)
+    except ValueError:
+        raise FitError(f"{where}: a sweep point is not a number") from None
+
+
 def stage_sweep(runner, stage, point):
     """DC transfer of one stage alone, biased from the driver's operating point, loaded by its next stage."""
     if stage == 1:
@@ -159,24 +188,9 @@ vinn inn 0 {common:.9g}
 xstage inp inn outp outn nbpre vdd 0 vd_stage{stage}
 {load}
 
-.control
-let step = {2 * SWEEP_HALF / (SWEEP_POINTS - 1):.9g}
-let input = -{SWEEP_HALF}
-while input < {SWEEP_HALF + 1e-9}
-  alter vinp dc = {common:.9g} + input / 2
-  alter vinn dc = {common:.9g} - input / 2
-  op
-  let output = v(outp) - v(outn)
-  echo sweep $&input $&output
-  let input = input + step
-end
-.endc
-.end"""
+{sweep_control(common, "v(outp) - v(outn)")}"""
     _, text = runner.run(f"stage{stage}", f"model fit: stage {stage} DC transfer", body)
-    rows = re.findall(r"^sweep\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE)
-    if len(rows) != SWEEP_POINTS:
-        raise FitError(f"stage {stage}: {len(rows)} sweep points of {SWEEP_POINTS}")
-    return np.array(rows, dtype=float)
+    return sweep_points(text, f"stage {stage}")
 
 
 def pair_sweep(runner, point):
@@ -200,24 +214,9 @@ vinn s4n 0 {common:.9g}
 xout s4p s4n outp outn nbout range mod2 mod1 mod0 vdd 0 vd_out
 xbias iref nbref nbout ibias bias2 bias1 bias0 vdd 0 vd_bias
 
-.control
-let step = {2 * SWEEP_HALF / (SWEEP_POINTS - 1):.9g}
-let input = -{SWEEP_HALF}
-while input < {SWEEP_HALF + 1e-9}
-  alter vinp dc = {common:.9g} + input / 2
-  alter vinn dc = {common:.9g} - input / 2
-  op
-  let sink = -i(vpadp)
-  echo sweep $&input $&sink
-  let input = input + step
-end
-.endc
-.end"""
+{sweep_control(common, "-i(vpadp)")}"""
     _, text = runner.run("pair", "model fit: output pair DC transfer", body)
-    rows = re.findall(r"^sweep\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE)
-    if len(rows) != SWEEP_POINTS:
-        raise FitError(f"output pair: {len(rows)} sweep points of {SWEEP_POINTS}")
-    return np.array(rows, dtype=float)
+    return sweep_points(text, "output pair")
 
 
 def imod_run(runner):
@@ -242,7 +241,110 @@ def pattern_run(runner, name, body, models=True):
     return {figure: eye.figure(figure) for figure in ("bit_errors", "rise_ps", "fall_ps", "dj_ps", "pwd_ps", "amplitude_ma")}
 
 
+def edge_run(runner, point, time, difference):
+    """Stage 4 into vd_out with the pads forced, driven by the stage-3 edges of the fitted stages."""
+    common = (point["xdut.s3p"] + point["xdut.s3n"]) / 2
+    picks = range(0, len(time), 4)
+
+    def source(name, node, sign):
+        values = " ".join(f"{time[k]:.6g} {common + sign * difference[k] / 2:.6g}" for k in picks)
+        return f"{name} {node} 0 pwl({values})"
+
+    body = f"""vdd vdd 0 {{vdd}}
+iref vdd iref 100u
+vrange range 0 {{vdd}}
+vmod2 mod2 0 {{vdd}}
+vmod1 mod1 0 {{vdd}}
+vmod0 mod0 0 {{vdd}}
+vbias2 bias2 0 {{vdd}}
+vbias1 bias1 0 {{vdd}}
+vbias0 bias0 0 {{vdd}}
+vnbpre nbpre 0 {point['xdut.nbpre']:.9g}
+{source("vinp", "s3p", 1)}
+{source("vinn", "s3n", -1)}
+vpadp outp 0 {point['outp']:.9g}
+vpadn outn 0 {point['outp']:.9g}
+vibias ibias 0 {point['outp']:.9g}
+xstage s3p s3n s4p s4n nbpre vdd 0 vd_stage4
+xout s4p s4n outp outn nbout range mod2 mod1 mod0 vdd 0 vd_out
+xbias iref nbref nbout ibias bias2 bias1 bias0 vdd 0 vd_bias
+
+.control
+tran 1p {STEP_END + 0.2e-9:.6g}
+let stage4 = v(s4p) - v(s4n)
+let sink = -i(vpadp)
+wrdata edge.txt stage4 sink
+.endc
+.end"""
+    folder, _ = runner.run("edge", "model fit: stage 4 and the output pair, one edge each way", body)
+    path = os.path.join(folder, "edge.txt")
+    if not os.path.exists(path):
+        raise FitError(f"edge: {path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 4 or data[-1, 0] < STEP_END:
+        raise FitError(f"edge: {path} has shape {data.shape} and ends at {data[-1, 0]:.3g} s")
+    return np.interp(time, data[:, 0], data[:, 1]), np.interp(time, data[:, 0], data[:, 3])
+
+
 # FITS
+def step_input(time):
+    """Pin difference: low, one edge up at STEP_RISE, one down at STEP_FALL, with the source's edges."""
+    up = np.clip((time - STEP_RISE) / EDGE, 0, 1)
+    down = np.clip((time - STEP_FALL) / EDGE, 0, 1)
+    return INPUT_AMPLITUDE * (2 * (up - down) - 1)
+
+
+def lowpass(time, target, pole):
+    """y + dy/dt / (2 pi pole) = target on a uniform grid, starting settled."""
+    step = (time[1] - time[0]) * 2 * math.pi * pole
+    if step > 0.2:
+        raise FitError(f"a pole of {pole:.3g} Hz is too fast for the {time[1] - time[0]:.3g} s grid")
+    output = np.empty_like(target)
+    output[0] = target[0]
+    for k in range(1, len(target)):
+        output[k] = output[k - 1] + step * (target[k - 1] - output[k - 1])
+    return output
+
+
+def transition_time(time, wave, where):
+    """Mean 20-80% time of the rising edge after STEP_RISE and the falling edge after STEP_FALL."""
+    low = wave[(time > STEP_RISE - 0.2e-9) & (time < STEP_RISE)].mean()
+    high = wave[(time > STEP_FALL - 0.2e-9) & (time < STEP_FALL)].mean()
+    if not high > low:
+        raise FitError(f"{where}: the edge does not rise ({low:.4g} to {high:.4g})")
+    durations = []
+    for start, stop, rising in ((STEP_RISE, STEP_FALL, True), (STEP_FALL, STEP_END, False)):
+        inside = (time >= start) & (time <= stop)
+        level = (wave[inside] - low) / (high - low)
+        after_20 = np.nonzero(level > 0.2 if rising else level < 0.8)[0]
+        after_80 = np.nonzero(level > 0.8 if rising else level < 0.2)[0]
+        if len(after_20) == 0 or len(after_80) == 0:
+            raise FitError(f"{where}: the {'rising' if rising else 'falling'} edge does not pass 20% and 80%")
+        durations.append(time[inside][after_80[0]] - time[inside][after_20[0]])
+    return float(np.mean(durations))
+
+
+def output_pole(time, stage4, sink, vswitch):
+    """Pole behind which the tanh pair gives the 20-80% time of the transistor pair current."""
+    target = transition_time(time, sink, "output pair current")
+
+    def model_time(pole):
+        return transition_time(time, np.tanh(lowpass(time, stage4, pole) / vswitch), "model pair")
+
+    low, high = 1e9, 0.2 / (2 * math.pi * (time[1] - time[0]))
+    if model_time(high) >= target:
+        return high
+    if model_time(low) <= target:
+        raise FitError(f"output pair: {target * 1e12:.3g} ps is slower than a 1 GHz pole")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if model_time(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def one_pole(frequency, response, where, flat_ok=False):
     """Gain at FREQUENCY_GAIN and the frequency where the magnitude falls 3 dB below it."""
     magnitude = np.abs(response)
@@ -331,13 +433,16 @@ def fit(runner):
     parameters["cpad"] = float(np.imag(own[at_pad]) / omega[at_pad])
 
     # OUTPUT STAGE
-    # The laser current is the pair current times Z / 50, Z being the pad node impedance.
-    impedance = 1 / (1 / parameters["rback"] + 1 / FAR_END + 1j * omega * (PACKAGE + parameters["cpad"]))
-    transconductance = chain[5] / chain[4] * FAR_END / impedance
-    # The pair's own transconductance stays flat past the sweep, so its pole then sits at the sweep's end.
-    _, pole_out = one_pole(frequency, transconductance, "output stage", flat_ok=True)
-    parameters["pole_out"] = pole_out
+    # The small-signal transconductance of the pair stays flat past 40 GHz, but its large-signal
+    # current edge does not, so the pole comes from one edge each way with the pads forced.
     parameters["vswitch"] = switching_voltage(pair, amplitude)
+    time = np.arange(0, STEP_END + 0.2e-9, STEP_GRID)
+    difference = step_input(time)
+    for stage in range(1, STAGES):
+        level, gain = parameters[f"level{stage}"], parameters[f"gain{stage}"]
+        difference = lowpass(time, level * np.tanh(gain * difference / level), parameters[f"pole{stage}"])
+    stage4, sink = edge_run(runner, point, time, difference)
+    parameters["pole_out"] = output_pole(time, stage4, sink, parameters["vswitch"])
 
     # CURRENTS
     parameters["imod_low_min"] = imod["low_min"]

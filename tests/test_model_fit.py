@@ -91,3 +91,48 @@ def test_read_complex_fails_on_a_missing_or_short_file(tmp_path):
     short.write_text("1e7 1 0\n2e7 1 0\n")
     with pytest.raises(fit.FitError):
         fit.read_complex(str(short), 1, "test")
+
+
+# OUTPUT POLE
+def grid():
+    return np.arange(0, fit.STEP_END + 0.2e-9, fit.STEP_GRID)
+
+
+def test_step_input_has_both_levels_and_edges():
+    time = grid()
+    difference = fit.step_input(time)
+    assert difference[0] == pytest.approx(-fit.INPUT_AMPLITUDE)
+    assert np.interp(fit.STEP_FALL, time, difference) == pytest.approx(fit.INPUT_AMPLITUDE)
+    assert difference[-1] == pytest.approx(-fit.INPUT_AMPLITUDE)
+
+
+def test_lowpass_reaches_63_percent_after_one_time_constant():
+    time = grid()
+    target = (time > 1e-9).astype(float)
+    output = fit.lowpass(time, target, 5e9)
+    tau = 1 / (2 * math.pi * 5e9)
+    assert np.interp(1e-9 + tau, time, output) == pytest.approx(1 - math.exp(-1), abs=0.01)
+
+
+def test_transition_time_of_linear_edges():
+    time = grid()
+    rise, fall = 100e-12, 50e-12
+    wave = np.clip((time - fit.STEP_RISE) / rise, 0, 1) - np.clip((time - fit.STEP_FALL) / fall, 0, 1)
+    assert fit.transition_time(time, wave, "test") == pytest.approx(0.6 * (rise + fall) / 2, rel=0.02)
+
+
+def test_transition_time_fails_on_an_inverted_or_flat_wave():
+    time = grid()
+    wave = np.clip((time - fit.STEP_RISE) / 100e-12, 0, 1) - np.clip((time - fit.STEP_FALL) / 100e-12, 0, 1)
+    with pytest.raises(fit.FitError):
+        fit.transition_time(time, -wave, "inverted")
+    with pytest.raises(fit.FitError):
+        fit.transition_time(time, np.zeros_like(time), "flat")
+
+
+@pytest.mark.parametrize("pole", [2e9, 8e9])
+def test_output_pole_recovers_the_pole_of_a_tanh_pair(pole):
+    time = grid()
+    stage4 = fit.lowpass(time, 0.35 * np.tanh(3 * fit.step_input(time) / 0.35), 3e9)
+    sink = 2e-3 + 4e-3 * np.tanh(fit.lowpass(time, stage4, pole) / 0.13)
+    assert fit.output_pole(time, stage4, sink, 0.13) == pytest.approx(pole, rel=0.05)

@@ -115,12 +115,12 @@ The bench `model` (`python3 -m model.fit`, a command bench of the main configura
 | gain1 to gain4, pole1 to pole4 | AC of the whole driver on its board: each stage's output over its input at 100 MHz, and the single pole where that ratio falls by 3 dB |
 | level1 to level4 | DC sweep of each stage alone, biased from the driver's operating point and loaded by the next stage; the level makes the tanh give the sweep's output at the amplitude that reaches the stage in the pattern |
 | vswitch | DC sweep of vd_out with vd_bias, pads forced: the tanh steers the same share of the tail as the pair at the stage-4 amplitude |
-| pole_out | the pair's transconductance into the pads from the AC run, which stays flat past 40 GHz, so the pole sits at the sweep's end |
+| pole_out | one edge each way through the transistor stage 4 into vd_out with the pads forced, driven by the stage-3 edges of the fitted stages 1 to 3: the pole that gives the tanh pair the mean 20-80% time of the pair current. The pair's small-signal transconductance stays flat past 40 GHz, so the AC run cannot give it |
 | rback, cpad | AC current into OUTP: the pad's own admittance at 1 GHz, less the far-end load and the package |
 | imod ends, ibias_min, ibias_max | the imod and ibias decks run on the same netlist; the bias line is a least-squares fit over the eight codes |
 | iquiet, vcm_ratio | the driver's operating point |
 
-The bench then runs the 16-bit pattern on the model and on the transistors and prints rise_error_pct for the row model_rise, with the fall, amplitude and DJ errors beside it. The model has no offset or gain loop, no noise and no mismatch, and its edges are symmetric, so its fall time and its PWD and DJ are not those of the transistors. It is for the records that are too long for the transistors, such as the PRBS15 eyes.
+The bench then runs the 16-bit pattern on the model and on the transistors and prints rise_error_pct for the row model_rise, with the fall, amplitude and DJ errors beside it. The model has no offset or gain loop, no noise and no mismatch, and its edges are symmetric, so its rise and fall both sit between those of the transistors, and it shows almost none of their PWD, which is most of their DJ. It is for the records that are too long for the transistors, such as the PRBS15 eyes.
 
 ## Using it
 
