@@ -16,10 +16,10 @@ Every figure in this table comes from the behavioural model, not from the transi
 
 | Case | Corner | VDD (V) | Temperature (C) | Rate (Gb/s) | DJ (ps p-p) | Vertical eye (% of amplitude) | Bit errors | Amplitude (mA) | Mean pin differential (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_2g5 | tt | 1.8 | 27 | 2.5 | 1.5 | 99.0 | 0 | 4.14 | 0.15 |
-| ss_hot_2g5 | ss_hot | 1.71 | 85 | 2.5 | 1.7 | 99.1 | 0 | 3.84 | 0.15 |
-| ss_cold_3g2 | ss_cold | 1.71 | -40 | 3.2 | 2.9 | 96.6 | 0 | 4.22 | 0.14 |
-| ss_hot_3g2 | ss_hot | 1.71 | 85 | 3.2 | 1.5 | 97.7 | 0 | 3.81 | 0.14 |
+| tt_2g5 | tt | 1.8 | 27 | 2.5 | 3.4 | 98.0 | 0 | 4.11 | 0.15 |
+| ss_hot_2g5 | ss_hot | 1.71 | 85 | 2.5 | 3.1 | 98.1 | 0 | 3.81 | 0.15 |
+| ss_cold_3g2 | ss_cold | 1.71 | -40 | 3.2 | 10.0 | 93.3 | 0 | 4.14 | 0.14 |
+| ss_hot_3g2 | ss_hot | 1.71 | 85 | 3.2 | 5.7 | 95.4 | 0 | 3.75 | 0.14 |
 
 The 2.5 Gb/s cases are the nominal rate at tt and at ss_hot, where the transistors show the largest DJ and the smallest eye. The 3.2 Gb/s cases show the margin above the nominal rate at the slow corners. The vertical eye is the opening within 5% of a UI around the eye centre, as a share of the modulation amplitude.
 
@@ -30,13 +30,13 @@ The model holds the input termination, the four limiting stages with their gains
 - The offset loop. On the transistors this loop is a high-pass with its corner near 1 MHz, a time constant of 398 bits at 2.5 Gb/s. A window of that length in the PRBS15 period can hold up to 140 more ones than zeros, or the reverse. The loop will follow part of that imbalance as if it were offset and move the decision level through the period, so the transistors can show more DJ and a smaller eye than this table.
 - Noise. The figures are deterministic, so DJ here contains no random jitter and the eye is not a bit-error-ratio contour.
 - Mismatch. Every device is ideal, so the offset and the pulse-width distortion that mismatch adds are absent.
-- Unequal edges. The model has one edge shape for both directions, so its pulse-width distortion stays under 0.1 ps where the transistors show 8.3 to 11.5 ps. The fit compares both on the 16-bit pattern at 2.5 Gb/s (transistors / model):
+- Unequal edges. The model has one edge shape for both directions, so its pulse-width distortion stays under 0.1 ps where the transistors show 8.3 to 11.6 ps. The fit compares both on the 16-bit pattern at 2.5 Gb/s (transistors / model):
 
 | Corner | Rise (ps) | Fall (ps) | DJ (ps p-p) | PWD (ps) |
 |---|---|---|---|---|
-| tt | 83.0 / 73.1 | 102.4 / 73.1 | 8.6 / 0.1 | 8.3 / 0.0 |
-| ss_cold | 91.7 / 80.2 | 108.8 / 80.2 | 10.2 / 0.5 | 9.5 / 0.0 |
-| ss_hot | 83.6 / 72.1 | 105.9 / 72.1 | 11.7 / 0.1 | 11.5 / 0.0 |
+| tt | 83.7 / 89.9 | 103.1 / 89.9 | 8.6 / 1.6 | 8.3 / 0.0 |
+| ss_cold | 92.8 / 99.2 | 109.8 / 99.2 | 10.3 / 3.3 | 9.6 / 0.0 |
+| ss_hot | 84.4 / 89.5 | 106.7 / 89.5 | 11.8 / 1.4 | 11.6 / 0.0 |
 
 Most of the transistors' DJ is this pulse-width distortion, and it does not depend on the pattern. The PRBS15 DJ of the transistors is therefore likely to be near the model's figure plus the transistors' PWD, before the offset loop is counted.
 
