@@ -9,13 +9,13 @@ xpairn outn inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.18 nf=20 ad=29 as=31.
 * of 7 um or more fall in the same model bin as the whole device, so the extracted fingers keep the
 * ratio, and the reference lives here so that the tail never copies a device outside the extracted core.
 * The reference is a cascoded diode built like a segment, which puts its mirror drain where the tail's sit.
-xref_cascode nbout vcas ref_stack vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  ; 29 uA/um, the tail cascode density at the high-range maximum
-xref_range ref_stack vdd ref_drain vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  ; one 8 um finger per two mirror fingers, as in the segments
-xref_mirror ref_drain nbout ref_source vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7  ; 4 fingers take the 457.1 uA from vd_bias
-xref_switch ref_source vdd vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xref_cascode nbout vcas ref_stack vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  ; 29 uA/um, the tail cascode density at the high-range maximum
+xref_range ref_stack vdd ref_drain vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  ; one 8 um finger per two mirror fingers, as in the segments
+xref_mirror ref_drain nbout ref_source vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=8 ad=27.84 as=34.8 pd=194.3 ps=242.9  ; 8 fingers take the 914.3 uA from vd_bias, enough area that the reference is not the largest part of the imod sigma
+xref_switch ref_source vdd vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
 * TAIL SEGMENTS, LOW RANGE
-* A finger sinks a quarter of the reference (114.3 uA). An LSB is two fingers and the base 24, so the
+* A finger sinks an eighth of the reference (114.3 uA). An LSB is two fingers and the base 24, so the
 * ranges span 2.743 to 4.343 mA and twice that, each end about 8.6 % inside its limit.
 xmirror_base_low drain_base_low nbout source_base_low vss sky130_fd_pr__nfet_01v8 w=576 l=1 nf=24 ad=83.52 as=90.48 pd=583 ps=631.5  ; 12 LSB
 xmod_base_low source_base_low vdd vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=24 ad=41.76 as=45.24 pd=295 ps=319.5

@@ -30,10 +30,10 @@ OUT = {
     },
     "range_gates": {"low": "vdd", "high": "range"},
     # Reference diode on nbout, drawn in the middle of the segment rows
-    "ref_mirror": {"w": 96, "l": 1, "nf": 4},
-    "ref_switch": {"w": 48, "l": 0.15, "nf": 4},
-    "ref_range": {"w": 16, "l": 0.15, "nf": 2},
-    "ref_cascode": {"w": 16, "l": 0.15, "nf": 2},
+    "ref_mirror": {"w": 192, "l": 1, "nf": 8},
+    "ref_switch": {"w": 96, "l": 0.15, "nf": 8},
+    "ref_range": {"w": 32, "l": 0.15, "nf": 4},
+    "ref_cascode": {"w": 32, "l": 0.15, "nf": 4},
     "cascode": {"w": 300, "l": 0.15, "nf": 30},
     "cas_sink": {"w": 24, "l": 1, "nf": 1},
     "cas_pfet": {"w": 10, "l": 0.25, "nf": 2},     # xcas_pdiode, xcas_psource

@@ -1,7 +1,6 @@
 """Fit the Verilog-A model from block runs at one corner, then compare it with the transistors."""
 
 import argparse
-import concurrent.futures
 import math
 import os
 import re
@@ -396,19 +395,13 @@ def switching_voltage(pair, amplitude):
 
 
 def fit(runner):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        chain_job = pool.submit(chain_run, runner)
-        imod_job = pool.submit(imod_run, runner)
-        ibias_job = pool.submit(ibias_run, runner)
-        transistor_job = pool.submit(pattern_run, runner, "transistors", bench_body("pattern16.sp"))
-        point, (frequency, chain), (pad_frequency, (pad,)) = chain_job.result()
-        sweep_jobs = [pool.submit(stage_sweep, runner, stage, point) for stage in range(1, STAGES + 1)]
-        pair_job = pool.submit(pair_sweep, runner, point)
-        sweeps = [job.result() for job in sweep_jobs]
-        pair = pair_job.result()
-        imod = imod_job.result()
-        ibias_min, ibias_max = ibias_job.result()
-        transistors = transistor_job.result()
+    # One ngspice run at a time, because signoff counts this bench as one job.
+    point, (frequency, chain), (pad_frequency, (pad,)) = chain_run(runner)
+    sweeps = [stage_sweep(runner, stage, point) for stage in range(1, STAGES + 1)]
+    pair = pair_sweep(runner, point)
+    imod = imod_run(runner)
+    ibias_min, ibias_max = ibias_run(runner)
+    transistors = pattern_run(runner, "transistors", bench_body("pattern16.sp"))
 
     parameters = {}
 

@@ -19,7 +19,7 @@ RESISTOR_DROP = 0.47
 SWITCH_DROP = 7.5e-3  # 1.5 um finger at VGS = VDD, from the tt operating point
 
 # OUTPUT-TAIL REFERENCE
-OUTPUT_FINGERS = 32  # master fingers in xmirror_out, 457.1 uA
+OUTPUT_FINGERS = 64  # master fingers in xmirror_out, 914.3 uA
 PMOS_OUTPUT = ("pfet", 1.0, 2560.0)  # xpmos_out_diode and xpmos_out, 1:1
 
 # Drain of nfet_01v8 (overlap plus junction with 0.29 um diffusion) at 1.4 V, from an AC run at 1 GHz.

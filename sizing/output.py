@@ -8,7 +8,7 @@ from sizing.gmid import table
 IREF = 100e-6
 MASTER_FINGERS = 7
 MASTER_AREA = 7 * 3.0 * 1.0  # um^2, 7 fingers of 3 um at L = 1
-OUTPUT_COPY_AREA = 32 * 3.0 * 1.0  # xmirror_out, 32 master fingers
+OUTPUT_COPY_AREA = 64 * 3.0 * 1.0  # xmirror_out, 64 master fingers
 PMOS_AREA = 2560 * 1.0  # xpmos_out_diode and xpmos_out, each
 NFET_AVT = 3.356e-3  # V um
 PFET_AVT = 5.9e-3
@@ -20,7 +20,7 @@ SWITCH_FINGER = 12.0  # um at L = 0.15, under each mirror finger
 RANGE_FINGER = 8.0  # um at L = 0.15, one per two mirror fingers
 MIRROR_LENGTH = 1.0
 UNIT = IREF / MASTER_FINGERS * MIRROR_FINGER / 3.0  # 114.3 uA a finger
-REFERENCE_FINGERS = 4  # 457.1 uA from vd_bias
+REFERENCE_FINGERS = 8  # 914.3 uA from vd_bias
 
 # SEGMENTS, EACH RANGE COPY
 FINGERS_PER_LSB = 2  # 228.6 uA

@@ -24,7 +24,7 @@ Each line is `signoff sim signoff/weyvcseldrive.toml pattern16 --corner ss_hot -
 
 ## State
 
-pwd_worst_corner now holds, with a sample mean of 12.2 ps and a sigma of 1.04 ps. The project row pwd_worst_corner_3sigma judges the mean plus three sigma at ss_hot against the same 15 ps and misses it at 15.3 ps after three attempts, so it stands in signoff/pending with that figure. Two parts are left.
+The last attempt left pwd_worst_corner holding at ss_hot (10.2 to 14.4 ps in the whole sign-off run of the third attempt). Since then the filter went to 950 kohm, and the vd_bias copy and the vd_out reference doubled (imod-sigma-reference), which gives a fresh draw of samples. `signoff sim signoff/weyvcseldrive.toml pattern16 --corner ss_hot --samples 30` then gave 9.1 to 14.8 ps, a mean of 11.9 ps and a sigma of 1.47 ps, so every sample still holds. The two draws put the sigma between 1.0 and 1.5 ps. The project row pwd_worst_corner_3sigma, the mean plus three sigma at ss_hot against the same 15 ps, reads 16.3 ps on the last draw and stands in signoff/pending after three attempts. Two parts are left.
 
-- The stage offsets still reach stage 4 divided by a loop gain of 29, about 0.8 ps of the sigma. A second gain stage in the error amplifier would divide them further, but its pole and the filter would need a resistor of about 2 Mohm per side to keep 60 degrees of phase margin at ff_cold.
-- The systematic part of the output stage, about 11.5 ps at ss_hot.
+- The stage offsets still reach stage 4 divided by a loop gain of 29, about 0.8 ps of the sigma. A second gain stage in the error amplifier would divide them further, but its pole and the filter would then need about 2 Mohm per side to keep 60 degrees of phase margin at ff_cold.
+- The systematic part of the output stage, 11.6 ps at ss_hot. With the pads forced, the pair current alone already shows 4.3 ps of it, with its rising 50% point 4.4 ps late against the stage-4 crossing and its falling one on time, and a 57 ps rise against an 80 ps fall. Neither cure below was simulated. A deliberate width offset in the pair would cancel the mean, but by hand it needs about 25% more width on one side, which raises that side's off-state current by the same ratio where the off-side share already reads 0.87 to 0.91% at the hot corners. An offset inside the loop would move with the data's transition density once the loop averages real data.
