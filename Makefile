@@ -70,10 +70,11 @@ prbs15: model layout
 # The MOD sweep and the datasheet plots and table from the last whole sign-off run, outside CI.
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 SIGNOFF_RUN ?= build/signoff/weyvcseldrive
+SIGNOFF_WHERE ?=
 datasheet: layout
 	signoff sim datasheet/datasheet.toml imod_codes --corner $(DATASHEET_CORNERS) --samples 0 -j $(JOBS) \
 		--out build/datasheet
-	python3 doc/datasheet.py --run "signoff run $(CONFIG)" --signoff $(SIGNOFF_RUN) --sweeps build/datasheet
+	python3 doc/datasheet.py --run "signoff run $(CONFIG)" --where "$(SIGNOFF_WHERE)" --signoff $(SIGNOFF_RUN) --sweeps build/datasheet
 
 clean:
 	rm -rf build

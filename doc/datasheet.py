@@ -565,11 +565,11 @@ def plot_edges(rise, fall, corners, limit, path):
 
 
 # DOCUMENT
-def block(run, sweep_run, signoff, table_lines, sweep_lines, falling, worst, table, corners):
+def block(run, where, sweep_run, signoff, table_lines, sweep_lines, falling, worst, table, corners):
     text = [
         f"{BEGIN} from {signoff}/spec and the MOD sweep; do not edit by hand -->",
         "",
-        f"Run: `{run}`. vd_stage4 and vd_out are simulated from their extraction and the other blocks as "
+        f"Run: `{run}`{where}. vd_stage4 and vd_out are simulated from their extraction and the other blocks as "
         "schematics (extracted cores) in every transistor line. "
         f"Min and Max are taken over the corners {', '.join(corners)}, and Typ is the tt value. "
         f"{NOT_COVERED} marks a place that the line's run does not cover. The laser current swing, the bias "
@@ -606,6 +606,7 @@ def main():
     parser = argparse.ArgumentParser(description="Rewrite the datasheet table and plots from a sign-off run "
                                                  "and the MOD sweep.")
     parser.add_argument("--run", required=True, help="the command that made the sign-off run, for the caption")
+    parser.add_argument("--where", default="", help="where and at which commit that command ran, for the caption")
     parser.add_argument("--signoff", default="build/signoff/weyvcseldrive", help="the sign-off run folder")
     parser.add_argument("--sweeps", default="build/datasheet", help="the run folder of the MOD sweep")
     parser.add_argument("--sweep-run", help="the command that made the sweep (default: the make target's)")
@@ -666,7 +667,7 @@ def main():
         # TABLE IN PLACE
         head, rest = text.split(BEGIN, 1)
         _, tail = rest.split(END, 1)
-        document.write_text(head + block(args.run, sweep_run, signoff, table_lines, sweep_lines, falling, worst,
+        document.write_text(head + block(args.run, f", {args.where}" if args.where else "", sweep_run, signoff, table_lines, sweep_lines, falling, worst,
                                          table, corners) + tail)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation, and a second
-review of the plan added two cases. Rows 8 to 12 come from the review of the first circuit. Each
-row below gives the failing case, its severity, what we did about it and what covers it now.
-Figures are from ``signoff run signoff/weyvcseldrive.toml`` with vd_stage4 and vd_out extracted
-and the other blocks as schematics, unless another run is named.
+review of the plan added two cases. Rows 8 to 12 come from the review of the first circuit, and
+rows 13 to 17 from a review of the offset loop's error amplifier and the model fit, made by reading
+them and by short loops runs at the corners, the crossings and over mismatch. Each row below gives
+the failing case, its severity, what we did about it and what covers it now. Figures are from the
+``signoff run signoff/weyvcseldrive.toml`` that ``.ci/run`` made in a fresh clone of commit 7dfbbda,
+with vd_stage4 and vd_out extracted and the other blocks as schematics, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +35,8 @@ and the other blocks as schematics, unless another run is named.
      - vd_gain holds gm * R of a replica of twenty stage-1 units at 1.65 with a resistor-ratio target. The
        unit pair had to grow to three 4 um fingers before 1.65 was reachable at ss_hot (note
        stage-gain-ss-hot).
-     - Row stage_gain (1.625 to 1.661 over the five corners) and the imod rows at every corner
-       (high-range maximum 8.531 mA worst, at ss_hot, cores extracted). The 8% width fit of the
+     - Row stage_gain (1.622 to 1.657 over the five corners) and the imod rows at every corner
+       (high-range maximum 8.501 mA worst, at ss_hot, cores extracted). The 8% width fit of the
        tail mirrors is gone (row 9).
    * - 3
      - At the gm/ID that a 0.34 V swing needs, fT would be 20 to 22 GHz and each stage would
@@ -44,7 +46,7 @@ and the other blocks as schematics, unless another run is named.
        L = 0.15 um at tt, so fT does not limit the stages in this kit. The quoted 20 to 22 GHz
        matches L = 0.25 um. The stages run near gm/ID 10, and the sizing report estimates 6.5 to
        10 GHz per stage with loads and wiring.
-     - Rise 90.7 ps and fall 107.6 ps worst (ss_cold), cores extracted. Stage 4 now limits, and
+     - Rise 93.1 ps and fall 110.1 ps worst (ss_cold), cores extracted. Stage 4 now limits, and
        its drawn block row holds the off-side share of the pair (row 9).
    * - 4
      - The offset loop cannot reach a loop gain of 20 from a small current when it injects into
@@ -52,19 +54,20 @@ and the other blocks as schematics, unless another run is named.
      - medium
      - The injection pair runs at 0.45 mA with 20 um of shared-drain width, so the stage-1 loads
        see about 10 fF. The loop gain comes from an error amplifier in vd_ocl ahead of the
-       pair (weak inversion, a 40 um x 2 um pair, 30 kohm loads, 1 pF on each output), and the 825 kohm, 7.2 pF filter
-       keeps the closed-loop corner under 1 MHz.
-     - Row ocl_loop_gain (29 at ss_hot to 94 at ff_cold), row ocl_phase_margin (77.8 deg at
-       ff_cold, where the loop crosses over at 0.91 MHz), from `signoff sim signoff/weyvcseldrive.toml loops` at the five corners. PWD
-       over the 30 mismatch samples at ss_hot runs from 10.2 to 14.4 ps (row 12).
+       pair (weak inversion, a 40 um x 2 um pair, 30 kohm loads, 1 pF on each output), and the
+       950 kohm, 7.2 pF filter keeps the crossover under 1 MHz (row 13).
+     - Rows ocl_loop_gain (29 at ss_hot to 93 at ff_cold), ocl_phase_margin (79.4 deg worst, at
+       ff_cold), ocl_corner (crossover 330 to 792 kHz) and ocl_corner_mismatch (685 to 895 kHz
+       over 30 samples at ff_cold). PWD over the 30 mismatch samples at ss_hot runs from 9.1 to
+       14.8 ps (row 12).
    * - 5
      - 50 ohm back-terminations at 100 uA/um need at least 83 um of width, which adds about
        64 fF to each pad, over a 150 fF budget.
      - medium
      - Six parallel 15 um res_high_po units per side (93 uA/um at res low), with a pad budget of
        200 fF.
-     - The sizing report prints each density. The drawn vd_out pad reads 227 to 267 fF with its
-       side of the pair off and 242 to 287 fF with it on over the five corners
+     - The sizing report prints each density. The drawn vd_out pad reads 224 to 265 fF with its
+       side of the pair off and 231 to 273 fF with it on over the five corners
        (``signoff sim signoff/vd_out.toml pad_cap``, extracted), so the 200 fF budget is not met.
        Rise and fall still meet their rows.
    * - 6
@@ -75,7 +78,7 @@ and the other blocks as schematics, unless another run is named.
      - The replica is twenty units in parallel, with an input that is a fixed share of the stage swing, the target is compared by a
        passive resistor sum weighted 2:1, and the single amplifier pair is 64 um by 2 um (note
        replica-offset, gain-loop-mismatch). The price is about 10 mA of supply current.
-     - Row stage_gain_mismatch over 30 samples at tt: 1.588 to 1.680 against 1.5675 to 1.7325.
+     - Row stage_gain_mismatch over 30 samples at tt: 1.600 to 1.667 against 1.5675 to 1.7325.
        imod over mismatch: row 8.
    * - 7
      - On power-up the gain loop can drive NBPRE to its rail, the tails then run in triode with a
@@ -91,25 +94,27 @@ and the other blocks as schematics, unless another run is named.
        small mirrors and then about 1:93.
      - high
      - The tail copies a cascoded reference of its own unit fingers inside vd_out (24 um by
-       1 um, 114.3 uA each, an LSB of two and a base of 24), fed from a 32-finger copy of the
-       vd_bias master and a 2560 um PMOS mirror. The span is 12 to 19 LSB, so each end sits
+       1 um, 114.3 uA each, an LSB of two and a base of 24), with eight fingers of its own, fed
+       from a 64-finger copy of the vd_bias master and a 2560 um PMOS mirror (note
+       imod-sigma-reference). The span is 12 to 19 LSB, so each end sits
        about 8.6% inside its limit. Every finger is 7 um or wider, so the drawn tail and its
        reference share a model bin (notes vd_out-nbout-reference, vd_out-extracted-speed-and-bins).
      - Rows imod_high_min_mismatch, imod_high_max_mismatch, imod_low_min_mismatch and
        imod_low_max_mismatch over 30 samples at tt and at each end's tightest corner, and
        imod_high_max_sigma and imod_low_min_sigma (sigma over mean, at most 1%), extracted.
-       Figures: sigma over mean 0.91% (high_max) and 0.74% (low_min) at
-       tt, and every sample inside its limit (high_min at most 5.655 mA at ff_hot, high_max
-       at least 8.379 mA at ss_cold, low_min at most 2.846 mA at ff_hot, low_max at least
-       4.253 mA at ss_cold).
+       Figures: sigma over mean 0.79% (high_max) and 0.69% (low_min) at
+       tt, and every sample inside its limit (high_min at most 5.639 mA at ff_hot, high_max
+       at least 8.434 mA at ss_cold, low_min at most 2.842 mA at ff_hot, low_max at least
+       4.265 mA at ss_cold). The sizing report puts the design sigma at 0.89%, most of it the
+       21 um2 master of vd_bias.
    * - 9
      - Stage 4 swung 0.26 V at the slow corners against the 0.40 V for which the output pair
        was sized, and the off side kept 5.5% of the tail at ss_hot.
      - high
      - Stage 4 limits with its own 840 ohm load units, the pair is 200 um at L = 0.18, and the
        8% width fit of the tail mirrors is gone (notes vd_stage4-limiting, vd_out-crossover-pwd).
-     - Row off_share at every corner (at most 1%; 0.39 to 0.91% with nominal devices. Over the 30 imod
-       samples at ff_hot the share reaches 1.54% and at tt 1.08%, which no row holds yet) and the vd_stage4 block
+     - Row off_share at every corner (at most 1%; 0.40 to 0.91% with nominal devices. The
+       imod samples do not print the share, so no row holds it over mismatch) and the vd_stage4 block
        row stage4_off_share in signoff/vd_stage4.toml, both extracted.
    * - 10
      - At ff_cold the gain loop had 16.8 deg of phase margin and the stages ran at 1.744 while
@@ -121,8 +126,8 @@ and the other blocks as schematics, unless another run is named.
        gain-loop-mismatch). Stage 4 now has its own ratio, so stage_gain is the geometric mean
        of stages 1 to 3.
      - Rows gain_phase_margin and stage_gain at all five corners and stage_gain_mismatch over
-       30 samples (72.3 deg worst, at ff_cold; stage gain 1.625 to 1.661, and
-       1.588 to 1.680 over mismatch).
+       30 samples (72.3 deg worst, at ff_cold; stage gain 1.622 to 1.657, and
+       1.600 to 1.667 over mismatch).
    * - 11
      - The self-biased master of vd_bias was shown to start only through the replica gain after
        a supply ramp.
@@ -130,8 +135,8 @@ and the other blocks as schematics, unless another run is named.
      - The startup bench now runs the 16-bit pattern 1 us after a 1 us supply and reference
        ramp from 0 V and reads IBIAS before it. A new bench steps IREF by 10%.
      - Rows startup, startup_bias and startup_gain at every corner, and the project rows
-       bias_master_overshoot and bias_master_settle (0 bit errors, bias error 0.32% worst, settling 135 to 178 ns with
-       no overshoot).
+       bias_master_overshoot and bias_master_settle (0 bit errors, bias error 0.32% worst,
+       settling 137 to 182 ns with no overshoot).
    * - 12
      - Stale texts (replica size and current, pair and mirror comments in vd_out, the pad
        capacitance missing from the README), and PWD and the bias error judged over mismatch
@@ -141,6 +146,41 @@ and the other blocks as schematics, unless another run is named.
        the pad capacitance of the drawn vd_out.
      - Rows pwd_worst_corner (30 samples at ss_hot) and bias_error_mismatch (30 samples at tt
        and ff_cold), cores extracted. With the error amplifier in the offset loop, PWD at
-       ss_hot spreads 10.2 to 14.4 ps and pwd_worst_corner holds. Its mean plus three sigma is
-       15.3 ps after three attempts, so the row pwd_worst_corner_3sigma stands in signoff/pending
-       (note pwd-ss-hot-mismatch). The bias error reaches 1.83% (ff_cold).
+       ss_hot spreads 9.1 to 14.8 ps and pwd_worst_corner holds. Its mean plus three sigma is
+       16.3 ps after three attempts, so the row pwd_worst_corner_3sigma stands in signoff/pending
+       (note pwd-ss-hot-mismatch). The bias error reaches 1.96% (ff_cold).
+   * - 13
+     - With the 825 kohm filter the offset loop crossed over at 0.91 MHz at ff_cold, and three
+       of eight mismatch seeds there gave 0.99 to 1.03 MHz, over the 1 MHz corner of the plan.
+       The error-amplifier tail, one 2 um finger, spread by 5.7% sigma.
+     - medium
+     - The filter resistors are 950 kohm per side. The crossover is the corner that the rows
+       judge, at every corner and over mismatch at ff_cold, the corner with the most loop gain.
+     - Rows ocl_corner (330 to 792 kHz) and ocl_corner_mismatch (685 to 895 kHz over 30 samples
+       at ff_cold). doc/crossings.md: at most 737 kHz at the crossings.
+   * - 14
+     - The error amplifier's output pole (30 kohm and 1 pF, about 5.3 MHz) sat 5.8 times above
+       the crossover, and the data path peaked by 15% near 2.8 MHz at ff_cold.
+     - low
+     - The larger filter lowers the crossover by 13%. The peak was not simulated again.
+     - Not covered by a row. The phase margin rows (79.4 deg worst) do not show the peak.
+   * - 15
+     - The error amplifier runs at 16.1 to 19.0 uA in its tail, not the 20 uA of its comments,
+       for a gain near 5.4 rather than 6.
+     - low
+     - Comments corrected. The loop gains were simulated, so no figure changes.
+     - vd_ocl comments; row ocl_loop_gain.
+   * - 16
+     - The PWD figures in the notes were made with the 440 kohm filter, and the 825 kohm
+       resistors put about 35 fF of poly capacitance on each stage-4 output (ss_hot pattern16:
+       rise 84.4 ps and PWD 11.6 ps, against 83.0 ps and 11.7 ps with a 100 kohm length). The
+       950 kohm length adds about 15% more.
+     - low
+     - The whole sign-off run above measures PWD with the committed filter. When vd_ocl is drawn
+       the resistor should start with a short segment beside stage 4.
+     - Rows pwd, pwd_worst_corner and pwd_worst_corner_3sigma in the run above.
+   * - 17
+     - The model bench ran three ngspice runs at once while signoff counts it as one job.
+     - low
+     - model/fit.py runs one simulation at a time.
+     - The bench model (103 s at tt in the run above).

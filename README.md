@@ -2,12 +2,12 @@
 
 weyvcseldrive is a 2.5 Gb/s common-anode VCSEL driver macro on SKY130, designed at transistor level. It takes a 100 mV p-p differential NRZ stream, sinks a switched modulation current of 6 to 8 mA (3 to 4 mA in the low range) from the laser cathode, and adds a programmable DC bias current of 4 to 7 mA. It runs from 1.71 to 1.89 V over -40 to 85 C and has no clock and no logic.
 
-The gain is spread over an optimum-gain cascade of four CML stages of gain sqrt(e), for a total of about e^2 (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). Loads halve and pairs double from stage to stage, so every stage sees the same fan-out. A replica loop holds gm * R of every stage at 1.65 over the corners, and an offset loop holds the stage-4 output average at zero.
+The gain is spread over an optimum-gain cascade of four CML stages of gain sqrt(e), for a total of about e^2 (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). Loads halve and pairs double from stage to stage, so every stage sees the same fan-out. A replica loop holds gm * R of every stage at 1.65 over the corners, and an offset loop with its own error amplifier holds the stage-4 output average at zero.
 
 ## Block diagram
 
 ```
-              +---------------------- vd_ocl (low-pass + gm) <--------+
+              +------ vd_ocl (low-pass, error amplifier, gm) <--------+
               | inject                                          sense |
 INP/INN -> vd_term -> vd_stage1 -> vd_stage2 -> vd_stage3 -> vd_stage4 -> vd_out -> OUTP/OUTN
            50R + VCM    gain 1.65 each, held by vd_gain (NBPRE)              |        50R to VDD each
@@ -30,7 +30,9 @@ IREF -> vd_bias -+- NBREF -> vd_gain, vd_ocl                                 |  
 
 ## Results
 
-The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` of this revision. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other seven blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
+The datasheet for integrating the macro is [doc/datasheet.md](doc/datasheet.md), and the PRBS15 eyes of the model are in [doc/prbs15.md](doc/prbs15.md).
+
+The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` that `.ci/run` made in a fresh clone of commit 7dfbbda, whose circuits, benches and configurations this revision keeps. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other seven blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The two model rows judge the model, fitted from those netlists, against the same transistors. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
 
 | Corner | Process | VDD | Temperature | res, cap |
 |---|---|---|---|---|
@@ -46,49 +48,54 @@ The table below is written by `doc/results.py` from the `spec/values.csv` of the
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | = 0 bits | 0 |  |  |  |  |  | cores extracted | met |
 | function | = 0 bits | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
-| imod_high_min | <= 6 mA | 5.526 | 5.472 | 5.54 | 5.587 | 5.488 |  | cores extracted | met |
-| imod_high_max | >= 8 mA | 8.603 | 8.554 | 8.531 | 8.625 | 8.576 |  | cores extracted | met |
-| imod_low_min | <= 3 mA | 2.775 | 2.748 | 2.787 | 2.813 | 2.756 |  | cores extracted | met |
-| imod_low_max | >= 4 mA | 4.365 | 4.33 | 4.369 | 4.408 | 4.344 |  | cores extracted | met |
-| rise | <= 160 ps | 82.15 | 90.66 | 82.64 | 73.16 | 86.05 |  | cores extracted | met |
-| fall | <= 160 ps | 101.4 | 107.6 | 104.8 | 93.04 | 100.1 |  | cores extracted | met |
-| dj | <= 70 ps | 9.651 | 10.84 | 12.76 | 8.893 | 8.758 |  | cores extracted | met |
-| eye | >= 70 % | 98.44 | 98.38 | 98.08 | 98.65 | 98.64 |  | cores extracted | met |
-| pwd | <= 15 ps |  |  |  |  |  | tt: 2.901 to 11.73, sigma 2.033 | cores extracted | met |
+| imod_high_min | <= 6 mA | 5.504 | 5.457 | 5.512 | 5.555 | 5.469 |  | cores extracted | met |
+| imod_high_max | >= 8 mA | 8.582 | 8.539 | 8.501 | 8.593 | 8.556 |  | cores extracted | met |
+| imod_low_min | <= 3 mA | 2.768 | 2.743 | 2.779 | 2.801 | 2.75 |  | cores extracted | met |
+| imod_low_max | >= 4 mA | 4.356 | 4.324 | 4.359 | 4.395 | 4.335 |  | cores extracted | met |
+| rise | <= 160 ps | 83.88 | 93.08 | 84.58 | 74.36 | 88.35 |  | cores extracted | met |
+| fall | <= 160 ps | 103.3 | 110.1 | 107 | 94.51 | 102.4 |  | cores extracted | met |
+| dj | <= 70 ps | 8.802 | 10.51 | 11.97 | 7.9 | 8.441 |  | cores extracted | met |
+| eye | >= 70 % | 98.46 | 98.36 | 98.09 | 98.73 | 98.51 |  | cores extracted | met |
+| pwd | <= 15 ps |  |  |  |  |  | tt: 6.571 to 10.08, sigma 0.9706 | cores extracted | met |
 | bias_error | <= 6 % | 0.09107 | 0.1412 | 0.2089 | 0.1451 | 0.3211 |  | cores extracted | met |
-| power | <= 85 mW | 65.49 |  |  |  |  |  | cores extracted | met |
-| model_rise | <= 15 % |  |  |  |  |  | | | no value in this run |
-| ocl_phase_margin | >= 60 deg | 96.42 | 94.78 | 98.26 | 98.66 | 94.35 |  | cores extracted | met |
-| gain_phase_margin | >= 60 deg | 81.06 | 75.3 | 89.04 | 85.95 | 72.3 |  | cores extracted | met |
+| power | <= 85 mW | 67.14 |  |  |  |  |  | cores extracted | met |
+| model_rise | <= 15 % | 7.717 |  |  |  |  |  | model, against cores extracted | met |
+| ocl_phase_margin | >= 60 deg | 84.9 | 81.06 | 88.17 | 87.89 | 79.4 |  | cores extracted | met |
+| gain_phase_margin | >= 60 deg | 81.06 | 75.3 | 89.04 | 85.95 | 72.31 |  | cores extracted | met |
 | startup | = 0 bits | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
 | startup_bias | <= 6 % | 0.08846 | 0.1086 | 0.1972 | 0.1283 | 0.3201 |  | cores extracted | met |
-| eye_3g2 | >= 0 % |  | 96.12 | 96.91 |  |  |  | cores extracted | stretch, met |
-| rj | <= 2 ps | 1.151 | 1.307 | 1.091 | 0.9933 | 1.39 |  | cores extracted | stretch, met |
+| eye_3g2 | >= 0 % |  | 95.82 | 96.9 |  |  |  | cores extracted | stretch, met |
+| rj | <= 2 ps | 1.539 | 1.905 | 1.296 | 1.226 | 2.1 |  | cores extracted | stretch, missed |
 | input_balance_pattern16 | >= -2 and <= 2 mV | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 |  | cores extracted | met |
 | input_balance_prbs7 | >= -2 and <= 2 mV | 0.3978 | 0.4194 | 0.3719 | 0.3723 | 0.4197 |  | cores extracted | met |
-| stage_gain | >= 1.5675 and <= 1.7325  | 1.636 | 1.625 | 1.628 | 1.65 | 1.661 |  | cores extracted | met |
-| stage_gain_mismatch | >= 1.5675 and <= 1.7325  |  |  |  |  |  | tt: 1.588 to 1.68, sigma 0.02228 | cores extracted | met |
-| ocl_loop_gain | >= 5  | 8.867 | 11.82 | 6.925 | 6.608 | 12.97 |  | cores extracted | met |
+| stage_gain | >= 1.5675 and <= 1.7325  | 1.633 | 1.622 | 1.624 | 1.646 | 1.657 |  | cores extracted | met |
+| stage_gain_mismatch | >= 1.5675 and <= 1.7325  |  |  |  |  |  | tt: 1.6 to 1.667, sigma 0.02008 | cores extracted | met |
+| ocl_loop_gain | >= 5  | 49.49 | 77.54 | 29.27 | 31.04 | 93.35 |  | cores extracted | met |
+| ocl_corner | <= 1000 kHz | 538.4 | 690.9 | 330.3 | 424.4 | 791.5 |  | cores extracted | met |
+| ocl_corner_mismatch | <= 1000 kHz |  |  |  |  |  | ff_cold: 685 to 894.5, sigma 62.17 | cores extracted | met |
 | startup_gain | >= 1.5675 and <= 1.7325  | 1.585 | 1.584 | 1.586 | 1.581 | 1.585 |  | cores extracted | met |
 | bias_master_overshoot | <= 5 % | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
-| bias_master_settle | <= 300 ns | 151.8 | 178.2 | 168.2 | 134.8 | 165.2 |  | cores extracted | met |
-| input_balance_startup | >= -2 and <= 2 mV | -0.0023 | -0.0022 | -0.0032 | -0.0026 | -0.0025 |  | cores extracted | met |
-| imod_high_min_mismatch | <= 6 mA |  |  |  |  |  | tt: 5.436 to 5.597, sigma 0.04298; ff_hot: 5.489 to 5.655, sigma 0.04374 | cores extracted | met |
-| imod_high_max_mismatch | >= 8 mA |  |  |  |  |  | tt: 8.435 to 8.73, sigma 0.07671; ss_cold: 8.379 to 8.695, sigma 0.08418 | cores extracted | met |
-| imod_low_min_mismatch | <= 3 mA |  |  |  |  |  | tt: 2.731 to 2.814, sigma 0.02024; ff_hot: 2.765 to 2.846, sigma 0.01996 | cores extracted | met |
-| imod_low_max_mismatch | >= 4 mA |  |  |  |  |  | tt: 4.293 to 4.423, sigma 0.03231; ss_cold: 4.253 to 4.398, sigma 0.03635 | cores extracted | met |
-| imod_high_max_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.009076 | cores extracted | met |
-| imod_low_min_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.007418 | cores extracted | met |
-| off_share | <= 1 % | 0.5005 | 0.3934 | 0.8723 | 0.913 | 0.4843 |  | cores extracted | met |
-| pwd_worst_corner | <= 15 ps |  |  |  |  |  | ss_hot: 3.767 to 16.03, sigma 2.685 | cores extracted | missed |
-| bias_error_mismatch | <= 6 % |  |  |  |  |  | tt: 0.08946 to 1.32, sigma 0.3204; ff_cold: 0.05639 to 1.826, sigma 0.4651 | cores extracted | met |
+| bias_master_settle | <= 300 ns | 154.2 | 181.8 | 171.2 | 137.2 | 167.2 |  | cores extracted | met |
+| input_balance_startup | >= -2 and <= 2 mV | -0.0029 | -0.0023 | -0.0031 | -0.0022 | -0.0034 |  | cores extracted | met |
+| imod_high_min_mismatch | <= 6 mA |  |  |  |  |  | tt: 5.45 to 5.59, sigma 0.03758; ff_hot: 5.503 to 5.639, sigma 0.03411 | cores extracted | met |
+| imod_high_max_mismatch | >= 8 mA |  |  |  |  |  | tt: 8.486 to 8.743, sigma 0.06675; ss_cold: 8.434 to 8.717, sigma 0.07625 | cores extracted | met |
+| imod_low_min_mismatch | <= 3 mA |  |  |  |  |  | tt: 2.738 to 2.814, sigma 0.01891; ff_hot: 2.778 to 2.842, sigma 0.01669 | cores extracted | met |
+| imod_low_max_mismatch | >= 4 mA |  |  |  |  |  | tt: 4.309 to 4.428, sigma 0.03016; ss_cold: 4.265 to 4.41, sigma 0.03565 | cores extracted | met |
+| imod_high_max_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.007893 | cores extracted | met |
+| imod_low_min_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.006938 | cores extracted | met |
+| off_share | <= 1 % | 0.504 | 0.3972 | 0.8647 | 0.9067 | 0.4838 |  | cores extracted | met |
+| pwd_worst_corner | <= 15 ps |  |  |  |  |  | ss_hot: 9.122 to 14.77, sigma 1.445 | cores extracted | met |
+| model_imod_high_max | >= 8 mA | 8.582 |  |  |  |  |  | model, against cores extracted | met |
+| pwd_worst_corner_3sigma | <= 15 ps |  |  |  |  |  | ss_hot, 3sigma of 30 samples: 7.479; ss_hot, 3sigma of 30 samples: 16.3 | cores extracted | missed |
+| bias_error_mismatch | <= 6 % |  |  |  |  |  | tt: 0.09291 to 1.753, sigma 0.4405; ff_cold: 0.07172 to 1.958, sigma 0.5247 | cores extracted | met |
 
 <!-- end of results table -->
 
 The crossings of the ranges that the five corners leave out are in [doc/crossings.md](doc/crossings.md), from `make crossings`.
 
 Figures that the rows do not hold:
-- The pad capacitance of the drawn vd_out at 1 GHz is 242 to 287 fF with its side of the pair on and 227 to 267 fF with it off over the five corners, above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap`, extracted). Most of it is the back-termination resistors, which must be 90 um wide for their current density. Rise and fall still meet their rows.
+- The pad capacitance of the drawn vd_out at 1 GHz is 231 to 273 fF with its side of the pair on and 224 to 265 fF with it off over the five corners, above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap`, extracted). Most of it is the back-termination resistors, which must be 90 um wide for their current density. Rise and fall still meet their rows.
+- The random-jitter estimate (stretch row rj) reads 1.2 to 2.1 ps, over its 2 ps at ff_cold, against 1.0 to 1.4 ps before the offset loop had its error amplifier. The estimate integrates the output noise of .noise, and the amplifier and the 950 kohm filter resistors add noise below the loop's crossover (0.33 to 0.79 MHz), which a receiver would see as slow wander rather than edge jitter. The row is printed and does not gate.
 - Stage 4 is a limiting stage with its own load ratio, so its small-signal bandwidth (2.7 to 4.2 GHz drawn, `signoff run signoff/vd_stage4.toml`) is under the 4.5 GHz budget of a linear stage. Its row is the off-side share of the output pair that it drives.
 
 The drawn cores are signed off in their own configurations, signoff/vd_stage4.toml and signoff/vd_out.toml (kind analog: Magic and KLayout DRC, netgen LVS and one row on the block alone, with the planted missing contact caught by LVS).
@@ -98,6 +105,16 @@ The drawn cores are signed off in their own configurations, signoff/vd_stage4.to
 ![Eye of the 16-bit pattern at tt](doc/eye_pattern16_tt.png)
 
 The eye above is the laser current of the 16-bit pattern at tt, from `make eye` (vd_stage4 and vd_out extracted).
+
+## Planted faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy, whose first lines say that it is a deliberate test bug. In the run of the results table every one was caught:
+
+| Fault | Slip | Caught by | Figure in the faulty copy |
+|---|---|---|---|
+| range_base_imod, range_base_model | the range switch of the high-range base segment gated by VSS, in the schematic and the layout alike | rows imod_high_max and model_imod_high_max | imod_high_max 5.89 to 5.97 mA over the corners, the fitted model current 5.93 mA at tt |
+| bias2_half_width | the BIAS2 segment mirror at half width | row bias_error | 14.0 to 14.6% |
+| output_contact (signoff/vd_out.toml) | one licon column of an OUTP drain strip of the output pair left out | LVS | no match |
 
 ## Behavioural model
 
@@ -120,7 +137,17 @@ The bench `model` (`python3 -m model.fit`, a command bench of the main configura
 | imod ends, ibias_min, ibias_max | the imod and ibias decks run on the same netlist; the bias line is a least-squares fit over the eight codes |
 | iquiet, vcm_ratio | the driver's operating point |
 
-The bench then runs the 16-bit pattern on the model and on the transistors and prints rise_error_pct for the row model_rise, with the fall, amplitude and DJ errors beside it. The model has no offset or gain loop, no noise and no mismatch, and its edges are symmetric, so its rise and fall both sit between those of the transistors, and it shows almost none of their PWD, which is most of their DJ. It is for the records that are too long for the transistors, such as the PRBS15 eyes.
+The bench then runs the 16-bit pattern on the model and on the transistors and prints rise_error_pct for the row model_rise, with the fall, amplitude and DJ errors beside it. In the run of the results table, at tt:
+
+| Figure | Transistors, cores extracted | Model | Error |
+|---|---|---|---|
+| rise, 20 to 80% | 83.9 ps | 90.4 ps | 7.7% (row model_rise, at most 15%) |
+| fall, 80 to 20% | 103.3 ps | 90.4 ps | 12.5% |
+| laser current swing | 4.27 mA | 4.10 mA | 4.1% |
+| DJ | 8.7 ps | 1.7 ps | -7.0 ps |
+| PWD | 8.3 ps | 0.0 ps | |
+
+The row model_imod_high_max holds the fitted high-range current at MOD = 7 (8.58 mA) to the specification's 8 mA, so that the planted RANGE fault, which takes the base segment out of the high range, is caught in the model as well as in imod. The model has no offset or gain loop, no noise and no mismatch, and its edges are symmetric, so its rise and fall both sit between those of the transistors, and it shows almost none of their PWD, which is most of their DJ. It is for the records that are too long for the transistors, such as the PRBS15 eyes.
 
 ## Using it
 
@@ -133,7 +160,7 @@ make eye     # the driver at tt: prints the 16-bit pattern figures and writes do
 make test    # the gm/ID sweep, the sizing report and the tests (the command that CI runs)
 ```
 
-Other targets: `make gmid` writes the gm/ID tables to build/gmid, `make sizing` prints every block's sizes, `make stimulus` rewrites the data sources in benches/stimulus, `make layout` draws vd_stage4 and vd_out into build/gds, `make signoff` runs the whole sign-off, and `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites doc/crossings.md (outside CI). CI runs `.ci/run`, which installs what it needs, calls `make test` and `make layout`, and runs `signoff run` on every configuration in signoff/.
+Other targets: `make gmid` writes the gm/ID tables to build/gmid, `make sizing` prints every block's sizes, `make stimulus` rewrites the data sources in benches/stimulus, `make layout` draws vd_stage4 and vd_out into build/gds, `make model` compiles the Verilog-A model, `make signoff` runs the whole sign-off, and three targets stay outside CI: `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites doc/crossings.md, `make prbs15` fits the model at tt, ss_hot and ss_cold and runs its PRBS15 eyes into doc/prbs15.md, and `make datasheet` runs the MOD sweep and rewrites the table and plots of doc/datasheet.md from the last whole sign-off run (SIGNOFF_RUN, build/signoff/weyvcseldrive by default). CI runs `.ci/run`, which installs what it needs, calls `make test`, `make model` and `make layout`, and runs `signoff run` on every configuration in signoff/.
 
 ## Layout of the repository
 
@@ -148,4 +175,5 @@ Other targets: `make gmid` writes the gm/ID tables to build/gmid, `make sizing` 
 | crossings/ | the crossing corners and the report script of `make crossings` |
 | signoff/ | the main configuration, the two drawn-core configurations, the locked limits and corners, and the pending list |
 | tests/ | pytest cases and planted faults |
-| doc/ | the design review table, design notes and plots |
+| datasheet/ | the side configuration of the MOD sweep for the datasheet |
+| doc/ | the datasheet, the PRBS15 and crossing reports, the design review table, design notes and plots |

@@ -54,7 +54,7 @@ Only the typical input swing, source and load above were simulated. The corners 
 | ff_hot | ff | 1.89 V | 85 C | low, low |
 | ff_cold | ff | 1.89 V | -40 C | high, high |
 
-While OUTP sinks the modulation current, its pad sits at VDD - 25 ohm * (IMOD + IBIAS), because the laser and the back-termination are in parallel. That is 1.32 V at 1.71 V with 8.6 mA of modulation and 7 mA of bias. The drawn output stage loads each pad with 242 to 287 fF while its side of the pair is on and 227 to 267 fF while it is off, at 1 GHz over the five corners (`signoff sim signoff/vd_out.toml pad_cap`, extracted vd_out). That is above the 200 fF that the output-stage budget allows (weyvcseldrive architecture, section Blocks), and the rise and fall rows still hold with it.
+While OUTP sinks the modulation current, its pad sits at VDD - 25 ohm * (IMOD + IBIAS), because the laser and the back-termination are in parallel. That is 1.32 V at 1.71 V with 8.6 mA of modulation and 7 mA of bias. The drawn output stage loads each pad with 231 to 273 fF while its side of the pair is on and 224 to 265 fF while it is off, at 1 GHz over the five corners (`signoff sim signoff/vd_out.toml pad_cap`, extracted vd_out). That is above the 200 fF that the output-stage budget allows (weyvcseldrive architecture, section Blocks), and the rise and fall rows still hold with it.
 
 ## Electrical characteristics
 
@@ -74,51 +74,49 @@ The mismatch column gives the 30 fixed-seed samples at the corners that each row
 
 <!-- electrical characteristics: written by doc/datasheet.py from build/signoff/weyvcseldrive/spec and the MOD sweep; do not edit by hand -->
 
-Run: `signoff run signoff/weyvcseldrive.toml`. vd_stage4 and vd_out are simulated from their extraction and the other blocks as schematics (extracted cores) in every transistor line. Min and Max are taken over the corners tt, ss_cold, ss_hot, ff_hot, ff_cold, and Typ is the tt value. – marks a place that the line's run does not cover. The laser current swing, the bias current, the pulse-width distortion at the corners and the supply power away from tt are read from the bench logs of the same run. No row holds them, so they are not judged.
+Run: `signoff run signoff/weyvcseldrive.toml`, made by .ci/run in a fresh clone of commit 7dfbbda, the run of the README's results table. vd_stage4 and vd_out are simulated from their extraction and the other blocks as schematics (extracted cores) in every transistor line. Min and Max are taken over the corners tt, ss_cold, ss_hot, ff_hot, ff_cold, and Typ is the tt value. – marks a place that the line's run does not cover. The laser current swing, the bias current, the pulse-width distortion at the corners and the supply power away from tt are read from the bench logs of the same run. No row holds them, so they are not judged.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | 30 mismatch samples | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
 | Bit errors | 16-bit pattern, 2.5 Gb/s, 100 mV p-p input | 0 | 0 | 0 | bits | – | = 0 bits | met |
 | Bit errors after power-up | 1 us supply and IREF ramp from 0 V, then the 16-bit pattern | 0 | 0 | 0 | bits | – | = 0 bits | met |
-| Modulation current | RANGE = 1, MOD = 0 | 5.472 | 5.526 | 5.587 | mA | tt: 5.436 to 5.597, sigma 0.04372; ff_hot: 5.489 to 5.655, sigma 0.04449 | <= 6 mA | met |
-| Modulation current | RANGE = 1, MOD = 7 | 8.531 | 8.603 | 8.625 | mA | tt: 8.435 to 8.73, sigma 0.07802; ss_cold: 8.379 to 8.695, sigma 0.08562; tt, sigma/mean of 30 samples: 0.009076 | >= 8 mA | met |
-| Modulation current | RANGE = 0, MOD = 0 | 2.748 | 2.775 | 2.813 | mA | tt: 2.731 to 2.814, sigma 0.02059; ff_hot: 2.765 to 2.846, sigma 0.0203; tt, sigma/mean of 30 samples: 0.007418 | <= 3 mA | met |
-| Modulation current | RANGE = 0, MOD = 7 | 4.33 | 4.365 | 4.408 | mA | tt: 4.293 to 4.423, sigma 0.03286; ss_cold: 4.253 to 4.398, sigma 0.03697 | >= 4 mA | met |
-| Tail share left in the off side of the output pair | RANGE = 1, MOD = 7 | 0.3934 | 0.5005 | 0.913 | % | – | <= 1 % | met |
-| Laser current swing, one minus zero | 16-bit pattern, RANGE = 1, MOD = 7, BIAS = 7 | 3.968 | 4.28 | 4.465 | mA | – | none | no row |
+| Modulation current | RANGE = 1, MOD = 0 | 5.457 | 5.504 | 5.555 | mA | tt: 5.45 to 5.59, sigma 0.03823; ff_hot: 5.503 to 5.639, sigma 0.03469 | <= 6 mA | met |
+| Modulation current | RANGE = 1, MOD = 7 | 8.501 | 8.582 | 8.593 | mA | tt: 8.486 to 8.743, sigma 0.06789; ss_cold: 8.434 to 8.717, sigma 0.07755; tt, sigma/mean of 30 samples: 0.007893 | >= 8 mA | met |
+| Modulation current | RANGE = 0, MOD = 0 | 2.743 | 2.768 | 2.801 | mA | tt: 2.738 to 2.814, sigma 0.01924; ff_hot: 2.778 to 2.842, sigma 0.01697; tt, sigma/mean of 30 samples: 0.006938 | <= 3 mA | met |
+| Modulation current | RANGE = 0, MOD = 7 | 4.324 | 4.356 | 4.395 | mA | tt: 4.309 to 4.428, sigma 0.03067; ss_cold: 4.265 to 4.41, sigma 0.03626 | >= 4 mA | met |
+| Tail share left in the off side of the output pair | RANGE = 1, MOD = 7 | 0.3972 | 0.504 | 0.9067 | % | – | <= 1 % | met |
+| Laser current swing, one minus zero | 16-bit pattern, RANGE = 1, MOD = 7, BIAS = 7 | 3.955 | 4.27 | 4.455 | mA | – | none | no row |
 | Bias current | BIAS = 0 | 3.991 | 3.999 | 4.006 | mA | – | none | no row |
 | Bias current | BIAS = 7 | 6.978 | 6.994 | 7.007 | mA | – | none | no row |
-| Bias current error, worst of the eight codes | untrimmed, against 4.0 + k * 3/7 mA | 0.09107 | 0.09107 | 0.3211 | % | tt: 0.08946 to 1.32, sigma 0.3258; ff_cold: 0.05639 to 1.826, sigma 0.4731 | <= 6 % | met |
+| Bias current error, worst of the eight codes | untrimmed, against 4.0 + k * 3/7 mA | 0.09107 | 0.09107 | 0.3211 | % | tt: 0.09291 to 1.753, sigma 0.448; ff_cold: 0.07172 to 1.958, sigma 0.5337 | <= 6 % | met |
 | Bias current error after power-up | after the supply and IREF ramp | 0.08846 | 0.08846 | 0.3201 | % | – | <= 6 % | met |
-| Bias settling to 1% | 10% step of IREF | 134.8 | 151.8 | 178.2 | ns | – | <= 300 ns | met |
+| Bias settling to 1% | 10% step of IREF | 137.2 | 154.2 | 181.8 | ns | – | <= 300 ns | met |
 | Bias overshoot | 10% step of IREF, share of the step | 0 | 0 | 0 | % | – | <= 5 % | met |
-| Laser current rise time, 20 to 80% | 16-bit pattern, RANGE = 1, MOD = 7 | 73.16 | 82.15 | 90.66 | ps | – | <= 160 ps | met |
-| Laser current fall time, 80 to 20% | 16-bit pattern, RANGE = 1, MOD = 7 | 93.04 | 101.4 | 107.6 | ps | – | <= 160 ps | met |
-| Pulse-width distortion | 16-bit pattern, RANGE = 1, MOD = 7 | 7.679 | 8.361 | 11.57 | ps | tt: 2.901 to 11.73, sigma 2.067; ss_hot: 3.767 to 16.03, sigma 2.731 | <= 15 ps | missed (pwd_worst_corner); pwd_worst_corner_3sigma not in this run |
-| Deterministic jitter, p-p | PRBS7, 2.5 Gb/s, 100 mV p-p input | 8.758 | 9.651 | 12.76 | ps | – | <= 70 ps | met |
-| Vertical eye opening | PRBS7, 2.5 Gb/s, share of the one-zero difference | 98.08 | 98.44 | 98.65 | % | – | >= 70 % | met |
-| Vertical eye opening | PRBS7, 3.2 Gb/s | 96.12 | – | 96.91 | % | – | >= 0 % at ss_cold, ss_hot | stretch, met |
-| Random jitter, rms | estimate from .noise at the crossing and the edge slope | 0.9933 | 1.151 | 1.39 | ps | – | <= 2 ps | stretch, met |
-| Supply power | RANGE = 1, MOD = 7, BIAS = 7, terminations included | 52.87 | 65.49 | 86.51 | mW | – | <= 85 mW at tt | met |
-| Offset-loop phase margin | – | 94.35 | 96.42 | 98.66 | deg | – | >= 60 deg | met |
-| Gain-loop phase margin | – | 72.3 | 81.06 | 89.04 | deg | – | >= 60 deg | met |
-| Stage gain, stages 1 to 3 | geometric mean at 100 MHz | 1.625 | 1.636 | 1.661 | V/V | tt: 1.588 to 1.68, sigma 0.02266 | >= 1.5675 and <= 1.7325 V/V | met |
-| Model rise-time error | 16-bit pattern, model against the extracted cores | – | – | – | % | – | <= 15 % at tt | model_rise not in this run |
+| Laser current rise time, 20 to 80% | 16-bit pattern, RANGE = 1, MOD = 7 | 74.36 | 83.88 | 93.08 | ps | – | <= 160 ps | met |
+| Laser current fall time, 80 to 20% | 16-bit pattern, RANGE = 1, MOD = 7 | 94.51 | 103.3 | 110.1 | ps | – | <= 160 ps | met |
+| Pulse-width distortion | 16-bit pattern, RANGE = 1, MOD = 7 | 7.643 | 8.34 | 11.58 | ps | tt: 6.571 to 10.08, sigma 0.9872; ss_hot: 9.122 to 14.77, sigma 1.47; ss_hot, 3sigma of 30 samples: 7.479 to 16.3 | <= 15 ps | missed (pwd_worst_corner_3sigma) |
+| Deterministic jitter, p-p | PRBS7, 2.5 Gb/s, 100 mV p-p input | 7.9 | 8.802 | 11.97 | ps | – | <= 70 ps | met |
+| Vertical eye opening | PRBS7, 2.5 Gb/s, share of the one-zero difference | 98.09 | 98.46 | 98.73 | % | – | >= 70 % | met |
+| Vertical eye opening | PRBS7, 3.2 Gb/s | 95.82 | – | 96.9 | % | – | >= 0 % at ss_cold, ss_hot | stretch, met |
+| Random jitter, rms | estimate from .noise at the crossing and the edge slope | 1.226 | 1.539 | 2.1 | ps | – | <= 2 ps | stretch, missed (rj) |
+| Supply power | RANGE = 1, MOD = 7, BIAS = 7, terminations included | 54.43 | 67.14 | 88.23 | mW | – | <= 85 mW at tt | met |
+| Offset-loop phase margin | – | 79.4 | 84.9 | 88.17 | deg | – | >= 60 deg | met |
+| Gain-loop phase margin | – | 72.31 | 81.06 | 89.04 | deg | – | >= 60 deg | met |
+| Stage gain, stages 1 to 3 | geometric mean at 100 MHz | 1.622 | 1.633 | 1.657 | V/V | tt: 1.6 to 1.667, sigma 0.02042 | >= 1.5675 and <= 1.7325 V/V | met |
+| Model rise-time error | 16-bit pattern, model against the extracted cores | – | 7.717 | – | % | – | <= 15 % at tt | met |
+| Model fall-time error | 16-bit pattern, model against the extracted cores | – | 12.53 | – | % | – | none | no row |
+| Model amplitude error | 16-bit pattern, model against the extracted cores | – | 4.061 | – | % | – | none | no row |
 
 The smallest PRBS7 eye of the run is at ss_hot.
 
-Missed in this run: pwd_worst_corner.
-
-pwd_worst_corner_3sigma has no value in this run, because it stands in the pending list.
-
-model_rise has no value in this run, because the run has no bench for it.
+Missed in this run: pwd_worst_corner_3sigma, rj.
 
 MOD sweep: `signoff sim datasheet/datasheet.toml imod_codes --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 --out build/datasheet`, extracted cores, nominal devices only. Min and Max are the smallest and largest single step over the corners, and Typ the mean step at tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Modulation current step, one MOD code | RANGE = 1 | 0.4109 | 0.4395 | 0.4481 | mA |
-| Modulation current step, one MOD code | RANGE = 0 | 0.2236 | 0.2271 | 0.2298 | mA |
+| Modulation current step, one MOD code | RANGE = 1 | 0.4113 | 0.4398 | 0.4475 | mA |
+| Modulation current step, one MOD code | RANGE = 0 | 0.2236 | 0.2269 | 0.2294 | mA |
 
 The current rises with every code at every corner.
 
@@ -126,8 +124,9 @@ The current rises with every code at every corner.
 
 ### Figures not met
 
-- Pulse-width distortion at ss_hot over the mismatch run. The specification's row over the 30 samples at tt holds. At ss_hot every one of the 30 samples stays within 15 ps (10.2 to 14.4 ps), but the project's row on their mean plus three sigma gives 15.3 ps against 15 ps (`signoff sim signoff/weyvcseldrive.toml pattern16 --corner ss_hot --samples 30`, extracted cores). What is left is the systematic part of the output stage, which is largest at ss_hot (the Max of the table line).
+- Pulse-width distortion at ss_hot over the mismatch run. The specification's row over the 30 samples at tt holds. At ss_hot every one of the 30 samples stays within 15 ps (9.1 to 14.8 ps), but the project's row on their mean plus three sigma gives 16.3 ps against 15 ps (the sign-off run of the table, extracted cores). What is left is the systematic part of the output stage, which is largest at ss_hot (the Max of the table line).
 - The specification sets the 85 mW of supply power at typical only, where it holds. At ff_hot the macro draws more than 85 mW (the Max of the table line).
+- The random-jitter estimate, a stretch row, reaches 2.1 ps at ff_cold against 2 ps. The error amplifier of the offset loop and its 950 kohm filter resistors add noise below the loop's crossover (at most 0.79 MHz), which the estimate counts in full.
 
 ## Typical characteristics
 
@@ -150,6 +149,16 @@ Rise and fall time of the laser current on the 16-bit pattern at every corner, f
 ![PRBS15 eye of the model at tt](prbs15_eye_tt_2g5.png)
 
 PRBS15 eye at tt and 2.5 Gb/s from the Verilog-A model (model, not transistors). The run that makes it is given with the plot in [PRBS15 eyes](prbs15.md). PRBS15 is too long for a transistor run in CI, so its run lengths are covered by the model only.
+
+## Layout
+
+vd_stage4 and vd_out are drawn by layout/cores.py (`make layout`), clean in Magic DRC and matched by netgen LVS in their own sign-off configurations, and every transistor line above simulates their Magic extraction. The pairs are common-centroid with dummies, the tail segments are interdigitated and each core sits in its own substrate guard ring. The other blocks are schematics with estimated wire loads.
+
+![vd_out layout](layout_vd_out.png) ![vd_stage4 layout](layout_vd_stage4.png)
+
+## Behavioural model
+
+model/weyvcseldrive.va has the same pins as the macro and is compiled with OpenVAF (`make model`). Its card is fitted at each corner from block runs by the bench `model` of the sign-off configuration, as the README describes. It holds the four stages with their gains, limits and poles, the output pair behind its own pole, the pads, and the modulation and bias currents against RANGE, MOD, BIAS and IREF. It has no offset or gain loop, no noise, no mismatch and no difference between rise and fall, so it shows almost none of the pulse-width distortion of the transistors. The model lines of the table compare it with the transistors on the 16-bit pattern at tt.
 
 ## Application
 

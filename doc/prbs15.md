@@ -16,10 +16,10 @@ Every figure in this table comes from the behavioural model, not from the transi
 
 | Case | Corner | VDD (V) | Temperature (C) | Rate (Gb/s) | DJ (ps p-p) | Vertical eye (% of amplitude) | Bit errors | Amplitude (mA) | Mean pin differential (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_2g5 | tt | 1.8 | 27 | 2.5 | 3.4 | 98.0 | 0 | 4.11 | 0.15 |
-| ss_hot_2g5 | ss_hot | 1.71 | 85 | 2.5 | 3.1 | 98.1 | 0 | 3.81 | 0.15 |
-| ss_cold_3g2 | ss_cold | 1.71 | -40 | 3.2 | 10.0 | 93.3 | 0 | 4.14 | 0.14 |
-| ss_hot_3g2 | ss_hot | 1.71 | 85 | 3.2 | 5.7 | 95.4 | 0 | 3.75 | 0.14 |
+| tt_2g5 | tt | 1.8 | 27 | 2.5 | 3.5 | 98.0 | 0 | 4.10 | 0.15 |
+| ss_hot_2g5 | ss_hot | 1.71 | 85 | 2.5 | 3.1 | 98.1 | 0 | 3.80 | 0.15 |
+| ss_cold_3g2 | ss_cold | 1.71 | -40 | 3.2 | 10.4 | 93.3 | 0 | 4.13 | 0.14 |
+| ss_hot_3g2 | ss_hot | 1.71 | 85 | 3.2 | 5.7 | 95.5 | 0 | 3.74 | 0.14 |
 
 The 2.5 Gb/s cases are the nominal rate at tt and at ss_hot, where the transistors show the largest DJ and the smallest eye. The 3.2 Gb/s cases show the margin above the nominal rate at the slow corners. The vertical eye is the opening within 5% of a UI around the eye centre, as a share of the modulation amplitude.
 
@@ -34,9 +34,9 @@ The model holds the input termination, the four limiting stages with their gains
 
 | Corner | Rise (ps) | Fall (ps) | DJ (ps p-p) | PWD (ps) |
 |---|---|---|---|---|
-| tt | 83.7 / 89.9 | 103.1 / 89.9 | 8.6 / 1.6 | 8.3 / 0.0 |
-| ss_cold | 92.8 / 99.2 | 109.8 / 99.2 | 10.3 / 3.3 | 9.6 / 0.0 |
-| ss_hot | 84.4 / 89.5 | 106.7 / 89.5 | 11.8 / 1.4 | 11.6 / 0.0 |
+| tt | 83.9 / 90.4 | 103.3 / 90.4 | 8.7 / 1.7 | 8.3 / 0.0 |
+| ss_cold | 93.1 / 99.3 | 110.1 / 99.3 | 10.4 / 3.4 | 9.6 / 0.0 |
+| ss_hot | 84.6 / 89.4 | 107.0 / 89.4 | 11.8 / 1.4 | 11.6 / 0.0 |
 
 Most of the transistors' DJ is this pulse-width distortion, and it does not depend on the pattern. The PRBS15 DJ of the transistors is therefore likely to be near the model's figure plus the transistors' PWD, before the offset loop is counted.
 
