@@ -192,20 +192,23 @@ xstage inp inn outp outn nbpre vdd 0 vd_stage{stage}
     return sweep_points(text, f"stage {stage}")
 
 
+# RANGE = 1, MOD = 7 and BIAS = 7, as in the pattern run
+STATIC_PINS = """vdd vdd 0 {vdd}
+iref vdd iref 100u
+vrange range 0 {vdd}
+vmod2 mod2 0 {vdd}
+vmod1 mod1 0 {vdd}
+vmod0 mod0 0 {vdd}
+vbias2 bias2 0 {vdd}
+vbias1 bias1 0 {vdd}
+vbias0 bias0 0 {vdd}
+"""
+
+
 def pair_sweep(runner, point):
     """DC transfer of vd_out from the stage-4 difference to the OUTP pad current, pads forced."""
     common = (point["xdut.s4p"] + point["xdut.s4n"]) / 2
-    # RANGE = 1, MOD = 7 and BIAS = 7, as in the pattern run
-    body = f"""vdd vdd 0 {{vdd}}
-iref vdd iref 100u
-vrange range 0 {{vdd}}
-vmod2 mod2 0 {{vdd}}
-vmod1 mod1 0 {{vdd}}
-vmod0 mod0 0 {{vdd}}
-vbias2 bias2 0 {{vdd}}
-vbias1 bias1 0 {{vdd}}
-vbias0 bias0 0 {{vdd}}
-vpadp outp 0 {point['outp']:.9g}
+    body = f"""{STATIC_PINS}vpadp outp 0 {point['outp']:.9g}
 vpadn outn 0 {point['outp']:.9g}
 vibias ibias 0 {point['outp']:.9g}
 vinp s4p 0 {common:.9g}
@@ -249,16 +252,7 @@ def edge_run(runner, point, time, difference):
         values = " ".join(f"{time[k]:.6g} {common + sign * difference[k] / 2:.6g}" for k in picks)
         return f"{name} {node} 0 pwl({values})"
 
-    body = f"""vdd vdd 0 {{vdd}}
-iref vdd iref 100u
-vrange range 0 {{vdd}}
-vmod2 mod2 0 {{vdd}}
-vmod1 mod1 0 {{vdd}}
-vmod0 mod0 0 {{vdd}}
-vbias2 bias2 0 {{vdd}}
-vbias1 bias1 0 {{vdd}}
-vbias0 bias0 0 {{vdd}}
-vnbpre nbpre 0 {point['xdut.nbpre']:.9g}
+    body = f"""{STATIC_PINS}vnbpre nbpre 0 {point['xdut.nbpre']:.9g}
 {source("vinp", "s3p", 1)}
 {source("vinn", "s3n", -1)}
 vpadp outp 0 {point['outp']:.9g}
