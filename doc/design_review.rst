@@ -162,8 +162,12 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
      - The error amplifier's output pole (30 kohm and 1 pF, about 5.3 MHz) sat 5.8 times above
        the crossover, and the data path peaked by 15% near 2.8 MHz at ff_cold.
      - low
-     - The larger filter lowers the crossover by 13%. The peak was not simulated again.
-     - Not covered by a row. The phase margin rows (79.4 deg worst) do not show the peak.
+     - The larger filter lowers the crossover by 13%, and the peak falls to 13.6% at 2.6 MHz.
+       Stage 4 limits, so the peak moves the drive of the output pair only below its limiting
+       level, and no row is affected.
+     - Not covered by a row. The phase margin rows (79.4 deg worst) do not show the peak. The
+       13.6% is the stage-4 over pin response of the loops deck at ff_cold with both loops
+       closed, from 1 kHz to 1 GHz, with the 950 kohm filter.
    * - 15
      - The error amplifier runs at 16.1 to 19.0 uA in its tail, not the 20 uA of its comments,
        for a gain near 5.4 rather than 6.
