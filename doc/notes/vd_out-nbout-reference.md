@@ -35,3 +35,5 @@ The ends at `--samples 0`:
 | low_max_ma | 4.369 | 4.333 | 4.377 | 4.420 | 4.341 |
 
 The tightest ends are high_min and low_min at ff_hot and high_max and low_max at ss_cold. With 3 sigma at 0.9 % each keeps about 3 % to its limit. The first 8 samples at ff_hot gave 0.94 to 1.00 % sigma, with high_min at most 5.690 mA and low_min at most 2.856 mA.
+
+The copy and the reference were later doubled, to 64 master fingers and eight tail fingers at 914.3 uA, to bring the imod sigma further under its 1% row (imod-sigma-reference).
