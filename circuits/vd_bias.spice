@@ -45,7 +45,7 @@ xdiode_nbref2 nbref nbref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45
 * reference diode of vd_out. Every device here is large, so the path adds little to the master's
 * own mismatch, and the ratio into the tail is then set inside vd_out alone.
 xcascode_out pout iref drain_out vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 nf=64 ad=13.92 as=14.36 pd=114.6 ps=118.1  ; DAC cascode density
-xmirror_out drain_out nbias source_out vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=64 ad=27.84 as=28.71 pd=210.6 ps=217.2  ; 64 master fingers, 914.3 uA; 32 left 0.6% of imod sigma here
+xmirror_out drain_out nbias source_out vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=64 ad=27.84 as=28.71 pd=210.6 ps=217.2  ; 64 master fingers, 914.3 uA, twice the area of the first copy for the imod sigma
 xswitch_out source_out vdd vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=64 ad=13.92 as=14.36 pd=114.6 ps=118.1  ; always on, DAC switch density
 xpmos_out_diode pout pout vdd vdd sky130_fd_pr__pfet_01v8 w=2560 l=1 nf=128 ad=371.2 as=377 pd=2597 ps=2638  ; large for matching, 1 um long for the headroom of xcascode_out at ss_cold
 xpmos_out nbout pout vdd vdd sky130_fd_pr__pfet_01v8 w=2560 l=1 nf=128 ad=371.2 as=377 pd=2597 ps=2638  ; 1:1

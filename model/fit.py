@@ -22,7 +22,7 @@ set numdgt=10
 set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
-PATTERN_SETTING = ".param range=1 mod=7 bias=7"
+PATTERN_SETTING = ".param range=1 mod=7 bias=7"  # as in benches/pattern16.sp
 STAGES = 4
 FREQUENCY_GAIN = 100e6  # in band, where the offset loop has long let go
 FREQUENCY_PAD = 1e9
@@ -34,7 +34,6 @@ SWEEP_POINTS = 41
 FAR_END = 50.0  # laser and far-end loads of benches/board.inc
 PACKAGE = 1e-12
 DIVIDER = 18e3  # five 3.6 kohm units in vd_term
-IREF = 100e-6
 
 
 class FitError(Exception):
@@ -91,12 +90,9 @@ def printed(text, name, where):
     return value
 
 
-def bench_body(bench, setting=None):
+def bench_body(bench):
     with open(os.path.join(ROOT, "benches", bench)) as handle:
-        lines = handle.read().splitlines()[1:]
-    if setting is not None:
-        lines = [setting if line.startswith(".param range=") else line for line in lines]
-    return "\n".join(lines)
+        return "\n".join(handle.read().splitlines()[1:])
 
 
 # BLOCK RUNS
@@ -457,24 +453,20 @@ def card(parameters, corner):
     return "\n".join(lines) + "\n"
 
 
-def model_body(osdi, card_path):
-    return f"""{PATTERN_SETTING}
-.param vdd={{vdd}}
-.include {card_path}
-.include benches/stimulus/pattern16.inc
-.include benches/board.inc
-ndut inp inn outp outn outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 vdmodel
-
-.control
-pre_osdi {osdi}
-save i(vlaser) i(vdd) v(vdd) v(inp) v(inn)
-tran 1p 14.8n 0 2p
-let ilaser = i(vlaser)
-let vdiff = v(inp) - v(inn)
-let psupply = -i(vdd) * v(vdd)
-wrdata wave.txt ilaser vdiff psupply
-.endc
-.end"""
+def model_body(osdi, card_path, vdd):
+    """The pattern16 bench with the model in place of the driver, so both sides run one deck."""
+    swaps = {
+        ".include circuits/weyvcseldrive.spice": f".param vdd={vdd}\n.include {card_path}",
+        "xdut ": "ndut inp inn outp outn outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 vdmodel",
+        ".control": f".control\npre_osdi {osdi}",
+    }
+    lines = bench_body("pattern16.sp").splitlines()
+    for start, replacement in swaps.items():
+        found = [index for index, line in enumerate(lines) if line.startswith(start)]
+        if len(found) != 1:
+            raise FitError(f"benches/pattern16.sp has {len(found)} lines starting {start!r}, expected one")
+        lines[found[0]] = replacement
+    return "\n".join(lines)
 
 
 def main(argv=None):
@@ -504,7 +496,7 @@ def main(argv=None):
             handle.write(card(parameters, corner))
 
         # The model deck needs no kit models, only the supply value of the corner.
-        model = pattern_run(runner, "model", model_body(osdi, card_path).replace("{vdd}", vdd), models=False)
+        model = pattern_run(runner, "model", model_body(osdi, card_path, vdd), models=False)
     except (FitError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
