@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIG := signoff/weyvcseldrive.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gmid sizing stimulus test eye model signoff crossings prbs15 datasheet clean
+.PHONY: setup gmid sizing stimulus test eye model signoff crossings resistance prbs15 datasheet clean
 
 setup: $(VENV)/.done
 
@@ -54,6 +54,21 @@ crossings: layout
 		--out build/crossings > build/crossings.log 2>&1
 	python3 crossings/report.py --values build/crossings/spec/values.csv --log build/crossings.log \
 		--command "make crossings (signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0)"
+
+# The drawn cores extracted with wire resistance against capacitance only, DC figures, outside CI; writes doc/resistance.md.
+RESISTANCE_CORNERS := tt,ss_cold,ss_hot
+RESISTANCE_C := signoff sim build/resistance/c.toml tail_dc --corner $(RESISTANCE_CORNERS) --samples 0 -j 3 --out build/resistance/c
+RESISTANCE_RC := signoff sim build/resistance/rc.toml tail_dc --corner $(RESISTANCE_CORNERS) --samples 0 -j 3 --out build/resistance/rc
+resistance: layout
+	python3 resistance/config.py --out build/resistance
+	signoff validate build/resistance/c.toml
+	signoff validate build/resistance/rc.toml
+	rm -rf build/resistance/c build/resistance/rc
+	-$(RESISTANCE_C) > build/resistance/c.log 2>&1
+	-$(RESISTANCE_RC) > build/resistance/rc.log 2>&1
+	python3 resistance/report.py --c build/resistance/c --rc build/resistance/rc --corners $(RESISTANCE_CORNERS) \
+		--c-log build/resistance/c.log --rc-log build/resistance/rc.log \
+		--command "make resistance" --command "$(RESISTANCE_C)" --command "$(RESISTANCE_RC)"
 
 # PRBS15 eyes of the fitted model, outside CI; writes doc/prbs15.md and doc/prbs15_eye_*.png.
 PRBS15_FIT := build/prbs15/fit/spec/model

@@ -24,7 +24,7 @@ xdut inp inn outp outn ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 w
 
 .control
 set num_threads=1
-save i(vpadp) i(vpadn) v(inp) v(inn)
+save i(vpadp) i(vpadn) v(inp) v(inn) v(iref) v(xdut.nbpre) v(xdut.nbout)
 set pin_worst = 0
 set ranges = ( 1 1 0 0 1 )
 set mods = ( 0 7 0 7 7 )
@@ -59,6 +59,27 @@ foreach setting high_min high_max low_min low_max off_share
   end
   if one_p > 1e90 or zero_p > 1e90 or one_n > 1e90 or zero_n > 1e90 or pin > 1e90
     echo imod: a measure of the $setting run failed
+    quit 1
+  end
+
+  * SETTLED START
+  * A failed operating point silently becomes a transient one, which is still moving here. Settled, IREF
+  * holds within 0.1 uV between the two data windows, and NBPRE and NBOUT drift by up to 0.55 mV as they
+  * recover from the data edges, most at ss_hot and ff_hot. Limits of 0.05 mV and 1.5 mV clear those
+  * widely and stop a start 2 mV off on IREF or 10 mV off on NBPRE or NBOUT. Nets inside vd_out
+  * are not probed, because a layout fault keeps only its pins.
+  let early = (time ge 1.9e-9) * (time le 2e-9)
+  let late = (time ge 3.5e-9) * (time le 3.6e-9)
+  let reference = abs(mean(v(iref) * late) / mean(late) - mean(v(iref) * early) / mean(early))
+  let drift = 0
+  foreach node xdut.nbpre xdut.nbout
+    let shift = abs(mean(v($node) * late) / mean(late) - mean(v($node) * early) / mean(early))
+    if shift > drift
+      let drift = shift
+    end
+  end
+  if reference > 5e-5 or drift > 1.5e-3
+    echo imod: the bias of the $setting run is still settling
     quit 1
   end
 

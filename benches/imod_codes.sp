@@ -22,7 +22,7 @@ xdut inp inn outp outn ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 w
 
 .control
 set num_threads=1
-save i(vpadp) v(inp) v(inn)
+save i(vpadp) v(inp) v(inn) v(iref) v(xdut.nbpre) v(xdut.nbout)
 set pin_worst = 0
 foreach rangecode 0 1
   foreach modcode 0 1 2 3 4 5 6 7
@@ -49,6 +49,23 @@ foreach rangecode 0 1
     end
     if one_p > 1e90 or zero_p > 1e90 or pin > 1e90
       echo imod_codes: a measure of the run at range $rangecode, mod $modcode failed
+      quit 1
+    end
+
+    * SETTLED START
+    * Limits and nets as in the imod bench.
+    let early = (time ge 1.9e-9) * (time le 2e-9)
+    let late = (time ge 3.5e-9) * (time le 3.6e-9)
+    let reference = abs(mean(v(iref) * late) / mean(late) - mean(v(iref) * early) / mean(early))
+    let drift = 0
+    foreach node xdut.nbpre xdut.nbout
+      let shift = abs(mean(v($node) * late) / mean(late) - mean(v($node) * early) / mean(early))
+      if shift > drift
+        let drift = shift
+      end
+    end
+    if reference > 5e-5 or drift > 1.5e-3
+      echo imod_codes: the bias of the run at range $rangecode, mod $modcode is still settling
       quit 1
     end
 

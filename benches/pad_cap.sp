@@ -1,14 +1,18 @@
 pad_cap: capacitance of each vd_out pad at 1 GHz, with its side of the pair on and off
-.param range=1 mod=7 vhigh={vdd - 0.03} vlow={vdd - 0.42}
+.param range=1 mod=7 vhigh={vdd - 0.053} vlow={vdd - 0.388}
 * Both pads sit at the loaded one-level of OUTP with BIAS = 7, as in the imod bench.
-.param vpad = {vdd - 25 * (2 * (24 + 2 * mod) * 0.8m / 7 + 7m)}
+.param vpad = {vdd - 25 * ((1 + range) * (24 + 2 * mod) * 0.8m / 7 + 7m)}
 
 vdd vdd 0 {vdd}
-* vd_bias sources 457.1 uA into the tail reference on nbout.
-inbout vdd nbout 457.1u
+
+* OUTPUT-TAIL REFERENCE
+* vd_bias with BIAS = 7 feeds the 914.3 uA reference, and its own source takes the IBIAS current.
+iref vdd iref 100u
+xbias iref nbref nbout ibias vdd vdd vdd vdd 0 vd_bias
+vibias ibias 0 {vpad}
 
 * STAGE-4 OUTPUT LEVELS
-* Stage 4 drives the pair through about 105 ohm and settles near these levels at tt.
+* Stage 4 drives the pair through its 105 ohm loads and settles near these levels at tt in the imod bench.
 vgp gp 0 {vhigh}
 vgn gn 0 {vlow}
 rgp gp inp 105

@@ -28,7 +28,7 @@ xdut inp inn outp outn ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 w
 
 .control
 set num_threads=1
-save i(vpadp) i(vpadn) xdut.s3p xdut.s3n xdut.s4p xdut.s4n
+save i(vpadp) i(vpadn) xdut.s3p xdut.s3n xdut.s4p xdut.s4n v(iref) v(xdut.nbpre) v(xdut.nbout) v(xdut.xout.vcas)
 
 * OFF-SIDE SHARE AND SWING
 let tend = 0
@@ -55,6 +55,26 @@ if one_p > 1e90 or zero_p > 1e90 or one_n > 1e90 or zero_n > 1e90 or one > 1e90 
   echo stage4_block: a transient measure failed
   quit 1
 end
+
+* SETTLED START
+* A failed operating point silently becomes a transient one, which is still moving here. The limits are
+* those of the imod bench, where settled runs hold IREF within 0.1 uV and NBPRE, NBOUT and VCAS within
+* 0.55 mV between the two data windows at every corner.
+let early = (time ge 1.9e-9) * (time le 2e-9)
+let late = (time ge 3.5e-9) * (time le 3.6e-9)
+let reference = abs(mean(v(iref) * late) / mean(late) - mean(v(iref) * early) / mean(early))
+let drift = 0
+foreach node xdut.nbpre xdut.nbout xdut.xout.vcas
+  let shift = abs(mean(v($node) * late) / mean(late) - mean(v($node) * early) / mean(early))
+  if shift > drift
+    let drift = shift
+  end
+end
+if reference > 5e-5 or drift > 1.5e-3
+  echo stage4_block: the bias is still settling
+  quit 1
+end
+
 let share_one = 100 * one_n / (one_p + one_n)
 let share_zero = 100 * zero_p / (zero_p + zero_n)
 let share = share_one

@@ -6,6 +6,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+import current  # noqa: E402
 from shapes import (BAR, BAR_GAP, ROW_GAP, TAP_GAP, Channel, Island, Sheet, mim, resistor_bank, snap,  # noqa: E402
                     tap_ring, trunk)
 
@@ -17,6 +18,7 @@ STAGE4 = {
     "tail": {"w": 320, "l": 0.25, "nf": 32},       # xmt
     "load": {"w": 9, "l": 21.95, "units": 8},      # xrp1..8, xrn1..8
     "load_rows": 2,
+    "tail_ma": 6.0,                                # design current of the wiring, above the 5.6 mA at ff_hot
 }
 
 OUT = {
@@ -43,7 +45,16 @@ OUT = {
     "term": {"w": 15, "l": 12.56, "units": 6},     # xtermp0..5, xtermn0..5
     "term_rows": 2,
     "row_width": 150,
+    "reference_ma": 0.9143,                        # from vd_bias into nbout
+    "tail_ma": 8.7,                                # output tail at RANGE = 1, MOD = 7
+    "term_ma": 8.3,                                # one side's back-terminations at res low with 7 mA of bias
 }
+
+# BUS HEIGHTS
+# Strip buses that carry a segment's whole current, in um of met2.
+BUS = {"vss": 1.0, "stack": 2.0, "tail": 2.0, "outp": 2.0, "outn": 2.0, "nbout": 0.8, "drain_base_low": 1.0,
+       "drain_base_high": 1.0, "drain_bit2_low": 0.8, "drain_bit2_high": 0.8, "drain_bit1_low": 0.8,
+       "drain_bit1_high": 0.8, "drain_bit0_low": 0.8, "drain_bit0_high": 0.8, "ref_drain": 0.8, "ref_stack": 0.8}
 
 RING = 0.41
 MARGIN = 1.5
@@ -90,10 +101,10 @@ def bank_width(size, rows, space=0.6):
     return per_row * size["w"] + (per_row - 1) * space
 
 
-def banks(sheet, size, rows, y0, centre_gap, left_net, right_net, top_net):
+def banks(sheet, size, rows, y0, centre_gap, left_net, right_net, top_net, flows=None):
     """Two mirrored banks of parallel units, each row with a dummy bar at each end.
 
-    Returns the head buses as {net: [(x0, x1, y_low, y_high)]}.
+    Returns the head buses as {net: [(x0, x1, y_low, y_high)]} and the top of the banks.
     """
     assert size["units"] % rows == 0
     per_row = size["units"] // rows
@@ -104,28 +115,90 @@ def banks(sheet, size, rows, y0, centre_gap, left_net, right_net, top_net):
         nets_left = [None] + [(top_net, left_net)] * per_row + [None]
         nets_right = [None] + [(top_net, right_net)] * per_row + [None]
         for x0, nets, net in ((-centre_gap / 2 - width, nets_left, left_net), (centre_gap / 2, nets_right, right_net)):
-            x1, bottom, top = resistor_bank(sheet, x0, y, size["w"], size["l"], nets)
+            x1, bottom, top = resistor_bank(sheet, x0, y, size["w"], size["l"], nets, flows=flows)
             buses[net].append((x0, x1, bottom[0] - 0.1, bottom[1] + 0.1))
             buses[top_net].append((x0, x1, top[0] - 0.1, top[1] + 0.1))
         y += size["l"] + 2 * 2.3 + 2.0
     return buses, y - 2.0
 
 
+def bar_centres(size, rows, centre_gap, side):
+    """x of the unit bars of one bank, dummies left out; side is -1 for the left bank."""
+    per_row = size["units"] // rows
+    inner = centre_gap / 2
+    return [side * (inner + (k + 1) * (size["w"] + 0.6) + size["w"] / 2) for k in range(per_row)]
+
+
+def bar_gaps(size, rows, centre_gap, side):
+    """x of the gaps between the bars of one bank, from the centre out."""
+    per_row = size["units"] // rows
+    inner = centre_gap / 2
+    return [side * (inner + (k + 1) * (size["w"] + 0.6) - 0.3) for k in range(per_row + 1)]
+
+
+def wire_banks(sheet, size, rows, centre_gap, buses, nets, plane_low, top, flows, vdd_peak, vdd="vdd"):
+    """Current paths of the two banks: an met3 plane under each bank joined to every bottom head,
+    and met3 straps from every top head to a VDD bar along the top edge.
+
+    nets are the (left, right) head nets, flows their (peak mA of one side, duty), and vdd_peak the
+    current of the VDD bar. Returns the
+    plane of each net as (x0, y0, x1, y1) and the VDD bar.
+    """
+    per_row = size["units"] // rows
+    unit_peak = {net: flows[net][0] / size["units"] for net in nets}
+    planes = {}
+    for side, net in zip((-1, 1), nets):
+        heads = buses[net]
+        x_outer = heads[0][0] if side < 0 else heads[0][1]
+        peak, duty = flows[net]
+        x0, x1 = sorted((x_outer, side * 0.25))
+        y1 = heads[0][3]
+        with sheet.carry(net, "bank plane", peak, duty, along="x", collected=True):
+            sheet.rect("met3", x0, plane_low, x1, y1)
+        planes[net] = (x0, plane_low, x1, y1)
+        low, high = heads[0][2], heads[0][3]
+        for x in bar_centres(size, rows, centre_gap, side):
+            sheet.log(net, "head bus", "met2", high - low, size["w"] / 2, unit_peak[net], duty, collected=True)
+            with sheet.carry(net, "head to plane", unit_peak[net], duty):
+                sheet.cuts("via2", x - size["w"] / 2 + 0.2, low + 0.085, x + size["w"] / 2 - 0.2, high - 0.085)
+            # straps up to the bottom heads of the higher rows
+            if rows > 1:
+                with sheet.carry(net, "bank straps", unit_peak[net] * (rows - 1), duty, along="y"):
+                    sheet.rect("met3", x - 1.5, y1, x + 1.5, heads[-1][3])
+                for _, _, row_low, row_high in heads[1:]:
+                    with sheet.carry(net, "strap to head", unit_peak[net], duty):
+                        sheet.cuts("via2", x - 1.435, row_low + 0.085, x + 1.435, row_high - 0.085)
+
+    # VDD BAR AND STRAPS
+    tops = buses[vdd]
+    first_low = min(y0 for _, _, y0, _ in tops)
+    last_low = max(y0 for _, _, y0, _ in tops)
+    x_left = min(x0 for x0, _, _, _ in tops)
+    x_right = max(x1 for _, x1, _, _ in tops)
+    for _, _, low, high in tops:
+        sheet.rect("met2", x_left, low, x_right, high)
+    sheet.rect("met3", x_left, last_low, x_right, top)
+    sheet.log(vdd, "vdd bar", "met3", top - last_low, max(-x_left, x_right), vdd_peak / 2, collected=True)
+    bar = (x_left, last_low, x_right, top)
+    with sheet.carry(vdd, "bar vias", vdd_peak):
+        sheet.cuts("via2", x_left + 0.065, last_low + 0.085, x_right - 0.065, last_low + 2.1)
+    gaps = [0.0] + [x for side in (-1, 1) for x in bar_gaps(size, rows, centre_gap, side)]
+    unit = max(unit_peak.values())
+    for x in gaps:
+        sheet.log(vdd, "head bus", "met2", 2.2, size["w"] / 2, unit * (1 if x else 2), collected=True)
+        if rows > 1:
+            with sheet.carry(vdd, "vdd straps", unit * (rows - 1), along="y"):
+                sheet.rect("met3", x - 1.0, first_low, x + 1.0, last_low)
+            for _, _, low, high in tops[:-2]:
+                with sheet.carry(vdd, "strap vias", unit):
+                    sheet.cuts("via2", x - 0.935, low + 0.085, x + 0.935, high - 0.085)
+    return planes, bar
+
+
 def draw_head_buses(sheet, buses):
     for spans in buses.values():
         for x0, x1, y0, y1 in spans:
             sheet.rect("met2", x0, y0, x1, y1)
-
-
-def head_trunk(sheet, x, spans, extra, width=0.6):
-    """met3 trunk through every head bus of one net and any channel buses given."""
-    ys = [y for _, _, y0, y1 in spans for y in (y0, y1)]
-    ys += [channel.y(net) + sign * channel.buses[net][1] / 2 for channel, net in extra for sign in (-1, 1)]
-    sheet.rect("met3", x - width / 2, min(ys), x + width / 2, max(ys))
-    for _, _, y0, y1 in spans:
-        sheet.cuts("via2", x - width / 2 + 0.065, y0 + 0.085, x + width / 2 - 0.065, y1 - 0.085)
-    if extra:
-        trunk(sheet, x, width, (min(ys), max(ys)), extra)
 
 
 def ring_vias(sheet, channel, net, x_left, x_right):
@@ -143,60 +216,95 @@ def stage4(size=STAGE4):
     tail_size, pair_size = size["tail"], size["pair"]
     tail_w = snap(tail_size["w"] / tail_size["nf"])
     pair_w = snap(pair_size["w"] / pair_size["nf"])
+    tail_ma = size["tail_ma"]
+    tail_strip = 2 * tail_ma / tail_size["nf"]
+    pair_strip = 2 * tail_ma / pair_size["nf"]
 
     def tail_island(x0, y0):
         strips = ["vss", "vss"] + ["tail", "vss"] * (tail_size["nf"] // 2) + ["vss"]
         gates = [None] + ["nbpre"] * tail_size["nf"] + [None]
-        return Island(x0, y0, -1, tail_w, tail_size["l"], strips, gates)
+        return Island(x0, y0, -1, tail_w, tail_size["l"], strips, gates, stacks=["vss"], deep=True,
+                      flows={"vss": (tail_strip, 1), "tail": (tail_strip, 1)})
 
     def pair(x0, y0):
-        return pair_island(x0, y0, 1, pair_size, "inp", "inn", "outn", "outp", "tail")
+        island = pair_island(x0, y0, -1, pair_size, "inp", "inn", "outn", "outp", "tail")
+        island.stacks, island.deep = {"tail"}, True
+        island.flows = {"outp": (pair_strip, 0.5), "outn": (pair_strip, 0.5), "tail": (pair_strip, 1)}
+        return island
 
     # ROWS, BOTTOM UP
+    # Tail and pair both face their strips up. The tail's VSS strips rise through via stacks into the
+    # VSS plane over the tail, and the pair's tail strips into the tail plane over the pair.
     y = RING + MARGIN
-    bottom = Channel(y, 1, [("vss", 0.5), ("nbpre", 0.5)])
-    tail_top = bottom.y_end + 0.6 + 0.53 + tail_w
+    tail_gates = Channel(y, 1, [("nbpre", 0.5)])
+    tail_top = tail_gates.y_end + 0.6 + 0.53 + tail_w
     tail = centred(lambda x0: tail_island(x0, tail_top))
-    middle = Channel(tail_top + ROW_GAP, 1, [("vss", 0.6), ("tail", 1.0), ("outp", 0.6), ("outn", 0.6)])
-    # The pair relies on the tail row's tap for latch-up, so its drains run short.
-    pair_bottom = middle.y_end + 0.6
-    pairs = centred(lambda x0: pair(x0, pair_bottom))
-    top = Channel(pairs.gate_edge + 0.6, 1, [("inp", 0.5), ("inn", 0.5), ("vss", 0.5)])
+    tail_strips = Channel(tail_top + ROW_GAP, 1, [("vss", 1.0), ("tail", 1.6)], space=0.5)
+    pair_gates = Channel(tail_strips.y_end + 0.9, 1, [("inp", 0.5), ("inn", 0.5)])
+    pair_top = pair_gates.y_end + 0.6 + 0.53 + pair_w
+    pairs = centred(lambda x0: pair(x0, pair_top))
+    pair_strips = Channel(pair_top + ROW_GAP, 1, [("outp", 1.6), ("outn", 1.6)])
 
     # LOADS
     rows = size["load_rows"]
     gap = 4.0
-    buses, bank_top = banks(sheet, size["load"], rows, top.y_end + 2.5, gap, "outp", "outn", "vdd")
+    load_flows = {"outp": (tail_ma / size["load"]["units"], 0.5), "outn": (tail_ma / size["load"]["units"], 0.5),
+                  "vdd": (tail_ma / size["load"]["units"], 0.5)}
+    buses, bank_top = banks(sheet, size["load"], rows, pair_strips.y_end + 2.0, gap, "outp", "outn", "vdd",
+                            load_flows)
     half = gap / 2 + bank_width(size["load"], rows)
     half = max(half, (tail.x1 - tail.x0) / 2 + 1, (pairs.x1 - pairs.x0) / 2 + 1)
 
-    # RING AND BUSES
+    # RING AND ROWS
     x_left, x_right = -half - MARGIN - RING, half + MARGIN
-    y_top = bank_top + MARGIN
+    bar_top = bank_top + 2.0
+    y_top = bar_top + MARGIN
     tap_ring(sheet, x_left, 0, x_right + RING, y_top + RING)
-    for channel in (bottom, middle, top):
-        ring_vias(sheet, channel, "vss", x_left, x_right)
+    ring_vias(sheet, tail_strips, "vss", x_left, x_right)
     inside = (x_left + RING, x_right)
-    tail.draw(sheet, middle, bottom, inside)
-    pairs.draw(sheet, middle, top)
+    tail.draw(sheet, tail_strips, tail_gates, inside)
+    pairs.draw(sheet, pair_strips, pair_gates, inside)
     draw_head_buses(sheet, buses)
-    left, right = buses["vdd"][-2], buses["vdd"][-1]
-    sheet.rect("met2", left[0], left[2], right[1], left[3])
 
-    # TRUNKS
-    x_out = gap / 2 + 1.0
-    head_trunk(sheet, -x_out, buses["outp"], [(middle, "outp")])
-    head_trunk(sheet, x_out, buses["outn"], [(middle, "outn")])
-    head_trunk(sheet, -x_out - 2.0, buses["vdd"][0::2], [])
-    head_trunk(sheet, x_out + 2.0, buses["vdd"][1::2], [])
-    for channel in (bottom, middle, top):
+    # VSS PLANE
+    vss_y, vss_h = tail_strips.buses["vss"]
+    vss_plane = (inside[0], RING + 0.5, inside[1], vss_y + vss_h / 2)
+    tail_half = (tail.x1 - tail.x0) / 2
+    sheet.rect("met3", *vss_plane)
+    sheet.log("vss", "vss plane", "met3", vss_plane[3] - vss_plane[1], tail_half, tail_ma / 2, collected=True)
+    with sheet.carry("vss", "bus to plane", tail_ma):
+        tail_strips.via2(sheet, "vss", -tail_half, tail_half)
+
+    # TAIL PLANE
+    tail_y, tail_h = tail_strips.buses["tail"]
+    plane_half = max(tail_half, (pairs.x1 - pairs.x0) / 2) + 0.3
+    tail_plane = (-plane_half, tail_y - tail_h / 2, plane_half, pair_top + 0.3)
+    with sheet.carry("tail", "tail plane", tail_ma, along="y"):
+        sheet.rect("met3", *tail_plane)
+    with sheet.carry("tail", "bus to plane", tail_ma):
+        tail_strips.via2(sheet, "tail")
+    sheet.log("tail", "tail bus", "met2", tail_h, 0.5, tail_strip)
+
+    # OUTPUT PLANES AND VDD BAR
+    out_low = pair_strips.buses["outp"][0] - pair_strips.buses["outp"][1] / 2
+    planes, bar = wire_banks(sheet, size["load"], rows, gap, buses, ("outp", "outn"), out_low, bar_top,
+                             {"outp": (tail_ma, 0.5), "outn": (tail_ma, 0.5)}, tail_ma)
+    pair_half = (pairs.x1 - pairs.x0) / 2
+    for side, net in ((-1, "outp"), (1, "outn")):
+        centre, height = pair_strips.buses[net]
+        x0, x1 = sorted((side * 0.4, side * pair_half))
+        sheet.log(net, "pair bus", "met2", height, pair_half, tail_ma, 0.5, collected=True)
+        with sheet.carry(net, "bus to plane", tail_ma, 0.5):
+            pair_strips.via2(sheet, net, x0, x1)
+    for channel in (tail_gates, tail_strips, pair_gates, pair_strips):
         channel.draw(sheet)
 
     # PORTS
-    for name, channel in (("inp", top), ("inn", top), ("outp", middle), ("outn", middle), ("nbpre", bottom)):
+    for name, channel in (("inp", pair_gates), ("inn", pair_gates), ("outp", pair_strips), ("outn", pair_strips),
+                          ("nbpre", tail_gates)):
         sheet.label(name, "met2", 0, channel.y(name))
-    sheet.label("vdd", "met2", -x_out - 2.0, buses["vdd"][0][2] + 0.5)
-    sheet.label("vss", "met1", 0, RING / 2)
+    sheet.label("vdd", "met3", 0, (bar[1] + bar[3]) / 2)
+    sheet.label("vss", "met3", 0, (vss_plane[1] + vss_plane[3]) / 2)
     return sheet
 
 
@@ -245,7 +353,7 @@ class Stack:
         self.sheet, self.y = sheet, y
         self.channels, self.islands = [], []
 
-    def row(self, factories, gate_buses, strip_buses, tap=True, centres=None):
+    def row(self, factories, gate_buses, strip_buses, tap=True, centres=None, space=0.3):
         """factories build islands at (x0, y0); the row is centred on x = 0, or each island on its own centre."""
         gate = Channel(self.y, 1, gate_buses)
         probes = [factory(0, 0) for factory in factories]
@@ -255,7 +363,7 @@ class Stack:
         centres = centres or row_centres(probes)
         islands = [factory(centre - (probe.x1 - probe.x0) / 2, top)
                    for factory, probe, centre in zip(factories, probes, centres)]
-        strip = Channel(top + ROW_GAP, 1, strip_buses)
+        strip = Channel(top + ROW_GAP, 1, strip_buses, space)
         self.channels += [gate, strip]
         self.islands.append((islands, strip, gate, tap, tapped_gates))
         self.y = strip.y_end + 1.0
@@ -282,14 +390,14 @@ def row_centres(probes):
     return centres
 
 
-def net_trunks(sheet, channels, nets, xs):
+def net_trunks(sheet, channels, nets, xs, width=0.6):
     """One met3 trunk per net, at its x, through every bus of that net."""
     for net, x in zip(nets, xs):
         found = [(channel, net) for channel in channels if net in channel.buses]
         if len(found) < 2:
             continue
         ys = [channel.y(net) + sign * channel.buses[net][1] / 2 for channel, _ in found for sign in (-1, 1)]
-        trunk(sheet, x, 0.6, (min(ys), max(ys)), found)
+        trunk(sheet, x, width, (min(ys), max(ys)), found)
 
 
 def output_stage(size=OUT):
@@ -348,7 +456,7 @@ def output_stage(size=OUT):
         return lambda x0, y0: _Padded(factory(x0 + before, y0), before, after)
 
     stack.row([spaced(sink_island, 0, 2.0), spaced(replica_island, 0, 2.0), spaced(pfet_island, 1.0, 0)],
-              [("nbout", 0.5), ("vcas", 0.5), ("cas_p", 0.5)],
+              [("nbout", 0.8), ("vcas", 0.5), ("cas_p", 0.5)],
               [("vss", 0.8), ("cas_p", 0.5), ("cas_r", 0.5), ("vcas", 0.5), ("vdd", 0.8)], tap="split")
 
     # TAIL SEGMENTS
@@ -365,62 +473,81 @@ def output_stage(size=OUT):
                         + finger_units(size["ref_cascode"], "nbout", "ref_stack", "vcas"))
     columns = middle(spread(columns), reference)
     ranges = middle(spread(ranges), reference_ranges)
+    finger_ma = size["reference_ma"] / size["ref_mirror"]["nf"]
 
-    def unit_factory(unit):
+    def unit_factory(unit, strip_ma=None, stacks=()):
         device, strips, gates = unit
-        return lambda x0, y0: Island(x0, y0, -1, snap(device["w"] / device["nf"]), device["l"], strips, gates)
+        flows = {net: (strip_ma, 1) for net in strips} if strip_ma else None
+        return lambda x0, y0: Island(x0, y0, -1, snap(device["w"] / device["nf"]), device["l"], strips, gates,
+                                     flows=flows, stacks=stacks, deep=True)
 
     def unit_width(unit):
         device, gates = unit[0], unit[2]
         return 0.3 * (len(gates) + 1) + device["l"] * len(gates) + UNIT_GAP
 
-    def tail_row(units, centres=None):
-        strip_nets = sorted({net for unit in units for net in unit[1]})
+    def tail_row(units, first, strip_ma, stacks=(), centres=None, space=0.3):
+        strip_nets = sorted({net for unit in units for net in unit[1]}, key=lambda net: (not first(net), net))
         gate_nets = sorted({net for unit in units for net in unit[2]})
-        return stack.row([unit_factory(unit) for unit in units], [(net, 0.5) for net in gate_nets],
-                         [(net, 0.8 if net in ("vss", "stack") else 0.5) for net in strip_nets], centres=centres)
+        return stack.row([unit_factory(unit, strip_ma, stacks) for unit in units], [(net, 0.5) for net in gate_nets],
+                         [(net, BUS.get(net, 0.5)) for net in strip_nets], centres=centres, space=space)
 
-    for row in chop(columns, lambda column: unit_width(column[0]), size["row_width"]):
-        centres = row_centres([unit_factory(mirror)(0, 0) for mirror, _ in row])
-        tail_row([switch for _, switch in row], centres)
-        tail_row([mirror for mirror, _ in row], centres)
-    for row in chop(ranges, unit_width, size["row_width"]):
-        tail_row(row)
+    # Switches face their VSS bus first, for the VSS plane over them; mirrors face their sources first,
+    # so the column straps from below never cross the drain straps that leave upward.
+    column_rows = list(chop(columns, lambda column: unit_width(column[0]), size["row_width"]))
+    range_rows = list(chop(ranges, unit_width, size["row_width"]))
+    assert len(column_rows) == 1 and len(range_rows) == 1, "the straps join one switch, mirror and range row"
+    row = column_rows[0]
+    centres = row_centres([unit_factory(mirror)(0, 0) for mirror, _ in row])
+    switch_gate, switch_strips, switch_islands = tail_row([switch for _, switch in row], lambda net: net == "vss",
+                                                          2 * finger_ma, {"vss"}, centres, space=0.5)
+    _, mirror_strips, _ = tail_row([mirror for mirror, _ in row], lambda net: "source" in net, 2 * finger_ma,
+                                   centres=centres)
+    _, range_strips, range_islands = tail_row(range_rows[0], lambda net: net != "stack", 4 * finger_ma)
 
     # CASCODE
     cascode = size["cascode"]
+    cascode_strip = 2 * size["tail_ma"] / cascode["nf"]
 
     def cascode_island(x0, y0):
         nf = cascode["nf"]
         strips = ["stack"] + ["tail", "stack"] * (nf // 2)
-        return Island(x0, y0, -1, snap(cascode["w"] / nf), cascode["l"], strips, ["vcas"] * nf)
+        return Island(x0, y0, -1, snap(cascode["w"] / nf), cascode["l"], strips, ["vcas"] * nf, stacks={"stack"},
+                      deep=True, flows={"stack": (cascode_strip, 1), "tail": (cascode_strip, 1)})
 
-    stack.row([cascode_island], [("vcas", 0.5)], [("stack", 1.0), ("tail", 1.0)])
+    _, cascode_strips, cascode_islands = stack.row([cascode_island], [("vcas", 0.5)], [("tail", BUS["tail"])])
 
     # OUTPUT PAIR
     pair_size = size["pair"]
+    pair_strip_ma = 2 * size["tail_ma"] / (pair_size["nf"] // 2)
 
     def pair(x0, y0):
-        return pair_island(x0, y0, -1, pair_size, "inp", "inn", "outp", "outn", "tail")
+        island = pair_island(x0, y0, -1, pair_size, "inp", "inn", "outp", "outn", "tail")
+        island.stacks, island.deep, island.strap = {"tail"}, True, 0.34
+        island.flows = {"outp": (pair_strip_ma, 0.5), "outn": (pair_strip_ma, 0.5), "tail": (pair_strip_ma, 0.5)}
+        return island
 
-    pair_gate, pair_strip, _ = stack.row([pair], [("inp", 0.5), ("inn", 0.5)],
-                                         [("tail", 1.0), ("outp", 0.8), ("outn", 0.8)])
+    pair_gate, pair_strip, pair_islands = stack.row([pair], [("inp", 0.5), ("inn", 0.5)],
+                                                    [("outp", BUS["outp"]), ("outn", BUS["outn"])])
 
     # BACK-TERMINATIONS
     rows = size["term_rows"]
     gap = 4.0
-    buses, bank_top = banks(sheet, size["term"], rows, stack.y + 1.5, gap, "outp", "outn", "vdd")
+    term_unit = size["term_ma"] / size["term"]["units"]
+    buses, bank_top = banks(sheet, size["term"], rows, stack.y + 1.5, gap, "outp", "outn", "vdd",
+                            {"outp": (term_unit, 1), "outn": (term_unit, 1), "vdd": (term_unit, 1)})
     draw_head_buses(sheet, buses)
-    left, right = buses["vdd"][-2], buses["vdd"][-1]
-    sheet.rect("met2", left[0], left[2], right[1], left[3])
 
     # RING
-    nets = sorted({net for channel in stack.channels for net in channel.buses} - {"vss", "outp", "outn"})
+    local = {"vss", "outp", "outn", "tail", "stack", "ref_stack", "ref_source", "ref_drain"}
+    nets = sorted(net for channel in stack.channels for net in channel.buses
+                  if net not in local and not net.startswith(("source_", "drain_")))
+    nets = sorted(set(nets))
     half_rows = max(max(island.x1 for island in islands) for islands, *_ in stack.islands)
     half = max(half_rows, gap / 2 + bank_width(size["term"], rows), -mim_x + 1.5, res_x + res["w"] + 1.5)
     trunk_zone = (len(nets) + 1) // 2 * TRUNK_PITCH + 1.0
     x_left, x_right = -half - trunk_zone - MARGIN - RING, half + trunk_zone + MARGIN
-    y_top = bank_top + MARGIN
+    bar_top = bank_top + 2.0
+    y_top = bar_top + MARGIN
     tap_ring(sheet, x_left, 0, x_right + RING, y_top + RING)
     inside = (x_left + RING, x_right)
 
@@ -445,33 +572,120 @@ def output_stage(size=OUT):
     sheet.rect("met2", x_left, res_vss[0] - 0.1, res_x + res["w"], res_vss[1] + 0.1)
     sheet.cuts("via", x_left + 0.055, res_vss[0], x_left + RING - 0.055, res_vss[1])
 
+    # VSS PLANE
+    # Every switch source rises through via stacks into one met3 plane, the reference's in the middle.
+    vss_total = size["tail_ma"] + size["reference_ma"]
+    switch_low = min(island.x0 for island in switch_islands)
+    switch_high = max(island.x1 for island in switch_islands)
+    vss_y, vss_h = switch_strips.buses["vss"]
+    gate_low = min(centre - height / 2 for centre, height in switch_gate.buses.values())
+    vss_plane = (switch_low - 0.5, gate_low, switch_high + 0.5, vss_y + vss_h / 2)
+    sheet.rect("met3", *vss_plane)
+    with sheet.carry("vss", "bus to plane", vss_total):
+        switch_strips.via2(sheet, "vss", switch_low, switch_high)
+    # A met4 plane over the switch and mirror rows takes the current sideways, so the switches at the
+    # ends of the row sit within about 0.1 mV of the reference's in the middle.
+    mirror_top = mirror_strips.y_end
+    vss_top = (vss_plane[0], vss_plane[1], vss_plane[2], mirror_top)
+    sheet.rect("met4", *vss_top)
+    sheet.log("vss", "vss plane", "met4", mirror_top - vss_plane[1], (switch_high - switch_low) / 2, vss_total / 2,
+              collected=True)
+    with sheet.carry("vss", "plane vias", vss_total):
+        sheet.cuts("via3", vss_plane[0] + 0.3, vss_plane[1] + 0.3, vss_plane[2] - 0.3, vss_plane[3] - 0.3, pitch=1.2)
+
+    # COLUMN STRAPS
+    # Each mirror unit's source drops straight to the source of its own switch unit below.
+    for (mirror, switch), centre in zip(row, centres):
+        net = mirror[1][0]
+        low = switch_strips.y(net) - switch_strips.buses[net][1] / 2
+        high = mirror_strips.y(net) + mirror_strips.buses[net][1] / 2
+        with sheet.carry(net, "column strap", 2 * finger_ma, along="y"):
+            sheet.rect("met3", centre - 0.3, low, centre + 0.3, high)
+        for channel in (switch_strips, mirror_strips):
+            channel.reach(net, centre - 0.3, centre + 0.3)
+            with sheet.carry(net, f"column via {channel is mirror_strips}", 2 * finger_ma):
+                channel.via2(sheet, net, centre - 0.3, centre + 0.3)
+
+    # DRAIN STRAPS
+    # Each range unit takes its current from its segment's mirror bus straight below.
+    for unit, island in zip(range_rows[0], range_islands):
+        net = unit[1][1]
+        if not (net.startswith("drain_") or net == "ref_drain"):
+            continue
+        x = island.strip_x(1)
+        low = mirror_strips.y(net) - mirror_strips.buses[net][1] / 2
+        high = range_strips.y(net) + range_strips.buses[net][1] / 2
+        with sheet.carry(net, "drain strap", 4 * finger_ma, along="y"):
+            sheet.rect("met3", x - 0.3, low, x + 0.3, high)
+        for channel in (mirror_strips, range_strips):
+            channel.reach(net, x - 0.3, x + 0.3)
+            with sheet.carry(net, f"drain via {channel is range_strips}", 4 * finger_ma):
+                channel.via2(sheet, net, x - 0.3, x + 0.3)
+        mirror_units = sum(1 for other in row if other[0][1][1] == net)
+        sheet.log(net, "mirror bus", "met2", mirror_strips.buses[net][1], size["row_width"] / 2,
+                  mirror_units * 2 * finger_ma / 2, collected=True)
+
+    # STACK AND TAIL PLANES
+    range_low = min(island.x0 for island in range_islands)
+    range_high = max(island.x1 for island in range_islands)
+    cascode_island_ = cascode_islands[0]
+    pair_ = pair_islands[0]
+    stack_half = max(range_high, -range_low, cascode_island_.x1) + 0.3
+    stack_y, stack_h = range_strips.buses["stack"]
+    stack_plane = (-stack_half, stack_y - stack_h / 2, stack_half, cascode_island_.y0 + 0.3)
+    with sheet.carry("stack", "stack plane", size["tail_ma"], along="y"):
+        sheet.rect("met3", *stack_plane)
+    with sheet.carry("stack", "bus to plane", size["tail_ma"]):
+        range_strips.via2(sheet, "stack")
+    sheet.log("stack", "range bus", "met2", stack_h, 1.0, 4 * finger_ma)
+    tail_half = max(cascode_island_.x1, pair_.x1) + 0.3
+    tail_y, tail_h = cascode_strips.buses["tail"]
+    tail_plane = (-tail_half, tail_y - tail_h / 2, tail_half, pair_.y0 + 0.3)
+    with sheet.carry("tail", "tail plane", size["tail_ma"], along="y"):
+        sheet.rect("met3", *tail_plane)
+    with sheet.carry("tail", "bus to plane", size["tail_ma"]):
+        cascode_strips.via2(sheet, "tail")
+    sheet.log("tail", "cascode bus", "met2", tail_h, 1.0, cascode_strip)
+
+    # OUTPUT PLANES AND VDD BAR
+    out_low = pair_strip.y("outp") - pair_strip.buses["outp"][1] / 2
+    out_peak = max(size["tail_ma"], size["term_ma"])
+    planes, bar = wire_banks(sheet, size["term"], rows, gap, buses, ("outp", "outn"), out_low, bar_top,
+                             {"outp": (out_peak, 1), "outn": (out_peak, 1)}, 2 * size["term_ma"])
+    pair_half = pair_.x1
+    for side, net in ((-1, "outp"), (1, "outn")):
+        x0, x1 = sorted((side * 0.4, side * pair_half))
+        sheet.log(net, "pair bus", "met2", pair_strip.buses[net][1], pair_half, size["tail_ma"], 0.5, collected=True)
+        with sheet.carry(net, "bus to plane", size["tail_ma"], 0.5):
+            pair_strip.via2(sheet, net, x0, x1)
+
     # TRUNKS
     xs = []
     for index in range(len(nets)):
         offset = half + 1.0 + (index // 2) * TRUNK_PITCH
         xs.append(-offset if index % 2 == 0 else offset)
-    net_trunks(sheet, stack.channels, nets, xs)
+    with sheet.carry("nbout", "trunk", size["reference_ma"], along="y"):
+        net_trunks(sheet, stack.channels, ["nbout"], [xs[nets.index("nbout")]], width=1.0)
+    others = [(net, x) for net, x in zip(nets, xs) if net != "nbout"]
+    net_trunks(sheet, stack.channels, [net for net, _ in others], [x for _, x in others])
     x_vdd = xs[nets.index("vdd")]
-    for x0, x1, y0, y1 in buses["vdd"]:
-        sheet.rect("met2", min(x0, x_vdd - 0.3), y0, max(x1, x_vdd + 0.3), y1)
-        sheet.cuts("via2", x_vdd - 0.235, y0 + 0.085, x_vdd + 0.235, y1 - 0.085)
     vdd_channels = [channel.y("vdd") for channel in stack.channels if "vdd" in channel.buses]
-    sheet.rect("met3", x_vdd - 0.3, min(vdd_channels), x_vdd + 0.3, buses["vdd"][-1][3])
-    x_out = gap / 2 + 1.0
-    head_trunk(sheet, -x_out, buses["outp"], [(pair_strip, "outp")])
-    head_trunk(sheet, x_out, buses["outn"], [(pair_strip, "outn")])
+    sheet.rect("met3", x_vdd - 0.3, min(vdd_channels), x_vdd + 0.3, bar[3])
+    sheet.rect("met3", min(x_vdd - 0.3, bar[0]), bar[1], max(x_vdd + 0.3, bar[2]), bar[3])
     for channel in stack.channels:
         channel.draw(sheet)
 
     # PORTS
-    labelled = {"inp": pair_gate, "inn": pair_gate, "outp": pair_strip, "outn": pair_strip}
+    labelled = {"inp": pair_gate, "inn": pair_gate}
     for name in ("nbout", "range", "mod2", "mod1", "mod0"):
         labelled[name] = next(channel for channel in stack.channels if name in channel.buses)
     for name, channel in labelled.items():
         low, high = channel.spans[name]
         sheet.label(name, "met2", (low + high) / 2, channel.y(name))
-    sheet.label("vdd", "met2", x_vdd, buses["vdd"][0][2] + 0.5)
-    sheet.label("vss", "met1", 0, RING / 2)
+    for net, (x0, y0, x1, y1) in planes.items():
+        sheet.label(net, "met3", x0 + 2.0 if net == "outp" else x1 - 2.0, (y0 + y1) / 2)
+    sheet.label("vdd", "met3", 0, (bar[1] + bar[3]) / 2)
+    sheet.label("vss", "met4", 0, (vss_top[1] + vss_top[3]) / 2)
     return sheet
 
 
@@ -487,6 +701,24 @@ class _Padded:
         self.island.draw(*args)
 
 
+# IR-DROP BUDGETS
+# mV from the farthest device terminal to the port, at the peak current. A mirror copies its reference
+# only as well as their sources share one potential, so VSS gets the tightest budget. Every source net
+# of the tail is drawn like the reference's own, so their drops match and cost headroom only, as do
+# the drops on the drain side of the mirrors and on the pair drains.
+BUDGET = {
+    "vd_stage4": {"vss": 1.0, "tail": 5.0, "outp": 10.0, "outn": 10.0, "vdd": 5.0},
+    "vd_out": {"vss": 1.0, "tail": 10.0, "stack": 10.0, "outp": 15.0, "outn": 15.0, "vdd": 10.0, "nbout": 15.0,
+               **{f"source_{name}_{copy}": 6.0 for name in OUT["segments"] for copy in OUT["range_gates"]},
+               **{f"drain_{name}_{copy}": 15.0 for name in OUT["segments"] for copy in OUT["range_gates"]},
+               "ref_source": 6.0, "ref_drain": 15.0, "ref_stack": 10.0},
+}
+
+
+def sheets():
+    return stage4(), output_stage()
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds")
@@ -494,10 +726,13 @@ def main():
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     import gdstk
-    for sheet in (stage4(), output_stage()):
+    for sheet in sheets():
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(sheet.cell)
         library.write_gds(out / f"{sheet.cell.name}.gds")
+        rows = current.net_table(sheet.wires, BUDGET[sheet.cell.name])
+        print(current.format_table(sheet.cell.name, rows))
+        print()
 
 
 if __name__ == "__main__":

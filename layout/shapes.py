@@ -1,5 +1,6 @@
 """SKY130 device shapes for the hand-drawn cores: finger rows, poly resistors, MIM caps, taps, vias."""
 
+import contextlib
 import math
 
 import gdstk
@@ -28,9 +29,36 @@ def snap(value):
     return round(value * 200) / 200
 
 
+METALS = ("met1", "met2", "met3", "met4")    # li only joins licon to mcon in place
+
+
 class Sheet:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.wires = []
+        self.flow = None
+
+    @contextlib.contextmanager
+    def carry(self, net, stage, peak, duty=1.0, along=None, collected=False):
+        """Log the metal and cuts drawn inside as one stage of a current path.
+
+        peak is the current in mA while it flows and duty the share of time it flows. Shapes in one
+        stage are parallel alternatives, and the stages of a net are in series. along gives the
+        direction of flow ("x" or "y"), otherwise the long side of each shape, and collected marks
+        a current picked up evenly along the shape.
+        """
+        previous = self.flow
+        self.flow = {"net": net, "stage": stage, "peak": peak, "duty": duty, "along": along,
+                     "collected": collected}
+        try:
+            yield
+        finally:
+            self.flow = previous
+
+    def log(self, net, stage, layer, width, length, peak, duty=1.0, collected=False):
+        """Log a stretch of wire whose current path is shorter than the shape that draws it."""
+        self.wires.append({"net": net, "stage": stage, "peak": peak, "duty": duty, "along": None,
+                           "collected": collected, "layer": layer, "width": width, "length": length, "cuts": 0})
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -38,6 +66,10 @@ class Sheet:
         if x1 - x0 > 0 and y1 - y0 > 0:
             number, datatype = LAYER[layer]
             self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+            if self.flow and layer in METALS:
+                along = self.flow["along"] or ("x" if x1 - x0 >= y1 - y0 else "y")
+                width, length = (y1 - y0, x1 - x0) if along == "x" else (x1 - x0, y1 - y0)
+                self.wires.append(dict(self.flow, layer=layer, width=width, length=length, cuts=0))
 
     def label(self, text, layer, x, y):
         number, datatype = LABEL[layer]
@@ -55,9 +87,11 @@ class Sheet:
         bottom = (y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2
         for column in range(columns):
             for row in range(rows):
-                x = snap(left + column * pitch)
-                y = snap(bottom + row * pitch)
+                x = snap(snap(left) + column * pitch)
+                y = snap(snap(bottom) + row * pitch)
                 self.rect(layer, x, y, x + size, y + size)
+        if self.flow:
+            self.wires.append(dict(self.flow, layer=layer, width=0, length=0, cuts=columns * rows))
         return columns * rows
 
 
@@ -66,15 +100,22 @@ class Sheet:
 class Channel:
     """Horizontal met2 buses, stacked away from a row edge. Each bus spans only what reaches it."""
 
-    def __init__(self, y_start, direction, buses):
+    def __init__(self, y_start, direction, buses, space=0.3):
         self.buses = {}
         self.spans = {}
         y = y_start
         for net, height in buses:
             center = y + direction * height / 2
             self.buses[net] = (center, height)
-            y += direction * (height + 0.3)
-        self.y_end = y - direction * 0.3
+            y += direction * (height + space)
+        self.y_end = y - direction * space
+
+    def via2(self, sheet, net, x0=None, x1=None):
+        """via2 along a bus, inside its drawn span and within x0 to x1 if given; returns the count."""
+        low, high = self.spans[net]
+        low, high = max(low, x0 if x0 is not None else low) + 0.1, min(high, x1 if x1 is not None else high) - 0.1
+        centre, height = self.buses[net]
+        return sheet.cuts("via2", low, centre - height / 2 + 0.085, high, centre + height / 2 - 0.085)
 
     def y(self, net):
         return self.buses[net][0]
@@ -89,17 +130,25 @@ class Channel:
             sheet.rect("met2", low, center - height / 2, high, center + height / 2)
 
 
-def strap_to_bus(sheet, x, y_from, channel, net):
-    """met1 strap from a device terminal at y_from to its bus, with vias at the bus."""
+def strap_to_bus(sheet, x, y_from, channel, net, width=0.23, deep=False, flow=None):
+    """met1 strap from a device terminal at y_from to its bus, with vias at the bus.
+
+    flow, a (peak mA, duty) pair, logs the strap and its vias. deep takes the vias through the
+    whole height of the bus, for a bus that no row faces from the other side.
+    """
     center, height = channel.buses[net]
     # Stop in the near part of the bus, so a row facing from the other side can share it.
     sign = math.copysign(1, center - y_from)
     near = center - sign * height / 2
-    reach = near + sign * min(height, 0.42)
-    sheet.rect("met1", x - 0.115, y_from, x + 0.115, reach)
-    sheet.rect("met1", x - STRAP / 2, near, x + STRAP / 2, reach)
-    sheet.cuts("via", x - 0.075, near + sign * 0.085, x + 0.075, reach - sign * 0.085)
-    channel.reach(net, x - 0.13, x + 0.13)
+    reach = near + sign * (height if deep else min(height, 0.42))
+    landing = max(width, STRAP)
+    peak, duty = flow or (0, 1)
+    with sheet.carry(net, "strip strap", peak, duty, along="y", collected=True) if flow else contextlib.nullcontext():
+        sheet.rect("met1", x - width / 2, y_from, x + width / 2, reach)
+    sheet.rect("met1", x - landing / 2, near, x + landing / 2, reach)
+    with sheet.carry(net, "strip vias", peak, duty) if flow else contextlib.nullcontext():
+        sheet.cuts("via", x - landing / 2 + 0.055, near + sign * 0.085, x + landing / 2 - 0.055, reach - sign * 0.085)
+    channel.reach(net, x - landing / 2, x + landing / 2)
 
 
 def trunk(sheet, x, width, ends, channels_nets):
@@ -122,9 +171,13 @@ class Island:
     in x from x0; its strips reach away from the gates, toward y0 - direction.
     """
 
-    def __init__(self, x0, y0, direction, width, length, strips, gates, kind="n", bulk="vdd"):
+    def __init__(self, x0, y0, direction, width, length, strips, gates, kind="n", bulk="vdd",
+                 flows=None, stacks=(), strap=0.23, deep=False):
+        """flows maps a strip net to its (peak mA, duty) per strip. Strips of a net in stacks also rise
+        along their whole length through via1 and via2 to a met3 plane that the caller draws."""
         assert len(strips) == len(gates) + 1
         self.bulk = bulk
+        self.flows, self.stacks, self.strap, self.deep = flows or {}, set(stacks), strap, deep
         self.x0, self.y0, self.direction = x0, y0, direction
         self.width, self.length = width, length
         self.strips, self.gates, self.kind = strips, gates, kind
@@ -152,6 +205,17 @@ class Island:
 
     def gate_x(self, index):
         return self.x0 + self.strip + index * self.pitch
+
+    def stack(self, sheet, x, y0, y1, net, flow):
+        """via1 and via2 along a strip, up to a met3 plane above the row."""
+        low, high = sorted((y0, y1))
+        peak, duty = flow or (0, 1)
+        sheet.rect("met1", x - 0.13, low - 0.09, x + 0.13, high + 0.09)
+        with sheet.carry(net, "stack via1", peak, duty) if flow else contextlib.nullcontext():
+            sheet.cuts("via", x - 0.075, low, x + 0.075, high)
+        sheet.rect("met2", x - 0.14, low - 0.09, x + 0.14, high + 0.09)
+        with sheet.carry(net, "stack via2", peak, duty) if flow else contextlib.nullcontext():
+            sheet.cuts("via2", x - 0.1, low, x + 0.1, high)
 
     @property
     def gate_edge(self):
@@ -194,8 +258,15 @@ class Island:
             x = self.strip_x(index)
             sheet.cuts("licon", x - 0.085, self.y(licon_low), x + 0.085, self.y(licon_low + licon_span))
             sheet.rect("li", x - 0.085, self.y(licon_low - 0.08), x + 0.085, self.y(licon_low + licon_span + 0.08))
-            sheet.cuts("mcon", x - 0.085, self.y(mcon_low), x + 0.085, self.y(mcon_low + mcon_span), pitch=0.36)
-            strap_to_bus(sheet, x, self.y(mcon_low + mcon_span + 0.06), strip_channel, net)
+            flow = self.flows.get(net)
+            with sheet.carry(net, "strip contacts", *flow) if flow else contextlib.nullcontext():
+                sheet.cuts("mcon", x - 0.085, self.y(mcon_low), x + 0.085, self.y(mcon_low + mcon_span), pitch=0.36)
+            if net in self.stacks:
+                self.stack(sheet, x, self.y(mcon_low), self.y(mcon_low + mcon_span), net, flow)
+                flow = None
+            if net in strip_channel.buses:
+                strap_to_bus(sheet, x, self.y(mcon_low + mcon_span + 0.06), strip_channel, net, self.strap,
+                             self.deep, flow)
 
         # GATES
         bar_low, bar_high = width + BAR_GAP, width + BAR_GAP + BAR
@@ -239,27 +310,32 @@ class Island:
 HEAD = 2.3    # contacted end beyond the resistor marker
 
 
-def resistor_bank(sheet, x0, y0, width, length, nets, space=0.6):
+def resistor_bank(sheet, x0, y0, width, length, nets, space=0.6, flows=None):
     """res_high_po bars side by side, the body along y.
 
     nets holds (top net, bottom net) per bar, or None for a dummy bar, which is drawn uncontacted
-    and unmarked. Returns the x span and the y of the top and bottom heads.
+    and unmarked. flows maps a head net to the (peak mA, duty) of one bar. Returns the x span and
+    the y of the top and bottom heads.
     """
+    flows = flows or {}
     x = x0
     total = length + 2 * HEAD
     for pair in nets:
         sheet.rect("poly", x, y0, x + width, y0 + total)
         if pair is not None:
             sheet.rect("polyres", x, y0 + HEAD, x + width, y0 + HEAD + length)
-            for low in (y0 + 0.1, y0 + total - 2.1):
+            for low, net in ((y0 + 0.1, pair[1]), (y0 + total - 2.1, pair[0])):
+                flow = flows.get(net)
                 columns = int((width - 0.2 - 0.19) / 0.36) + 1
                 left = x + (width - (columns - 1) * 0.36 - 0.19) / 2
                 for column in range(columns):
                     sheet.rect("licon", left + column * 0.36, low, left + column * 0.36 + 0.19, low + 2.0)
                 sheet.rect("li", left, low - 0.08, left + (columns - 1) * 0.36 + 0.19, low + 2.08)
-                sheet.cuts("mcon", left, low - 0.08, left + (columns - 1) * 0.36 + 0.19, low + 2.08, pitch=0.36)
+                with sheet.carry(net, "head contacts", *flow) if flow else contextlib.nullcontext():
+                    sheet.cuts("mcon", left, low - 0.08, left + (columns - 1) * 0.36 + 0.19, low + 2.08, pitch=0.36)
                 sheet.rect("met1", left - 0.06, low - 0.11, left + (columns - 1) * 0.36 + 0.25, low + 2.11)
-                sheet.cuts("via", left, low + 0.1, left + (columns - 1) * 0.36 + 0.19, low + 1.9, pitch=0.4)
+                with sheet.carry(net, "head vias", *flow) if flow else contextlib.nullcontext():
+                    sheet.cuts("via", left, low + 0.1, left + (columns - 1) * 0.36 + 0.19, low + 1.9, pitch=0.4)
         x += width + space
     x1 = x - space
     for layer in ("rpm", "psdm", "npc"):

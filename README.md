@@ -32,7 +32,7 @@ IREF -> vd_bias -+- NBREF -> vd_gain, vd_ocl                                 |  
 
 The datasheet for integrating the macro is [doc/datasheet.md](doc/datasheet.md), and the PRBS15 eyes of the model are in [doc/prbs15.md](doc/prbs15.md).
 
-The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` that `.ci/run` made in a fresh clone of commit 7dfbbda, whose circuits, benches and configurations this revision keeps. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other seven blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The two model rows judge the model, fitted from those netlists, against the same transistors. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
+The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` that `.ci/run` made in a fresh clone of commit 7dfbbda. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other seven blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". Since that run both cores were redrawn with wiring sized for their current (below), so the table is the last whole run and not yet one of the present layout. The two model rows judge the model, fitted from those netlists, against the same transistors. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
 
 | Corner | Process | VDD | Temperature | res, cap |
 |---|---|---|---|---|
@@ -93,8 +93,14 @@ The table below is written by `doc/results.py` from the `spec/values.csv` of the
 
 The crossings of the ranges that the five corners leave out are in [doc/crossings.md](doc/crossings.md), from `make crossings`.
 
+### What the extracted figures include
+
+The capacitance-only extraction carries every drawn device finger by finger, with its junction areas, and the capacitance of every wire to the substrate and to its neighbours. It leaves out the resistance of wires, vias and contacts, and inductance. The other seven blocks and the wires that will join the blocks are schematics with estimated loads.
+
+Wire resistance is checked outside CI. Every current-carrying wire and via of the two cores is sized against the average and RMS limits of the kit's technology LEF at RANGE = 1, MOD = 7 (8.7 mA of tail, 8.3 mA through one side's back-terminations at res low, 6 mA in stage 4, pair drains at half duty), and `make layout` prints each such net's current, its worst wire and cut array, and the IR drop that the drawn path gives, against a budget per net. tests/test_wiring.py fails on any excess. `make resistance` extracts both cores with resistance and compares DC figures of the output tail and of stage 4 against the capacitance-only extraction ([doc/resistance.md](doc/resistance.md)). Before the redraw the output tail at RANGE = 1, MOD = 7 read 37 to 47 % low there. It now agrees to within about 1 %, and the stage-4 tail reads about 3 % low, for reasons given in doc/notes/resistance-extraction-terminals.md. The three misses of 1 % stand in signoff/pending.
+
 Figures that the rows do not hold:
-- The pad capacitance of the drawn vd_out at 1 GHz is 231 to 273 fF with its side of the pair on and 224 to 265 fF with it off over the five corners, above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap`, extracted). Most of it is the back-termination resistors, which must be 90 um wide for their current density. Rise and fall still meet their rows.
+- The pad capacitance of the drawn vd_out at 1 GHz is 276 to 321 fF with its side of the pair on and 268 to 308 fF with it off over the five corners, 76 to 121 fF above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted, with the tail reference fed from vd_bias). Most of it is the back-termination resistors, which must be 90 um wide for their current density, and about 30 fF is the current-sized wiring of the redraw. Rise and fall still meet their rows.
 - The random-jitter estimate (stretch row rj) reads 1.2 to 2.1 ps, over its 2 ps at ff_cold, against 1.0 to 1.4 ps before the offset loop had its error amplifier. The estimate integrates the output noise of .noise, and the amplifier and the 950 kohm filter resistors add noise below the loop's crossover (0.33 to 0.79 MHz), which a receiver would see as slow wander rather than edge jitter. The row is printed and does not gate.
 - Stage 4 is a limiting stage with its own load ratio, so its small-signal bandwidth (2.7 to 4.2 GHz drawn, `signoff run signoff/vd_stage4.toml`) is under the 4.5 GHz budget of a linear stage. Its row is the off-side share of the output pair that it drives.
 
@@ -160,7 +166,7 @@ make eye     # the driver at tt: prints the 16-bit pattern figures and writes do
 make test    # the gm/ID sweep, the sizing report and the tests (the command that CI runs)
 ```
 
-Other targets: `make gmid` writes the gm/ID tables to build/gmid, `make sizing` prints every block's sizes, `make stimulus` rewrites the data sources in benches/stimulus, `make layout` draws vd_stage4 and vd_out into build/gds, `make model` compiles the Verilog-A model, `make signoff` runs the whole sign-off, and three targets stay outside CI: `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites doc/crossings.md, `make prbs15` fits the model at tt, ss_hot and ss_cold and runs its PRBS15 eyes into doc/prbs15.md, and `make datasheet` runs the MOD sweep and rewrites the table and plots of doc/datasheet.md from the last whole sign-off run (SIGNOFF_RUN, build/signoff/weyvcseldrive by default). CI runs `.ci/run`, which installs what it needs, calls `make test`, `make model` and `make layout`, and runs `signoff run` on every configuration in signoff/.
+Other targets: `make gmid` writes the gm/ID tables to build/gmid, `make sizing` prints every block's sizes, `make stimulus` rewrites the data sources in benches/stimulus, `make layout` draws vd_stage4 and vd_out into build/gds and prints their current and IR-drop table, `make model` compiles the Verilog-A model, `make signoff` runs the whole sign-off, and four targets stay outside CI: `make crossings` runs each block's shortest bench at the crossings of the ranges and rewrites doc/crossings.md, `make resistance` extracts vd_stage4 and vd_out with wire resistance and writes their DC figures against the capacitance-only extraction into doc/resistance.md, `make prbs15` fits the model at tt, ss_hot and ss_cold and runs its PRBS15 eyes into doc/prbs15.md, and `make datasheet` runs the MOD sweep and rewrites the table and plots of doc/datasheet.md from the last whole sign-off run (SIGNOFF_RUN, build/signoff/weyvcseldrive by default). CI runs `.ci/run`, which installs what it needs, calls `make test`, `make model` and `make layout`, and runs `signoff run` on every configuration in signoff/.
 
 ## Layout of the repository
 
@@ -173,6 +179,7 @@ Other targets: `make gmid` writes the gm/ID tables to build/gmid, `make sizing` 
 | layout/ | the gdstk script that draws vd_stage4 and vd_out, and its plot |
 | model/ | the Verilog-A model and its fit, the bench `model` |
 | crossings/ | the crossing corners and the report script of `make crossings` |
+| resistance/ | the configuration copies and the report script of `make resistance` |
 | signoff/ | the main configuration, the two drawn-core configurations, the locked limits and corners, and the pending list |
 | tests/ | pytest cases and planted faults |
 | datasheet/ | the side configuration of the MOD sweep for the datasheet |

@@ -4,7 +4,9 @@ Both cores are drawn by `layout/cores.py` (device shapes in `layout/shapes.py`) 
 
 ## Construction
 
-Each transistor is a row of fingers on one diffusion. Source and drain strips are contacted over their whole width and strapped in met1 to horizontal met2 buses on one side of the row, and the gates are joined in poly bars and strapped to buses on the other side. Nets that appear in more than one channel are joined by vertical met3 trunks. Every row has a p-tap along its strip side, tied in li to the substrate ring, which also carries the block's single VSS. A row of fingers wider than 14 um gets a second tap beyond its gate bars.
+Each transistor is a row of fingers on one diffusion. Source and drain strips are contacted over their whole width and strapped in met1 to horizontal met2 buses on one side of the row, and the gates are joined in poly bars and strapped to buses on the other side. Gate and bias nets that appear in more than one channel are joined by vertical met3 trunks at the sides. Every row has a p-tap along its strip side, tied in li to the substrate ring. A row of fingers wider than 14 um gets a second tap beyond its gate bars.
+
+Current never runs through the ring or the side trunks. Source strips that carry a large current rise through via stacks into met3 planes over their row (VSS under both tails, the pair's tail in vd_out and stage 4, the cascode's stack in vd_out), outputs collect in a met3 plane under each bank of loads, and VDD comes in on a met3 bar along the top edge strapped to every head. In vd_out each mirror unit's source drops on its own met3 strap to the switch unit below it, each range unit takes its drain current on a strap from the mirror bus below, and a met4 plane over the switch and mirror rows carries VSS sideways. The current of every path, and its density and IR drop, are in the table that `make layout` prints (wiring-current.md).
 
 | Part | vd_stage4 | vd_out |
 |---|---|---|
@@ -14,9 +16,9 @@ Each transistor is a row of fingers on one diffusion. Source and drain strips ar
 | loads | two mirrored banks of 2 x 4 res_high_po units, a dummy bar at each row end | back-terminations as two mirrored banks of 2 x 3 units with end dummies |
 | other | | cascode row, cascode bias row (p-devices in their own n-well), cas_res, cas_decap as a MIM |
 
-Ports are labelled on met2 in the top cell. Dummy fingers have their gate tied in li to their outer strip, which carries the same net as the inner strip, so they are shorted on every terminal and drop out of LVS. Dummy resistor bars are plain poly under rpm, with no marker and no contacts.
+Signal and bias ports are labelled on met2 in the top cell. VSS is labelled on its plane (met3 in vd_stage4, met4 in vd_out) and VDD on its bar. OUTP and OUTN of vd_out are labelled on their planes at the two sides of the block, mirror images of each other, where the pad route lands. Dummy fingers have their gate tied in li to their outer strip, which carries the same net as the inner strip, so they are shorted on every terminal and drop out of LVS. Dummy resistor bars are plain poly under rpm, with no marker and no contacts.
 
-In vd_out the MIM and cas_res sit at the bottom, and the rows above them run from VSS to the pads: cascode bias, mod switches, mirrors, range switches, cascode, output pair and back-terminations. Each switch unit is centred under its own mirror unit. The block is 203 x 251 um (51,000 um^2, against 79,000 um^2 with the 3 um tail units).
+In vd_out the MIM and cas_res sit at the bottom, and the rows above them run from VSS to the pads: cascode bias, mod switches, mirrors, range switches, cascode, output pair and back-terminations. Each switch unit is centred under its own mirror unit. The block is 179 x 264 um (47,300 um^2). vd_stage4 is 122 x 95 um.
 
 ## Extraction checks
 
@@ -35,15 +37,17 @@ Magic extracts every finger as its own transistor. The extracted vd_out holds 28
 
 Stage 4 limits, and its block row is the share of the output-pair current left in the off device: at most 1 % at RANGE = 1, MOD = 7. Both pads are held at VDD, so the back-terminations carry nothing and each pad current is the drain current of its own pair device, and the worse of the two data states counts. The same bench prints the settled swing and the stage-4 bandwidth, which have no row. For the AC run the pads see the 50 ohm of the board's laser load.
 
-`signoff run signoff/vd_stage4.toml` with the drawn stage 4 in 8 um fingers:
+`signoff sim signoff/vd_stage4.toml stage4_block --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0` on the stage 4 redrawn for its current (wiring-current.md):
 
 | corner | off side | swing | -3 dB, drawn |
 |---|---|---|---|
-| tt | 0.50 % | 0.335 V | 3.28 GHz |
-| ss_cold | 0.39 % | 0.301 V | 2.69 GHz |
-| ss_hot | 0.87 % | 0.352 V | 3.53 GHz |
-| ff_hot | 0.91 % | 0.346 V | 4.22 GHz |
-| ff_cold | 0.48 % | 0.282 V | 2.89 GHz |
+| tt | 0.50 % | 0.335 V | 2.93 GHz |
+| ss_cold | 0.40 % | 0.301 V | 2.40 GHz |
+| ss_hot | 0.86 % | 0.351 V | 3.13 GHz |
+| ff_hot | 0.91 % | 0.346 V | 3.80 GHz |
+| ff_cold | 0.48 % | 0.282 V | 2.58 GHz |
+
+The first drawing, with the same pair and its wiring on narrow buses, gave the same off-side shares and 2.69 to 4.22 GHz. The output planes under the loads and the tail plane over the pair take about 10 % off the bandwidth.
 
 With the pair still in 4 um fingers the same run gave 0.33 to 0.66 % off side, and the schematic bandwidth was 2.85 to 4.44 GHz against 2.56 to 3.95 GHz drawn.
 
