@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation, and a second
 review of the plan added two cases. Rows 8 to 12 come from the review of the first circuit, and
 rows 13 to 17 from a review of the offset loop's error amplifier and the model fit, made by reading
-them and by short loops runs at the corners, the crossings and over mismatch. Each row below gives
+them and by short loops runs at the corners, the crossings and over mismatch. Rows 18 and 22 come
+from the review of the drawn cores, the model and the datasheet; its other rows are answered by
+later work. Each row below gives
 the failing case, its severity, what we did about it and what covers it now. Figures are from the
 ``signoff run signoff/weyvcseldrive.toml`` that ``.ci/run`` made in a fresh clone of commit 7dfbbda,
 with vd_stage4 and vd_out extracted and the other blocks as schematics, unless another run is named.
@@ -188,3 +190,38 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
      - low
      - model/fit.py runs one simulation at a time.
      - The bench model (103 s at tt in the run above).
+   * - 18
+     - The drawn cores carried their currents on wires far narrower than the kit allows: the
+       pair drains on 0.8 um of met2, the tail and stack out to 0.6 um met3 trunks at the edge,
+       and VSS through the 0.41 um met1 of the guard ring. Extracted with resistance, the output
+       tail at RANGE = 1, MOD = 7 read 5.40, 4.88 and 4.54 mA at tt, ss_cold and ss_hot against
+       8.65, 8.59 and 8.59 mA with capacitance only.
+     - high
+     - Both cores were rewired around their current (notes wiring-current and
+       resistance-extraction-terminals): VSS, tail and stack in met3 planes fed by via stacks
+       along every source strip, VSS of the mod switches and their reference in one plane with a
+       met4 plane over it, each mirror unit strapped to its own switch, each range unit to its
+       mirror bus, output planes under the back-terminations and the stage-4 loads, and VDD on a
+       bar along the top edge. OUTP and OUTN are mirror images, and their planes are the pins.
+       Every current path is within the kit's average and RMS limits at 8.7 mA of tail. The wider
+       wiring puts each vd_out pad at 276 to 321 fF (side on) and 268 to 308 fF (side off) over
+       the five corners, 76 to 121 fF over the 200 fF budget.
+     - tests/test_wiring.py on the table that ``make layout`` prints. doc/resistance.md
+       (``make resistance``, tt, ss_cold, ss_hot): the output tail at the four range ends reads
+       0.72 to 1.14% low with resistance, and the stage-4 tail 2.7 to 3.2% low. The five figures
+       over 1% stand in signoff/pending after three attempts. Pad capacitance from
+       ``signoff sim signoff/vd_out.toml pad_cap`` at the five corners.
+   * - 22
+     - pad_cap forced half of the 914.3 uA NBOUT reference. imod, imod_codes, out_block and
+       stage4_block took their figures 1.5 to 3.5 ns into the run with no check that the
+       operating point was found. No layout held the wire from stage 4 to the output pair.
+     - low-medium
+     - pad_cap takes NBOUT from a vd_bias with 100 uA of IREF, and its stage-4 drive levels are
+       the settled ones of imod at tt. The four benches compare IREF, NBPRE and NBOUT (and the
+       cascode bias of vd_out in the block benches) between their two steady data windows and
+       stop on a drift over 0.05 mV or 1.5 mV. A deliberate wrong start (``uic``, or NBPRE, NBOUT
+       or VCAS 10 to 50 mV off) stopped each of them in scratch copies. The wire from stage 4 to
+       the output pair is drawn when the macro is assembled.
+     - The benches themselves: runs of each at tt before and after the guard gave the same figures, and the largest
+       settled drift over the five corners was 0.50 mV (NBOUT, imod, ss_hot). The inter-block
+       wire has no cover until the assembled macro's LVS.

@@ -54,7 +54,7 @@ Only the typical input swing, source and load above were simulated. The corners 
 | ff_hot | ff | 1.89 V | 85 C | low, low |
 | ff_cold | ff | 1.89 V | -40 C | high, high |
 
-While OUTP sinks the modulation current, its pad sits at VDD - 25 ohm * (IMOD + IBIAS), because the laser and the back-termination are in parallel. That is 1.32 V at 1.71 V with 8.6 mA of modulation and 7 mA of bias. The drawn output stage loads each pad with 231 to 273 fF while its side of the pair is on and 224 to 265 fF while it is off, at 1 GHz over the five corners (`signoff sim signoff/vd_out.toml pad_cap`, extracted vd_out). That is above the 200 fF that the output-stage budget allows (weyvcseldrive architecture, section Blocks), and the rise and fall rows still hold with it.
+While OUTP sinks the modulation current, its pad sits at VDD - 25 ohm * (IMOD + IBIAS), because the laser and the back-termination are in parallel. That is 1.32 V at 1.71 V with 8.6 mA of modulation and 7 mA of bias. The drawn output stage loads each pad with 276 to 321 fF while its side of the pair is on and 268 to 308 fF while it is off, at 1 GHz over the five corners (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted vd_out with its reference from vd_bias). That is 76 to 121 fF above the 200 fF that the output-stage budget allows (weyvcseldrive architecture, section Blocks), about 30 fF of it from wiring sized for the output current, and the rise and fall rows still hold with it.
 
 ## Electrical characteristics
 
@@ -153,6 +153,8 @@ PRBS15 eye at tt and 2.5 Gb/s from the Verilog-A model (model, not transistors).
 ## Layout
 
 vd_stage4 and vd_out are drawn by layout/cores.py (`make layout`), clean in Magic DRC and matched by netgen LVS in their own sign-off configurations, and every transistor line above simulates their Magic extraction. The pairs are common-centroid with dummies, the tail segments are interdigitated and each core sits in its own substrate guard ring. The other blocks are schematics with estimated wire loads.
+
+Every current-carrying wire and via is sized for the kit's average and RMS current limits at 8.7 mA of output tail and 8.3 mA through one side's back-terminations, and `make layout` prints the current, density and IR drop of each path. VSS of each core is a plane over its tail (met3 in vd_stage4, met4 in vd_out), VDD a met3 bar along the top edge, and OUTP and OUTN of vd_out are met3 planes at the two sides of the block, mirror images of each other, to which the pad route connects. The transistor lines use the capacitance-only extraction. With wire resistance extracted as well (doc/resistance.md), the output tail reads 0.7 to 1.1 % lower and the stage-4 tail about 3 % lower, mostly at the device terminals (doc/notes/resistance-extraction-terminals.md).
 
 ![vd_out layout](layout_vd_out.png) ![vd_stage4 layout](layout_vd_stage4.png)
 
