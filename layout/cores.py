@@ -390,6 +390,28 @@ def row_centres(probes):
     return centres
 
 
+def rising_plane(sheet, net, channel, half, top, peak, strip_peak):
+    """met3 plane centred on x = 0 from the bus of net in channel up to top, via2 along the bus."""
+    centre, height = channel.buses[net]
+    with sheet.carry(net, "plane", peak, along="y"):
+        sheet.rect("met3", -half, centre - height / 2, half, top)
+    with sheet.carry(net, "bus to plane", peak):
+        channel.via2(sheet, net)
+    sheet.log(net, "bus", "met2", height, 1.0, strip_peak)
+
+
+def channel_strap(sheet, x, net, lower, upper, peak):
+    """met3 strap at x from the bus of net in channel lower up to its bus in channel upper."""
+    low = lower.y(net) - lower.buses[net][1] / 2
+    high = upper.y(net) + upper.buses[net][1] / 2
+    with sheet.carry(net, "channel strap", peak, along="y"):
+        sheet.rect("met3", x - 0.3, low, x + 0.3, high)
+    for stage, channel in (("lower vias", lower), ("upper vias", upper)):
+        channel.reach(net, x - 0.3, x + 0.3)
+        with sheet.carry(net, stage, peak):
+            channel.via2(sheet, net, x - 0.3, x + 0.3)
+
+
 def net_trunks(sheet, channels, nets, xs, width=0.6):
     """One met3 trunk per net, at its x, through every bus of that net."""
     for net, x in zip(nets, xs):
@@ -596,15 +618,7 @@ def output_stage(size=OUT):
     # COLUMN STRAPS
     # Each mirror unit's source drops straight to the source of its own switch unit below.
     for (mirror, switch), centre in zip(row, centres):
-        net = mirror[1][0]
-        low = switch_strips.y(net) - switch_strips.buses[net][1] / 2
-        high = mirror_strips.y(net) + mirror_strips.buses[net][1] / 2
-        with sheet.carry(net, "column strap", 2 * finger_ma, along="y"):
-            sheet.rect("met3", centre - 0.3, low, centre + 0.3, high)
-        for channel in (switch_strips, mirror_strips):
-            channel.reach(net, centre - 0.3, centre + 0.3)
-            with sheet.carry(net, f"column via {channel is mirror_strips}", 2 * finger_ma):
-                channel.via2(sheet, net, centre - 0.3, centre + 0.3)
+        channel_strap(sheet, centre, mirror[1][0], switch_strips, mirror_strips, 2 * finger_ma)
 
     # DRAIN STRAPS
     # Each range unit takes its current from its segment's mirror bus straight below.
@@ -612,15 +626,7 @@ def output_stage(size=OUT):
         net = unit[1][1]
         if not (net.startswith("drain_") or net == "ref_drain"):
             continue
-        x = island.strip_x(1)
-        low = mirror_strips.y(net) - mirror_strips.buses[net][1] / 2
-        high = range_strips.y(net) + range_strips.buses[net][1] / 2
-        with sheet.carry(net, "drain strap", 4 * finger_ma, along="y"):
-            sheet.rect("met3", x - 0.3, low, x + 0.3, high)
-        for channel in (mirror_strips, range_strips):
-            channel.reach(net, x - 0.3, x + 0.3)
-            with sheet.carry(net, f"drain via {channel is range_strips}", 4 * finger_ma):
-                channel.via2(sheet, net, x - 0.3, x + 0.3)
+        channel_strap(sheet, island.strip_x(1), net, mirror_strips, range_strips, 4 * finger_ma)
         mirror_units = sum(1 for other in row if other[0][1][1] == net)
         sheet.log(net, "mirror bus", "met2", mirror_strips.buses[net][1], size["row_width"] / 2,
                   mirror_units * 2 * finger_ma / 2, collected=True)
@@ -628,31 +634,19 @@ def output_stage(size=OUT):
     # STACK AND TAIL PLANES
     range_low = min(island.x0 for island in range_islands)
     range_high = max(island.x1 for island in range_islands)
-    cascode_island_ = cascode_islands[0]
-    pair_ = pair_islands[0]
-    stack_half = max(range_high, -range_low, cascode_island_.x1) + 0.3
-    stack_y, stack_h = range_strips.buses["stack"]
-    stack_plane = (-stack_half, stack_y - stack_h / 2, stack_half, cascode_island_.y0 + 0.3)
-    with sheet.carry("stack", "stack plane", size["tail_ma"], along="y"):
-        sheet.rect("met3", *stack_plane)
-    with sheet.carry("stack", "bus to plane", size["tail_ma"]):
-        range_strips.via2(sheet, "stack")
-    sheet.log("stack", "range bus", "met2", stack_h, 1.0, 4 * finger_ma)
-    tail_half = max(cascode_island_.x1, pair_.x1) + 0.3
-    tail_y, tail_h = cascode_strips.buses["tail"]
-    tail_plane = (-tail_half, tail_y - tail_h / 2, tail_half, pair_.y0 + 0.3)
-    with sheet.carry("tail", "tail plane", size["tail_ma"], along="y"):
-        sheet.rect("met3", *tail_plane)
-    with sheet.carry("tail", "bus to plane", size["tail_ma"]):
-        cascode_strips.via2(sheet, "tail")
-    sheet.log("tail", "cascode bus", "met2", tail_h, 1.0, cascode_strip)
+    cascode_row = cascode_islands[0]
+    pair_row = pair_islands[0]
+    rising_plane(sheet, "stack", range_strips, max(range_high, -range_low, cascode_row.x1) + 0.3,
+                 cascode_row.y0 + 0.3, size["tail_ma"], 4 * finger_ma)
+    rising_plane(sheet, "tail", cascode_strips, max(cascode_row.x1, pair_row.x1) + 0.3, pair_row.y0 + 0.3,
+                 size["tail_ma"], cascode_strip)
 
     # OUTPUT PLANES AND VDD BAR
     out_low = pair_strip.y("outp") - pair_strip.buses["outp"][1] / 2
     out_peak = max(size["tail_ma"], size["term_ma"])
     planes, bar = wire_banks(sheet, size["term"], rows, gap, buses, ("outp", "outn"), out_low, bar_top,
                              {"outp": (out_peak, 1), "outn": (out_peak, 1)}, 2 * size["term_ma"])
-    pair_half = pair_.x1
+    pair_half = pair_row.x1
     for side, net in ((-1, "outp"), (1, "outn")):
         x0, x1 = sorted((side * 0.4, side * pair_half))
         sheet.log(net, "pair bus", "met2", pair_strip.buses[net][1], pair_half, size["tail_ma"], 0.5, collected=True)

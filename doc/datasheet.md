@@ -154,7 +154,7 @@ PRBS15 eye at tt and 2.5 Gb/s from the Verilog-A model (model, not transistors).
 
 vd_stage4 and vd_out are drawn by layout/cores.py (`make layout`), clean in Magic DRC and matched by netgen LVS in their own sign-off configurations, and every transistor line above simulates their Magic extraction. The pairs are common-centroid with dummies, the tail segments are interdigitated and each core sits in its own substrate guard ring. The other blocks are schematics with estimated wire loads.
 
-Every current-carrying wire and via is sized for the kit's average and RMS current limits at 8.7 mA of output tail and 8.3 mA through one side's back-terminations, and `make layout` prints the current, density and IR drop of each path. VSS of each core is a plane over its tail (met3 in vd_stage4, met4 in vd_out), VDD a met3 bar along the top edge, and OUTP and OUTN of vd_out are met3 planes at the two sides of the block, mirror images of each other, to which the pad route connects. The transistor lines use the capacitance-only extraction. With wire resistance extracted as well (doc/resistance.md), the output tail reads 0.7 to 1.1 % lower and the stage-4 tail about 3 % lower, mostly at the device terminals (doc/notes/resistance-extraction-terminals.md).
+Every current-carrying wire and via is sized for the kit's average and RMS current limits at 8.7 mA of output tail and 8.3 mA through one side's back-terminations, and `make layout` prints the current, density and IR drop of each path. VSS of each core is a plane over its tail (met3 in vd_stage4, met4 in vd_out), VDD a met3 bar along the top edge, and OUTP and OUTN of vd_out are met3 planes at the two sides of the block, mirror images of each other, to which the pad route connects. The transistor lines use the capacitance-only extraction. With wire resistance extracted as well (doc/resistance.md), the output tail reads 0.72 to 1.14 % lower and the stage-4 tail 2.7 to 3.2 % lower, mostly at the device terminals (doc/notes/resistance-extraction-terminals.md).
 
 ![vd_out layout](layout_vd_out.png) ![vd_stage4 layout](layout_vd_stage4.png)
 
