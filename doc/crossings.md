@@ -19,9 +19,9 @@ loops covers vd_term, the four stages, vd_ocl and vd_gain, imod covers vd_out, a
 
 | Row | Limit | ss_cold_reslow | tt_cold_reshigh | tt_hot_reshigh | ff_hot_reshigh | ff_hot_lowvdd | ff_hot_lowvdd_reshigh |
 |---|---|---|---|---|---|---|---|
-| imod_high_min | <= 6 mA | 5.483 | 5.471 | 5.5 | 5.532 | 5.523 | 5.506 |
-| imod_high_max | >= 8 mA | 8.565 | 8.578 | 8.544 | 8.605 | 8.501 | 8.543 |
-| imod_low_min | <= 3 mA | 2.758 | 2.748 | 2.769 | 2.783 | 2.788 | 2.768 |
+| imod_high_min | <= 6 mA | 5.483 | 5.471 | 5.5 | 5.532 | 5.523 | 5.505 |
+| imod_high_max | >= 8 mA | 8.565 | 8.578 | 8.543 | 8.605 | 8.501 | 8.543 |
+| imod_low_min | <= 3 mA | 2.758 | 2.748 | 2.769 | 2.783 | 2.787 | 2.768 |
 | imod_low_max | >= 4 mA | 4.342 | 4.334 | 4.354 | 4.378 | 4.365 | 4.348 |
 | bias_error | <= 6 % | 0.1172 | 0.07577 | 0.1276 | 0.1501 | 0.2797 | 0.386 |
 | ocl_phase_margin | >= 60 deg | 85.62 | 80.3 | 84.32 | 84.17 | 88.21 | 84.57 |
