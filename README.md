@@ -32,7 +32,7 @@ IREF -> vd_bias -+- NBREF -> vd_gain, vd_ocl                                 |  
 
 The datasheet for integrating the macro is [doc/datasheet.md](doc/datasheet.md), and the PRBS15 eyes of the model are in [doc/prbs15.md](doc/prbs15.md).
 
-The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` that `.ci/run` made in a fresh clone of commit 7dfbbda. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other seven blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". Since that run both cores were redrawn with wiring sized for their current (below), so the table is the last whole run and not yet one of the present layout. The two model rows judge the model, fitted from those netlists, against the same transistors. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
+The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` that `.ci/run` made in a fresh clone of commit c5ef005, with both cores rewired for their current. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other seven blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The two model rows judge the model, fitted from those netlists, against the same transistors. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
 
 | Corner | Process | VDD | Temperature | res, cap |
 |---|---|---|---|---|
@@ -52,42 +52,42 @@ The table below is written by `doc/results.py` from the `spec/values.csv` of the
 | imod_high_max | >= 8 mA | 8.582 | 8.539 | 8.501 | 8.593 | 8.556 |  | cores extracted | met |
 | imod_low_min | <= 3 mA | 2.768 | 2.743 | 2.779 | 2.801 | 2.75 |  | cores extracted | met |
 | imod_low_max | >= 4 mA | 4.356 | 4.324 | 4.359 | 4.395 | 4.335 |  | cores extracted | met |
-| rise | <= 160 ps | 83.88 | 93.08 | 84.58 | 74.36 | 88.35 |  | cores extracted | met |
-| fall | <= 160 ps | 103.3 | 110.1 | 107 | 94.51 | 102.4 |  | cores extracted | met |
-| dj | <= 70 ps | 8.802 | 10.51 | 11.97 | 7.9 | 8.441 |  | cores extracted | met |
-| eye | >= 70 % | 98.46 | 98.36 | 98.09 | 98.73 | 98.51 |  | cores extracted | met |
-| pwd | <= 15 ps |  |  |  |  |  | tt: 6.571 to 10.08, sigma 0.9706 | cores extracted | met |
+| rise | <= 160 ps | 86.08 | 95.52 | 86.6 | 76.3 | 90.85 |  | cores extracted | met |
+| fall | <= 160 ps | 105.4 | 112.4 | 109 | 96.35 | 104.8 |  | cores extracted | met |
+| dj | <= 70 ps | 8.925 | 10.74 | 12.11 | 7.973 | 8.633 |  | cores extracted | met |
+| eye | >= 70 % | 98.4 | 98.28 | 98.03 | 98.68 | 98.27 |  | cores extracted | met |
+| pwd | <= 15 ps |  |  |  |  |  | tt: 6.682 to 10.49, sigma 0.8109 | cores extracted | met |
 | bias_error | <= 6 % | 0.09107 | 0.1412 | 0.2089 | 0.1451 | 0.3211 |  | cores extracted | met |
 | power | <= 85 mW | 67.14 |  |  |  |  |  | cores extracted | met |
-| model_rise | <= 15 % | 7.717 |  |  |  |  |  | model, against cores extracted | met |
+| model_rise | <= 15 % | 6.872 |  |  |  |  |  | model, against cores extracted | met |
 | ocl_phase_margin | >= 60 deg | 84.9 | 81.06 | 88.17 | 87.89 | 79.4 |  | cores extracted | met |
-| gain_phase_margin | >= 60 deg | 81.06 | 75.3 | 89.04 | 85.95 | 72.31 |  | cores extracted | met |
+| gain_phase_margin | >= 60 deg | 81.05 | 75.29 | 89.04 | 85.95 | 72.3 |  | cores extracted | met |
 | startup | = 0 bits | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
 | startup_bias | <= 6 % | 0.08846 | 0.1086 | 0.1972 | 0.1283 | 0.3201 |  | cores extracted | met |
-| eye_3g2 | >= 0 % |  | 95.82 | 96.9 |  |  |  | cores extracted | stretch, met |
-| rj | <= 2 ps | 1.539 | 1.905 | 1.296 | 1.226 | 2.1 |  | cores extracted | stretch, missed |
+| eye_3g2 | >= 0 % |  | 95.37 | 96.82 |  |  |  | cores extracted | stretch, met |
+| rj | <= 2 ps | 1.565 | 1.942 | 1.313 | 1.244 | 2.146 |  | cores extracted | stretch, missed |
 | input_balance_pattern16 | >= -2 and <= 2 mV | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 |  | cores extracted | met |
 | input_balance_prbs7 | >= -2 and <= 2 mV | 0.3978 | 0.4194 | 0.3719 | 0.3723 | 0.4197 |  | cores extracted | met |
 | stage_gain | >= 1.5675 and <= 1.7325  | 1.633 | 1.622 | 1.624 | 1.646 | 1.657 |  | cores extracted | met |
 | stage_gain_mismatch | >= 1.5675 and <= 1.7325  |  |  |  |  |  | tt: 1.6 to 1.667, sigma 0.02008 | cores extracted | met |
 | ocl_loop_gain | >= 5  | 49.49 | 77.54 | 29.27 | 31.04 | 93.35 |  | cores extracted | met |
 | ocl_corner | <= 1000 kHz | 538.4 | 690.9 | 330.3 | 424.4 | 791.5 |  | cores extracted | met |
-| ocl_corner_mismatch | <= 1000 kHz |  |  |  |  |  | ff_cold: 685 to 894.5, sigma 62.17 | cores extracted | met |
+| ocl_corner_mismatch | <= 1000 kHz |  |  |  |  |  | ff_cold: 688.4 to 893.6, sigma 61.15 | cores extracted | met |
 | startup_gain | >= 1.5675 and <= 1.7325  | 1.585 | 1.584 | 1.586 | 1.581 | 1.585 |  | cores extracted | met |
 | bias_master_overshoot | <= 5 % | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
 | bias_master_settle | <= 300 ns | 154.2 | 181.8 | 171.2 | 137.2 | 167.2 |  | cores extracted | met |
-| input_balance_startup | >= -2 and <= 2 mV | -0.0029 | -0.0023 | -0.0031 | -0.0022 | -0.0034 |  | cores extracted | met |
-| imod_high_min_mismatch | <= 6 mA |  |  |  |  |  | tt: 5.45 to 5.59, sigma 0.03758; ff_hot: 5.503 to 5.639, sigma 0.03411 | cores extracted | met |
-| imod_high_max_mismatch | >= 8 mA |  |  |  |  |  | tt: 8.486 to 8.743, sigma 0.06675; ss_cold: 8.434 to 8.717, sigma 0.07625 | cores extracted | met |
-| imod_low_min_mismatch | <= 3 mA |  |  |  |  |  | tt: 2.738 to 2.814, sigma 0.01891; ff_hot: 2.778 to 2.842, sigma 0.01669 | cores extracted | met |
-| imod_low_max_mismatch | >= 4 mA |  |  |  |  |  | tt: 4.309 to 4.428, sigma 0.03016; ss_cold: 4.265 to 4.41, sigma 0.03565 | cores extracted | met |
-| imod_high_max_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.007893 | cores extracted | met |
-| imod_low_min_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.006938 | cores extracted | met |
-| off_share | <= 1 % | 0.504 | 0.3972 | 0.8647 | 0.9067 | 0.4838 |  | cores extracted | met |
-| pwd_worst_corner | <= 15 ps |  |  |  |  |  | ss_hot: 9.122 to 14.77, sigma 1.445 | cores extracted | met |
+| input_balance_startup | >= -2 and <= 2 mV | -0.0036 | -0.0022 | -0.0021 | -0.0014 | -0.0022 |  | cores extracted | met |
+| imod_high_min_mismatch | <= 6 mA |  |  |  |  |  | tt: 5.432 to 5.584, sigma 0.04008; ff_hot: 5.487 to 5.634, sigma 0.03638 | cores extracted | met |
+| imod_high_max_mismatch | >= 8 mA |  |  |  |  |  | tt: 8.457 to 8.737, sigma 0.06787; ss_cold: 8.405 to 8.712, sigma 0.07796 | cores extracted | met |
+| imod_low_min_mismatch | <= 3 mA |  |  |  |  |  | tt: 2.731 to 2.803, sigma 0.01955; ff_hot: 2.768 to 2.833, sigma 0.01743 | cores extracted | met |
+| imod_low_max_mismatch | >= 4 mA |  |  |  |  |  | tt: 4.298 to 4.417, sigma 0.03156; ss_cold: 4.253 to 4.394, sigma 0.03716 | cores extracted | met |
+| imod_high_max_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.008035 | cores extracted | met |
+| imod_low_min_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.007182 | cores extracted | met |
+| off_share | <= 1 % | 0.504 | 0.3971 | 0.8647 | 0.9067 | 0.4838 |  | cores extracted | met |
+| pwd_worst_corner | <= 15 ps |  |  |  |  |  | ss_hot: 10.37 to 13.62, sigma 1.052 | cores extracted | met |
 | model_imod_high_max | >= 8 mA | 8.582 |  |  |  |  |  | model, against cores extracted | met |
-| pwd_worst_corner_3sigma | <= 15 ps |  |  |  |  |  | ss_hot, 3sigma of 30 samples: 7.479; ss_hot, 3sigma of 30 samples: 16.3 | cores extracted | missed |
-| bias_error_mismatch | <= 6 % |  |  |  |  |  | tt: 0.09291 to 1.753, sigma 0.4405; ff_cold: 0.07172 to 1.958, sigma 0.5247 | cores extracted | met |
+| pwd_worst_corner_3sigma | <= 15 ps |  |  |  |  |  | ss_hot, 3sigma of 30 samples: 8.834; ss_hot, 3sigma of 30 samples: 15.25 | cores extracted | missed |
+| bias_error_mismatch | <= 6 % |  |  |  |  |  | tt: 0.09291 to 1.753, sigma 0.4405; ff_cold: 0.07173 to 1.958, sigma 0.5247 | cores extracted | met |
 
 <!-- end of results table -->
 
@@ -97,7 +97,7 @@ The crossings of the ranges that the five corners leave out are in [doc/crossing
 
 The capacitance-only extraction carries every drawn device finger by finger, with its junction areas, and the capacitance of every wire to the substrate and to its neighbours. It leaves out the resistance of wires, vias and contacts, and inductance. The other seven blocks and the wires that will join the blocks are schematics with estimated loads.
 
-Wire resistance is checked outside CI. Every current-carrying wire and via of the two cores is sized against the average and RMS limits of the kit's technology LEF at RANGE = 1, MOD = 7 (8.7 mA of tail, 8.3 mA through one side's back-terminations at res low, 6 mA in stage 4, pair drains at half duty), and `make layout` prints each such net's current, its worst wire and cut array, and the IR drop that the drawn path gives, against a budget per net. tests/test_wiring.py fails on any excess. `make resistance` extracts both cores with resistance and compares DC figures of the output tail and of stage 4 against the capacitance-only extraction ([doc/resistance.md](doc/resistance.md)). Before the redraw the output tail at RANGE = 1, MOD = 7 read 37 to 47 % low there. It now agrees to within about 1 %, and the stage-4 tail reads about 3 % low, for reasons given in doc/notes/resistance-extraction-terminals.md. The three misses of 1 % stand in signoff/pending.
+Wire resistance is checked outside CI. Every current-carrying wire and via of the two cores is sized against the average and RMS limits of the kit's technology LEF at RANGE = 1, MOD = 7 (8.7 mA of tail, 8.3 mA through one side's back-terminations at res low, 6 mA in stage 4, pair drains at half duty), and `make layout` prints each such net's current, its worst wire and cut array, and the IR drop that the drawn path gives, against a budget per net. tests/test_wiring.py fails on any excess. `make resistance` extracts both cores with resistance and compares DC figures of the output tail and of stage 4 against the capacitance-only extraction ([doc/resistance.md](doc/resistance.md)). Before the redraw the output tail at RANGE = 1, MOD = 7 read 37 to 47 % low there. The redrawn cores read the output tail at the four range ends 0.72 to 1.14 % low at tt, ss_cold and ss_hot, and the stage-4 tail 2.7 to 3.2 % low, mostly at the extracted device terminals (doc/notes/resistance-extraction-terminals.md). The figures that miss 1 % stand in signoff/pending.
 
 Figures that the rows do not hold:
 - The pad capacitance of the drawn vd_out at 1 GHz is 276 to 321 fF with its side of the pair on and 268 to 308 fF with it off over the five corners, 76 to 121 fF above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted, with the tail reference fed from vd_bias). Most of it is the back-termination resistors, which must be 90 um wide for their current density, and about 30 fF is the current-sized wiring of the redraw. Rise and fall still meet their rows.
@@ -147,11 +147,11 @@ The bench then runs the 16-bit pattern on the model and on the transistors and p
 
 | Figure | Transistors, cores extracted | Model | Error |
 |---|---|---|---|
-| rise, 20 to 80% | 83.9 ps | 90.4 ps | 7.7% (row model_rise, at most 15%) |
-| fall, 80 to 20% | 103.3 ps | 90.4 ps | 12.5% |
-| laser current swing | 4.27 mA | 4.10 mA | 4.1% |
-| DJ | 8.7 ps | 1.7 ps | -7.0 ps |
-| PWD | 8.3 ps | 0.0 ps | |
+| rise, 20 to 80% | 86.1 ps | 92.0 ps | 6.9% (row model_rise, at most 15%) |
+| fall, 80 to 20% | 105.4 ps | 92.0 ps | 12.7% |
+| laser current swing | 4.27 mA | 4.09 mA | 4.1% |
+| DJ | 8.8 ps | 1.9 ps | -6.9 ps |
+| PWD | 8.4 ps | 0.0 ps | |
 
 The row model_imod_high_max holds the fitted high-range current at MOD = 7 (8.58 mA) to the specification's 8 mA, so that the planted RANGE fault, which takes the base segment out of the high range, is caught in the model as well as in imod. The model has no offset or gain loop, no noise and no mismatch, and its edges are symmetric, so its rise and fall both sit between those of the transistors, and it shows almost none of their PWD, which is most of their DJ. It is for the records that are too long for the transistors, such as the PRBS15 eyes.
 

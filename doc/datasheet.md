@@ -74,38 +74,38 @@ The mismatch column gives the 30 fixed-seed samples at the corners that each row
 
 <!-- electrical characteristics: written by doc/datasheet.py from build/signoff/weyvcseldrive/spec and the MOD sweep; do not edit by hand -->
 
-Run: `signoff run signoff/weyvcseldrive.toml`, made by .ci/run in a fresh clone of commit 7dfbbda, the run of the README's results table. vd_stage4 and vd_out are simulated from their extraction and the other blocks as schematics (extracted cores) in every transistor line. Min and Max are taken over the corners tt, ss_cold, ss_hot, ff_hot, ff_cold, and Typ is the tt value. – marks a place that the line's run does not cover. The laser current swing, the bias current, the pulse-width distortion at the corners and the supply power away from tt are read from the bench logs of the same run. No row holds them, so they are not judged.
+Run: `signoff run signoff/weyvcseldrive.toml`, made by .ci/run in a fresh clone of commit c5ef005, the run of the README's results table. vd_stage4 and vd_out are simulated from their extraction and the other blocks as schematics (extracted cores) in every transistor line. Min and Max are taken over the corners tt, ss_cold, ss_hot, ff_hot, ff_cold, and Typ is the tt value. – marks a place that the line's run does not cover. The laser current swing, the bias current, the pulse-width distortion at the corners and the supply power away from tt are read from the bench logs of the same run. No row holds them, so they are not judged.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | 30 mismatch samples | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
 | Bit errors | 16-bit pattern, 2.5 Gb/s, 100 mV p-p input | 0 | 0 | 0 | bits | – | = 0 bits | met |
 | Bit errors after power-up | 1 us supply and IREF ramp from 0 V, then the 16-bit pattern | 0 | 0 | 0 | bits | – | = 0 bits | met |
-| Modulation current | RANGE = 1, MOD = 0 | 5.457 | 5.504 | 5.555 | mA | tt: 5.45 to 5.59, sigma 0.03823; ff_hot: 5.503 to 5.639, sigma 0.03469 | <= 6 mA | met |
-| Modulation current | RANGE = 1, MOD = 7 | 8.501 | 8.582 | 8.593 | mA | tt: 8.486 to 8.743, sigma 0.06789; ss_cold: 8.434 to 8.717, sigma 0.07755; tt, sigma/mean of 30 samples: 0.007893 | >= 8 mA | met |
-| Modulation current | RANGE = 0, MOD = 0 | 2.743 | 2.768 | 2.801 | mA | tt: 2.738 to 2.814, sigma 0.01924; ff_hot: 2.778 to 2.842, sigma 0.01697; tt, sigma/mean of 30 samples: 0.006938 | <= 3 mA | met |
-| Modulation current | RANGE = 0, MOD = 7 | 4.324 | 4.356 | 4.395 | mA | tt: 4.309 to 4.428, sigma 0.03067; ss_cold: 4.265 to 4.41, sigma 0.03626 | >= 4 mA | met |
-| Tail share left in the off side of the output pair | RANGE = 1, MOD = 7 | 0.3972 | 0.504 | 0.9067 | % | – | <= 1 % | met |
-| Laser current swing, one minus zero | 16-bit pattern, RANGE = 1, MOD = 7, BIAS = 7 | 3.955 | 4.27 | 4.455 | mA | – | none | no row |
+| Modulation current | RANGE = 1, MOD = 0 | 5.457 | 5.504 | 5.555 | mA | tt: 5.432 to 5.584, sigma 0.04076; ff_hot: 5.487 to 5.634, sigma 0.03701 | <= 6 mA | met |
+| Modulation current | RANGE = 1, MOD = 7 | 8.501 | 8.582 | 8.593 | mA | tt: 8.457 to 8.737, sigma 0.06903; ss_cold: 8.405 to 8.712, sigma 0.0793; tt, sigma/mean of 30 samples: 0.008035 | >= 8 mA | met |
+| Modulation current | RANGE = 0, MOD = 0 | 2.743 | 2.768 | 2.801 | mA | tt: 2.731 to 2.803, sigma 0.01988; ff_hot: 2.768 to 2.833, sigma 0.01773; tt, sigma/mean of 30 samples: 0.007182 | <= 3 mA | met |
+| Modulation current | RANGE = 0, MOD = 7 | 4.324 | 4.356 | 4.395 | mA | tt: 4.298 to 4.417, sigma 0.0321; ss_cold: 4.253 to 4.394, sigma 0.03779 | >= 4 mA | met |
+| Tail share left in the off side of the output pair | RANGE = 1, MOD = 7 | 0.3971 | 0.504 | 0.9067 | % | – | <= 1 % | met |
+| Laser current swing, one minus zero | 16-bit pattern, RANGE = 1, MOD = 7, BIAS = 7 | 3.953 | 4.267 | 4.45 | mA | – | none | no row |
 | Bias current | BIAS = 0 | 3.991 | 3.999 | 4.006 | mA | – | none | no row |
 | Bias current | BIAS = 7 | 6.978 | 6.994 | 7.007 | mA | – | none | no row |
-| Bias current error, worst of the eight codes | untrimmed, against 4.0 + k * 3/7 mA | 0.09107 | 0.09107 | 0.3211 | % | tt: 0.09291 to 1.753, sigma 0.448; ff_cold: 0.07172 to 1.958, sigma 0.5337 | <= 6 % | met |
+| Bias current error, worst of the eight codes | untrimmed, against 4.0 + k * 3/7 mA | 0.09107 | 0.09107 | 0.3211 | % | tt: 0.09291 to 1.753, sigma 0.448; ff_cold: 0.07173 to 1.958, sigma 0.5337 | <= 6 % | met |
 | Bias current error after power-up | after the supply and IREF ramp | 0.08846 | 0.08846 | 0.3201 | % | – | <= 6 % | met |
 | Bias settling to 1% | 10% step of IREF | 137.2 | 154.2 | 181.8 | ns | – | <= 300 ns | met |
 | Bias overshoot | 10% step of IREF, share of the step | 0 | 0 | 0 | % | – | <= 5 % | met |
-| Laser current rise time, 20 to 80% | 16-bit pattern, RANGE = 1, MOD = 7 | 74.36 | 83.88 | 93.08 | ps | – | <= 160 ps | met |
-| Laser current fall time, 80 to 20% | 16-bit pattern, RANGE = 1, MOD = 7 | 94.51 | 103.3 | 110.1 | ps | – | <= 160 ps | met |
-| Pulse-width distortion | 16-bit pattern, RANGE = 1, MOD = 7 | 7.643 | 8.34 | 11.58 | ps | tt: 6.571 to 10.08, sigma 0.9872; ss_hot: 9.122 to 14.77, sigma 1.47; ss_hot, 3sigma of 30 samples: 7.479 to 16.3 | <= 15 ps | missed (pwd_worst_corner_3sigma) |
-| Deterministic jitter, p-p | PRBS7, 2.5 Gb/s, 100 mV p-p input | 7.9 | 8.802 | 11.97 | ps | – | <= 70 ps | met |
-| Vertical eye opening | PRBS7, 2.5 Gb/s, share of the one-zero difference | 98.09 | 98.46 | 98.73 | % | – | >= 70 % | met |
-| Vertical eye opening | PRBS7, 3.2 Gb/s | 95.82 | – | 96.9 | % | – | >= 0 % at ss_cold, ss_hot | stretch, met |
-| Random jitter, rms | estimate from .noise at the crossing and the edge slope | 1.226 | 1.539 | 2.1 | ps | – | <= 2 ps | stretch, missed (rj) |
+| Laser current rise time, 20 to 80% | 16-bit pattern, RANGE = 1, MOD = 7 | 76.3 | 86.08 | 95.52 | ps | – | <= 160 ps | met |
+| Laser current fall time, 80 to 20% | 16-bit pattern, RANGE = 1, MOD = 7 | 96.35 | 105.4 | 112.4 | ps | – | <= 160 ps | met |
+| Pulse-width distortion | 16-bit pattern, RANGE = 1, MOD = 7 | 7.699 | 8.405 | 11.67 | ps | tt: 6.682 to 10.49, sigma 0.8247; ss_hot: 10.37 to 13.62, sigma 1.07; ss_hot, 3sigma of 30 samples: 8.834 to 15.25 | <= 15 ps | missed (pwd_worst_corner_3sigma) |
+| Deterministic jitter, p-p | PRBS7, 2.5 Gb/s, 100 mV p-p input | 7.973 | 8.925 | 12.11 | ps | – | <= 70 ps | met |
+| Vertical eye opening | PRBS7, 2.5 Gb/s, share of the one-zero difference | 98.03 | 98.4 | 98.68 | % | – | >= 70 % | met |
+| Vertical eye opening | PRBS7, 3.2 Gb/s | 95.37 | – | 96.82 | % | – | >= 0 % at ss_cold, ss_hot | stretch, met |
+| Random jitter, rms | estimate from .noise at the crossing and the edge slope | 1.244 | 1.565 | 2.146 | ps | – | <= 2 ps | stretch, missed (rj) |
 | Supply power | RANGE = 1, MOD = 7, BIAS = 7, terminations included | 54.43 | 67.14 | 88.23 | mW | – | <= 85 mW at tt | met |
 | Offset-loop phase margin | – | 79.4 | 84.9 | 88.17 | deg | – | >= 60 deg | met |
-| Gain-loop phase margin | – | 72.31 | 81.06 | 89.04 | deg | – | >= 60 deg | met |
+| Gain-loop phase margin | – | 72.3 | 81.05 | 89.04 | deg | – | >= 60 deg | met |
 | Stage gain, stages 1 to 3 | geometric mean at 100 MHz | 1.622 | 1.633 | 1.657 | V/V | tt: 1.6 to 1.667, sigma 0.02042 | >= 1.5675 and <= 1.7325 V/V | met |
-| Model rise-time error | 16-bit pattern, model against the extracted cores | – | 7.717 | – | % | – | <= 15 % at tt | met |
-| Model fall-time error | 16-bit pattern, model against the extracted cores | – | 12.53 | – | % | – | none | no row |
-| Model amplitude error | 16-bit pattern, model against the extracted cores | – | 4.061 | – | % | – | none | no row |
+| Model rise-time error | 16-bit pattern, model against the extracted cores | – | 6.872 | – | % | – | <= 15 % at tt | met |
+| Model fall-time error | 16-bit pattern, model against the extracted cores | – | 12.69 | – | % | – | none | no row |
+| Model amplitude error | 16-bit pattern, model against the extracted cores | – | 4.089 | – | % | – | none | no row |
 
 The smallest PRBS7 eye of the run is at ss_hot.
 
@@ -115,8 +115,8 @@ MOD sweep: `signoff sim datasheet/datasheet.toml imod_codes --corner tt,ss_cold,
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Modulation current step, one MOD code | RANGE = 1 | 0.4113 | 0.4398 | 0.4475 | mA |
-| Modulation current step, one MOD code | RANGE = 0 | 0.2236 | 0.2269 | 0.2294 | mA |
+| Modulation current step, one MOD code | RANGE = 1 | 0.4115 | 0.4398 | 0.4475 | mA |
+| Modulation current step, one MOD code | RANGE = 0 | 0.2237 | 0.2269 | 0.2295 | mA |
 
 The current rises with every code at every corner.
 
@@ -124,7 +124,7 @@ The current rises with every code at every corner.
 
 ### Figures not met
 
-- Pulse-width distortion at ss_hot over the mismatch run. The specification's row over the 30 samples at tt holds. At ss_hot every one of the 30 samples stays within 15 ps (9.1 to 14.8 ps), but the project's row on their mean plus three sigma gives 16.3 ps against 15 ps (the sign-off run of the table, extracted cores). What is left is the systematic part of the output stage, which is largest at ss_hot (the Max of the table line).
+- Pulse-width distortion at ss_hot over the mismatch run. The specification's row over the 30 samples at tt holds. At ss_hot every one of the 30 samples stays within 15 ps (10.4 to 13.6 ps), but the project's row on their mean plus three sigma gives 15.25 ps against 15 ps (the sign-off run of the table, extracted cores). What is left is the systematic part of the output stage, which is largest at ss_hot (the Max of the table line).
 - The specification sets the 85 mW of supply power at typical only, where it holds. At ff_hot the macro draws more than 85 mW (the Max of the table line).
 - The random-jitter estimate, a stretch row, reaches 2.1 ps at ff_cold against 2 ps. The error amplifier of the offset loop and its 950 kohm filter resistors add noise below the loop's crossover (at most 0.79 MHz), which the estimate counts in full.
 
