@@ -18,7 +18,7 @@ STAGE4 = {
     "tail": {"w": 320, "l": 0.25, "nf": 32},       # xmt
     "load": {"w": 9, "l": 21.95, "units": 8},      # xrp1..8, xrn1..8
     "load_rows": 2,
-    "tail_ma": 6.0,                                # design current of the wiring, above the 5.6 mA at ff_hot
+    "tail_ma": 6.5,                                # above the 6.19 mA that tail_dc gives at ss_hot
 }
 
 OUT = {
@@ -76,8 +76,8 @@ def pair_order(units):
     return order
 
 
-def pair_island(x0, y0, direction, size, gate_a, gate_b, drain_a, drain_b, source):
-    """Common-centroid pair of two-finger units with a dummy finger at each end."""
+def pair_island(x0, y0, direction, size, gate_a, gate_b, drain_a, drain_b, source, **options):
+    """Common-centroid pair of two-finger units with a dummy finger at each end; options go to Island."""
     nf = size["nf"]
     assert nf % 2 == 0, "pair fingers come in pairs around a drain"
     strips, gates = [source, source], [None]
@@ -87,7 +87,7 @@ def pair_island(x0, y0, direction, size, gate_a, gate_b, drain_a, drain_b, sourc
         strips += [drain, source]
     strips.append(source)
     gates.append(None)
-    return Island(x0, y0, direction, snap(size["w"] / nf), size["l"], strips, gates)
+    return Island(x0, y0, direction, snap(size["w"] / nf), size["l"], strips, gates, **options)
 
 
 def centred(island_factory, *args):
@@ -137,14 +137,12 @@ def bar_gaps(size, rows, centre_gap, side):
 
 
 def wire_banks(sheet, size, rows, centre_gap, buses, nets, plane_low, top, flows, vdd_peak, vdd="vdd"):
-    """Current paths of the two banks: an met3 plane under each bank joined to every bottom head,
+    """Current paths of the two banks: a met3 plane under each bank joined to every bottom head,
     and met3 straps from every top head to a VDD bar along the top edge.
 
     nets are the (left, right) head nets, flows their (peak mA of one side, duty), and vdd_peak the
-    current of the VDD bar. Returns the
-    plane of each net as (x0, y0, x1, y1) and the VDD bar.
+    current of the VDD bar. Returns the plane of each net as (x0, y0, x1, y1) and the VDD bar.
     """
-    per_row = size["units"] // rows
     unit_peak = {net: flows[net][0] / size["units"] for net in nets}
     planes = {}
     for side, net in zip((-1, 1), nets):
@@ -227,10 +225,8 @@ def stage4(size=STAGE4):
                       flows={"vss": (tail_strip, 1), "tail": (tail_strip, 1)})
 
     def pair(x0, y0):
-        island = pair_island(x0, y0, -1, pair_size, "inp", "inn", "outn", "outp", "tail")
-        island.stacks, island.deep = {"tail"}, True
-        island.flows = {"outp": (pair_strip, 0.5), "outn": (pair_strip, 0.5), "tail": (pair_strip, 1)}
-        return island
+        return pair_island(x0, y0, -1, pair_size, "inp", "inn", "outn", "outp", "tail", stacks={"tail"}, deep=True,
+                           flows={"outp": (pair_strip, 0.5), "outn": (pair_strip, 0.5), "tail": (pair_strip, 1)})
 
     # ROWS, BOTTOM UP
     # Tail and pair both face their strips up. The tail's VSS strips rise through via stacks into the
@@ -543,10 +539,9 @@ def output_stage(size=OUT):
     pair_strip_ma = 2 * size["tail_ma"] / (pair_size["nf"] // 2)
 
     def pair(x0, y0):
-        island = pair_island(x0, y0, -1, pair_size, "inp", "inn", "outp", "outn", "tail")
-        island.stacks, island.deep, island.strap = {"tail"}, True, 0.34
-        island.flows = {"outp": (pair_strip_ma, 0.5), "outn": (pair_strip_ma, 0.5), "tail": (pair_strip_ma, 0.5)}
-        return island
+        return pair_island(x0, y0, -1, pair_size, "inp", "inn", "outp", "outn", "tail", stacks={"tail"}, deep=True,
+                           strap=0.34, flows={"outp": (pair_strip_ma, 0.5), "outn": (pair_strip_ma, 0.5),
+                                              "tail": (pair_strip_ma, 0.5)})
 
     pair_gate, pair_strip, pair_islands = stack.row([pair], [("inp", 0.5), ("inn", 0.5)],
                                                     [("outp", BUS["outp"]), ("outn", BUS["outn"])])
@@ -561,9 +556,8 @@ def output_stage(size=OUT):
 
     # RING
     local = {"vss", "outp", "outn", "tail", "stack", "ref_stack", "ref_source", "ref_drain"}
-    nets = sorted(net for channel in stack.channels for net in channel.buses
-                  if net not in local and not net.startswith(("source_", "drain_")))
-    nets = sorted(set(nets))
+    nets = sorted({net for channel in stack.channels for net in channel.buses
+                   if net not in local and not net.startswith(("source_", "drain_"))})
     half_rows = max(max(island.x1 for island in islands) for islands, *_ in stack.islands)
     half = max(half_rows, gap / 2 + bank_width(size["term"], rows), -mim_x + 1.5, res_x + res["w"] + 1.5)
     trunk_zone = (len(nets) + 1) // 2 * TRUNK_PITCH + 1.0

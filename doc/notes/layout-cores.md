@@ -32,6 +32,9 @@ Magic extracts every finger as its own transistor. The extracted vd_out holds 28
 - The pair dummies stayed in the layout netlist. signoff drops a dummy only when drain, gate and source are one net, so the dummy gate was moved from VSS to its own strip.
 - Magic's LU.2 (n-diffusion within 15 um of a p-tap) failed in the middle of the rows, which is why each row has its own tap. The gate end of a 24 um finger is still too far from the strip-side tap, so the mirror row and the cascode bias row (24 um sink) have the second tap. The 10 um output-pair fingers are too far from the cascode tap below, so the pair row has its own tap under the drain straps.
 - Implants and npc of side-by-side unit islands left 0.15 to 0.2 um gaps (nsdm.1, npc.2). They now run 0.2 um past each island, so neighbours merge.
+- In the current-sized redraw, via2 arrays that were centred and then snapped to the 5 nm grid came out at 0.395 um pitch, which left 0.195 um between cuts (via2.2). Cuts are now placed from a snapped origin at whole pitches.
+- Met3 planes wider than 3 um need 0.4 um to other met3 (m3.3cd), which the 0.3 um bus spacing and the split between the OUTP and OUTN planes did not give. The VSS and tail buses of stage 4 are now 0.5 um apart, and the two output planes stop 0.25 um either side of the centre.
+- Via2 placed over the full width of a bus ran past the bus where no strap had reached it (via2.4a). Via2 along a bus now stays inside the bus's drawn span.
 
 ## Stage 4 behind the output pair
 
