@@ -15,7 +15,7 @@ xs3 s2p s2n s3p s3n nbpre vdd 0 vd_stage3
 xs4 s3p s3n s4p s4n nbpre vdd 0 vd_stage4
 xocl s4p s4n filtp filtn ctlp ctln s1p s1n nbref vdd 0 vd_ocl
 xgain nbpre ctlo ctli nbref vdd 0 vd_gain
-xout s4p s4n outp outn nbout range mod2 mod1 mod0 vdd 0 vd_out
+xout s4p s4n outp outn vdd nbout range mod2 mod1 mod0 vdd 0 vd_out
 xbias iref nbref nbout outp bias2 bias1 bias0 vdd 0 vd_bias
 cws1p s1p 0 5f
 cws1n s1n 0 5f

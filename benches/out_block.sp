@@ -17,7 +17,7 @@ vsrcn srcn 0 pwl(0 0.9 1n 0.9 1.03n 0.85 2.6n 0.85 2.63n 0.95)
 vpadp outp 0 {vpad}
 vpadn outn 0 {vpad}
 
-xdut inp inn outp outn outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
+xdut inp inn outp outn vdd outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
 
 .control
 set num_threads=1

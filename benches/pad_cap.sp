@@ -28,7 +28,7 @@ vmod pmod 0 {vdd}
 vpadp outp 0 dc {vpad} ac 1
 vpadn outn 0 dc {vpad} ac 0
 
-xdut inp inn outp outn nbout range mod mod mod vdd 0 vd_out
+xdut inp inn outp outn vdd nbout range mod mod mod vdd 0 vd_out
 
 .control
 set num_threads=1

@@ -86,7 +86,7 @@ def deck_text(case, corner, rate, folder, osdi):
 .include {folder / 'stimulus.inc'}
 .include benches/board.inc
 .include {folder / 'model.inc'}
-ndut inp inn outp outn outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 vdmodel
+ndut inp inn outp outn vdd outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 vdmodel
 
 .control
 pre_osdi {osdi}

@@ -3,7 +3,7 @@ prbs7: one PRBS7 period at 2.5 Gb/s after a 16-bit lead-in
 .include benches/stimulus/prbs7.inc
 .param range=1 mod=7 bias=7
 .include benches/board.inc
-xdut inp inn outp outn outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
+xdut inp inn outp outn vdd outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ cpadp outp 0 1p
 cpadn outn 0 1p
 vibias ibias 0 {vpad}
 
-xdut inp inn outp outn ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
+xdut inp inn outp outn vdd ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ vpadp outp 0 {vdd}
 vpadn outn 0 {vdd}
 vibias ibias 0 {vpad}
 
-xdut inp inn outp outn ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
+xdut inp inn outp outn vdd ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
 
 * STAGE 4 ALONE
 * A second vd_stage4 on its own supply, biased from the driver's NBPRE. Its inputs sit 0.2 V either side of

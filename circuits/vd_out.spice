@@ -1,4 +1,4 @@
-.subckt vd_out inp inn outp outn nbout range mod2 mod1 mod0 vdd vss
+.subckt vd_out inp inn outp outn vterm nbout range mod2 mod1 mod0 vdd vss
 
 * OUTPUT PAIR
 xpairp outp inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.18 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4  ; 43 uA/um at 8.7 mA, 99 % switched at 0.35 V at ss_hot; L = 0.18 because DIBL turns the IBIAS drop on OUTP into pulse-width distortion
@@ -58,17 +58,25 @@ xcas_res cas_r vss vss sky130_fd_pr__res_high_po w=2 l=21.5  ; 3.2 kOhm at 126 u
 xcas_decap vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; 3.2 pF holds vcas against the tail dip
 
 * BACK-TERMINATIONS
-xtermp0 outp vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; six 300 ohm units, 90 um keeps res low under 100 uA/um
-xtermp1 outp vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
-xtermp2 outp vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
-xtermp3 outp vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
-xtermp4 outp vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
-xtermp5 outp vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
-xtermn0 outn vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; six 300 ohm units, 90 um keeps res low under 100 uA/um
-xtermn1 outn vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
-xtermn2 outn vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
-xtermn3 outn vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
-xtermn4 outn vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
-xtermn5 outn vdd vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermp0 outp vterm vss sky130_fd_pr__res_high_po w=15 l=12.56  ; six 300 ohm units, 90 um keeps res low under 100 uA/um
+xtermp1 outp vterm vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermp2 outp vterm vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermp3 outp vterm vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermp4 outp vterm vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermp5 outp vterm vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermn0 outn vterm vss sky130_fd_pr__res_high_po w=15 l=12.56  ; six 300 ohm units, 90 um keeps res low under 100 uA/um
+xtermn1 outn vterm vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermn2 outn vterm vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermn3 outn vterm vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermn4 outn vterm vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+xtermn5 outn vterm vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
+
+* VTERM DECOUPLING
+* The back-terminations return to VTERM, which a VCSEL board leaves on this decoupling alone, so their
+* AC current never crosses a bond wire. With matched pad loads it carries only the imbalance.
+xdecap_vterm0 vterm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; four 3.2 pF units above the VTERM bar
+xdecap_vterm1 vterm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; parallel unit
+xdecap_vterm2 vterm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; parallel unit
+xdecap_vterm3 vterm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; parallel unit
 
 .ends vd_out

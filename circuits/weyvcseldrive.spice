@@ -1,4 +1,4 @@
-.subckt weyvcseldrive inp inn outp outn ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd vss
+.subckt weyvcseldrive inp inn outp outn vterm ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd vss
 
 * INPUT AND CASCADE
 xterm inp inn vdd vss vd_term
@@ -12,7 +12,7 @@ xocl s4p s4n oclp ocln oclp ocln s1p s1n nbref vdd vss vd_ocl
 xgain nbpre gctl gctl nbref vdd vss vd_gain
 
 * OUTPUT AND BIAS
-xout s4p s4n outp outn nbout range mod2 mod1 mod0 vdd vss vd_out
+xout s4p s4n outp outn vterm nbout range mod2 mod1 mod0 vdd vss vd_out
 xbias iref nbref nbout ibias bias2 bias1 bias0 vdd vss vd_bias
 
 * WIRE LOADS

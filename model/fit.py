@@ -105,7 +105,7 @@ vsrcp srcp 0 dc 0.9 ac 0.5
 vsrcn srcn 0 dc 0.9 ac -0.5
 iprobe 0 outp dc 0 ac 0
 vsupply vdd vddip 0
-xdut inp inn outp outn outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vddip 0 weyvcseldrive
+xdut inp inn outp outn vddip outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vddip 0 weyvcseldrive
 
 .control
 op
@@ -209,7 +209,7 @@ vpadn outn 0 {point['outp']:.9g}
 vibias ibias 0 {point['outp']:.9g}
 vinp s4p 0 {common:.9g}
 vinn s4n 0 {common:.9g}
-xout s4p s4n outp outn nbout range mod2 mod1 mod0 vdd 0 vd_out
+xout s4p s4n outp outn vdd nbout range mod2 mod1 mod0 vdd 0 vd_out
 xbias iref nbref nbout ibias bias2 bias1 bias0 vdd 0 vd_bias
 
 {sweep_control(common, "-i(vpadp)")}"""
@@ -255,7 +255,7 @@ vpadp outp 0 {point['outp']:.9g}
 vpadn outn 0 {point['outp']:.9g}
 vibias ibias 0 {point['outp']:.9g}
 xstage s3p s3n s4p s4n nbpre vdd 0 vd_stage4
-xout s4p s4n outp outn nbout range mod2 mod1 mod0 vdd 0 vd_out
+xout s4p s4n outp outn vdd nbout range mod2 mod1 mod0 vdd 0 vd_out
 xbias iref nbref nbout ibias bias2 bias1 bias0 vdd 0 vd_bias
 
 .control
@@ -457,7 +457,7 @@ def model_body(osdi, card_path, vdd):
     """The pattern16 bench with the model in place of the driver, so both sides run one deck."""
     swaps = {
         ".include circuits/weyvcseldrive.spice": f".param vdd={vdd}\n.include {card_path}",
-        "xdut ": "ndut inp inn outp outn outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 vdmodel",
+        "xdut ": "ndut inp inn outp outn vdd outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 vdmodel",
         ".control": f".control\npre_osdi {osdi}",
     }
     lines = bench_body("pattern16.sp").splitlines()

@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module weyvcseldrive_model(inp, inn, outp, outn, ibias, iref, range, mod2, mod1, mod0, bias2, bias1, bias0, vdd, vss);
-    inout inp, inn, outp, outn, ibias, iref, range, mod2, mod1, mod0, bias2, bias1, bias0, vdd, vss;
-    electrical inp, inn, outp, outn, ibias, iref, range, mod2, mod1, mod0, bias2, bias1, bias0, vdd, vss;
+module weyvcseldrive_model(inp, inn, outp, outn, vterm, ibias, iref, range, mod2, mod1, mod0, bias2, bias1, bias0, vdd, vss);
+    inout inp, inn, outp, outn, vterm, ibias, iref, range, mod2, mod1, mod0, bias2, bias1, bias0, vdd, vss;
+    electrical inp, inn, outp, outn, vterm, ibias, iref, range, mod2, mod1, mod0, bias2, bias1, bias0, vdd, vss;
     electrical vcm, y1, y2, y3, y4, yout;
 
     // INPUT
@@ -32,7 +32,8 @@ module weyvcseldrive_model(inp, inn, outp, outn, ibias, iref, range, mod2, mod1,
     // OUTPUT STAGE
     parameter real vswitch = 0.1 from (0:inf);      // pair switching voltage: slope imod / (2 vswitch)
     parameter real pole_out = 10e9 from (0:inf);
-    parameter real rback = 50 from (0:inf);         // back-termination of each pad
+    parameter real rback = 50 from (0:inf);         // back-termination of each pad, returned to VTERM
+    parameter real cvterm = 12.8e-12 from [0:inf);  // VTERM decoupling to VSS
     parameter real cpad = 250e-15 from [0:inf);     // capacitance of each pad, IBIAS tied to OUTP
     parameter real vcomply = 0.1 from (0:inf);      // pad voltage below which the current collapses
 
@@ -100,8 +101,9 @@ module weyvcseldrive_model(inp, inn, outp, outn, ibias, iref, range, mod2, mod1,
         share = 0.5 * (1 + tanh(V(yout) / vswitch));
         I(outp, vss) <+ imod * share * tanh(V(outp, vss) / vcomply);
         I(outn, vss) <+ imod * (1 - share) * tanh(V(outn, vss) / vcomply);
-        I(vdd, outp) <+ V(vdd, outp) / rback;
-        I(vdd, outn) <+ V(vdd, outn) / rback;
+        I(vterm, outp) <+ V(vterm, outp) / rback;
+        I(vterm, outn) <+ V(vterm, outn) / rback;
+        I(vterm, vss) <+ cvterm * ddt(V(vterm, vss));
         I(outp, vss) <+ cpad * ddt(V(outp, vss));
         I(outn, vss) <+ cpad * ddt(V(outn, vss));
 
