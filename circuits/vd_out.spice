@@ -74,9 +74,9 @@ xtermn5 outn vterm vss sky130_fd_pr__res_high_po w=15 l=12.56  ; parallel unit
 * VTERM DECOUPLING
 * The back-terminations return to VTERM, which a VCSEL board leaves on this decoupling alone, so their
 * AC current never crosses a bond wire. With matched pad loads it carries only the imbalance.
-xdecap_vterm0 vterm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; four 3.2 pF units above the VTERM bar
-xdecap_vterm1 vterm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; parallel unit
-xdecap_vterm2 vterm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; parallel unit
-xdecap_vterm3 vterm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; parallel unit
+xdecap_vterm0 vss vterm sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; four 3.2 pF units above the VTERM bar
+xdecap_vterm1 vss vterm sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; parallel unit
+xdecap_vterm2 vss vterm sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; parallel unit
+xdecap_vterm3 vss vterm sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; parallel unit
 
 .ends vd_out

@@ -42,7 +42,8 @@ OUT = {
     "cas_replica": {"w": 5, "l": 0.15, "nf": 1},
     "cas_res": {"w": 2, "l": 21.5},
     "cas_decap": {"w": 40, "l": 40},
-    "term": {"w": 15, "l": 12.56, "units": 6},     # xtermp0..5, xtermn0..5
+    "term": {"w": 15, "l": 12.56, "units": 6},     # xtermp0..5, xtermn0..5, top heads on vterm
+    "vterm_decap": {"w": 40, "l": 40, "units": 4},  # xdecap_vterm0..3, bottom plates on vterm
     "term_rows": 2,
     "row_width": 150,
     "reference_ma": 0.9143,                        # from vd_bias into nbout
@@ -138,10 +139,10 @@ def bar_gaps(size, rows, centre_gap, side):
 
 def wire_banks(sheet, size, rows, centre_gap, buses, nets, plane_low, top, flows, vdd_peak, vdd="vdd"):
     """Current paths of the two banks: a met3 plane under each bank joined to every bottom head,
-    and met3 straps from every top head to a VDD bar along the top edge.
+    and met3 straps from every top head to a bar of the top net (vdd) along the top edge.
 
     nets are the (left, right) head nets, flows their (peak mA of one side, duty), and vdd_peak the
-    current of the VDD bar. Returns the plane of each net as (x0, y0, x1, y1) and the VDD bar.
+    current of the bar. Returns the plane of each net as (x0, y0, x1, y1) and the bar.
     """
     unit_peak = {net: flows[net][0] / size["units"] for net in nets}
     planes = {}
@@ -167,7 +168,7 @@ def wire_banks(sheet, size, rows, centre_gap, buses, nets, plane_low, top, flows
                     with sheet.carry(net, "strap to head", unit_peak[net], duty):
                         sheet.cuts("via2", x - 1.435, row_low + 0.085, x + 1.435, row_high - 0.085)
 
-    # VDD BAR AND STRAPS
+    # TOP BAR AND STRAPS
     tops = buses[vdd]
     first_low = min(y0 for _, _, y0, _ in tops)
     last_low = max(y0 for _, _, y0, _ in tops)
@@ -176,7 +177,7 @@ def wire_banks(sheet, size, rows, centre_gap, buses, nets, plane_low, top, flows
     for _, _, low, high in tops:
         sheet.rect("met2", x_left, low, x_right, high)
     sheet.rect("met3", x_left, last_low, x_right, top)
-    sheet.log(vdd, "vdd bar", "met3", top - last_low, max(-x_left, x_right), vdd_peak / 2, collected=True)
+    sheet.log(vdd, "top bar", "met3", top - last_low, max(-x_left, x_right), vdd_peak / 2, collected=True)
     bar = (x_left, last_low, x_right, top)
     with sheet.carry(vdd, "bar vias", vdd_peak):
         sheet.cuts("via2", x_left + 0.065, last_low + 0.085, x_right - 0.065, last_low + 2.1)
@@ -185,7 +186,7 @@ def wire_banks(sheet, size, rows, centre_gap, buses, nets, plane_low, top, flows
     for x in gaps:
         sheet.log(vdd, "head bus", "met2", 2.2, size["w"] / 2, unit * (1 if x else 2), collected=True)
         if rows > 1:
-            with sheet.carry(vdd, "vdd straps", unit * (rows - 1), along="y"):
+            with sheet.carry(vdd, "top straps", unit * (rows - 1), along="y"):
                 sheet.rect("met3", x - 1.0, first_low, x + 1.0, last_low)
             for _, _, low, high in tops[:-2]:
                 with sheet.carry(vdd, "strap vias", unit):
@@ -550,8 +551,8 @@ def output_stage(size=OUT):
     rows = size["term_rows"]
     gap = 4.0
     term_unit = size["term_ma"] / size["term"]["units"]
-    buses, bank_top = banks(sheet, size["term"], rows, stack.y + 1.5, gap, "outp", "outn", "vdd",
-                            {"outp": (term_unit, 1), "outn": (term_unit, 1), "vdd": (term_unit, 1)})
+    buses, bank_top = banks(sheet, size["term"], rows, stack.y + 1.5, gap, "outp", "outn", "vterm",
+                            {"outp": (term_unit, 1), "outn": (term_unit, 1), "vterm": (term_unit, 1)})
     draw_head_buses(sheet, buses)
 
     # RING
@@ -563,7 +564,9 @@ def output_stage(size=OUT):
     trunk_zone = (len(nets) + 1) // 2 * TRUNK_PITCH + 1.0
     x_left, x_right = -half - trunk_zone - MARGIN - RING, half + trunk_zone + MARGIN
     bar_top = bank_top + 2.0
-    y_top = bar_top + MARGIN
+    decap_units = size["vterm_decap"]
+    decap_y = bar_top + 0.14
+    y_top = decap_y + decap_units["l"] + 0.14 + MARGIN
     tap_ring(sheet, x_left, 0, x_right + RING, y_top + RING)
     inside = (x_left + RING, x_right)
 
@@ -639,7 +642,7 @@ def output_stage(size=OUT):
     out_low = pair_strip.y("outp") - pair_strip.buses["outp"][1] / 2
     out_peak = max(size["tail_ma"], size["term_ma"])
     planes, bar = wire_banks(sheet, size["term"], rows, gap, buses, ("outp", "outn"), out_low, bar_top,
-                             {"outp": (out_peak, 1), "outn": (out_peak, 1)}, 2 * size["term_ma"])
+                             {"outp": (out_peak, 1), "outn": (out_peak, 1)}, 2 * size["term_ma"], vdd="vterm")
     pair_half = pair_row.x1
     for side, net in ((-1, "outp"), (1, "outn")):
         x0, x1 = sorted((side * 0.4, side * pair_half))
@@ -657,11 +660,30 @@ def output_stage(size=OUT):
     others = [(net, x) for net, x in zip(nets, xs) if net != "nbout"]
     net_trunks(sheet, stack.channels, [net for net, _ in others], [x for _, x in others])
     x_vdd = xs[nets.index("vdd")]
-    vdd_channels = [channel.y("vdd") for channel in stack.channels if "vdd" in channel.buses]
-    sheet.rect("met3", x_vdd - 0.3, min(vdd_channels), x_vdd + 0.3, bar[3])
-    sheet.rect("met3", min(x_vdd - 0.3, bar[0]), bar[1], max(x_vdd + 0.3, bar[2]), bar[3])
+    vdd_top = max(channel.y("vdd") for channel in stack.channels if "vdd" in channel.buses)
     for channel in stack.channels:
         channel.draw(sheet)
+
+    # VTERM DECOUPLING
+    # The units stand on the VTERM bar, so their bottom plates are the bar itself. Their top plates
+    # join in one met4 plate that drops over both trunk zones into the VSS plane, which keeps the
+    # back-terminations' AC return inside the block.
+    units, width = decap_units["units"], decap_units["w"]
+    decap_pitch = width + 2.0
+    decap_x = -(units * decap_pitch - 2.0) / 2
+    for index in range(units):
+        x0 = decap_x + index * decap_pitch
+        sheet.rect("met3", x0 - 0.14, bar[3] - 0.1, x0 + width + 0.14, decap_y)
+        mim(sheet, x0, decap_y, width, decap_units["l"])
+    strap_x = half + 0.5
+    strap_w = trunk_zone - 0.5
+    plate = (-strap_x - strap_w, decap_y + 0.1, strap_x + strap_w, decap_y + decap_units["l"] - 0.1)
+    sheet.rect("met4", *plate)
+    for side in (-1, 1):
+        x0, x1 = sorted((side * strap_x, side * (strap_x + strap_w)))
+        sheet.rect("met4", x0, vss_top[3] - 4.0, x1, plate[1])
+        x0, x1 = sorted((side * vss_top[2], side * (strap_x + strap_w)))
+        sheet.rect("met4", x0, vss_top[3] - 4.0, x1, vss_top[3])
 
     # PORTS
     labelled = {"inp": pair_gate, "inn": pair_gate}
@@ -672,7 +694,8 @@ def output_stage(size=OUT):
         sheet.label(name, "met2", (low + high) / 2, channel.y(name))
     for net, (x0, y0, x1, y1) in planes.items():
         sheet.label(net, "met3", x0 + 2.0 if net == "outp" else x1 - 2.0, (y0 + y1) / 2)
-    sheet.label("vdd", "met3", 0, (bar[1] + bar[3]) / 2)
+    sheet.label("vterm", "met3", 0, (bar[1] + bar[3]) / 2)
+    sheet.label("vdd", "met3", x_vdd, vdd_top)
     sheet.label("vss", "met4", 0, (vss_top[1] + vss_top[3]) / 2)
     return sheet
 
@@ -696,7 +719,7 @@ class _Padded:
 # the drops on the drain side of the mirrors and on the pair drains.
 BUDGET = {
     "vd_stage4": {"vss": 1.0, "tail": 5.0, "outp": 10.0, "outn": 10.0, "vdd": 5.0},
-    "vd_out": {"vss": 1.0, "tail": 10.0, "stack": 10.0, "outp": 15.0, "outn": 15.0, "vdd": 10.0, "nbout": 15.0,
+    "vd_out": {"vss": 1.0, "tail": 10.0, "stack": 10.0, "outp": 15.0, "outn": 15.0, "vterm": 10.0, "nbout": 15.0,
                **{f"source_{name}_{copy}": 6.0 for name in OUT["segments"] for copy in OUT["range_gates"]},
                **{f"drain_{name}_{copy}": 15.0 for name in OUT["segments"] for copy in OUT["range_gates"]},
                "ref_source": 6.0, "ref_drain": 15.0, "ref_stack": 10.0},
