@@ -1,30 +1,15 @@
-ibias: laser bias DAC current at the eight BIAS codes, pin forced to the loaded pad voltage
-.include circuits/weyvcseldrive.spice
-
-.param range=1 mod=7 bias=0
+ibias: laser bias DAC current at the eight BIAS codes and the IREF pin voltage, vd_bias with vd_out on NBOUT
+.param bias=0
 .param inom = {4.0m + bias * 3m / 7}
-* The ibias pin is tied to OUTP on the board, which rests at VDD - 25 ohm * (8.6 mA modulation + nominal bias).
-.param vpad = {vdd - 25 * (8.6m + inom)}
+.include benches/ibias_block.inc
 
-.include benches/pins.inc
-
-* DATA SOURCE AT REST
-vsrcp srcp 0 0.9
-vsrcn srcn 0 0.9
-
-* PADS
-rpadp vdd outp 50
-rpadn vdd outn 50
-cpadp outp 0 1p
-cpadn outn 0 1p
-vibias ibias 0 {vpad}
-
-xdut inp inn outp outn vdd ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
+iref vdd iref 100u
 
 .control
 set num_threads=1
-save i(vibias)
+save i(vibias) i(vnbout) v(iref)
 let worst = 0
+let pin_worst = 0
 let code = 0
 while code < 8
   alterparam bias = $&code
@@ -33,14 +18,14 @@ while code < 8
 
   * The averages come from vector sums, not meas, so a failed measurement cannot leave a stale value behind.
   let tend = 0
-  tran 50p 10n
+  tran 20p 2n
   let tend = time[length(time) - 1]
-  if tend < 9.9e-9
+  if tend < 1.99e-9
     echo ibias: the run at code $&code stopped early
     quit 1
   end
-  let late_window = (time ge 7.5e-9)
-  let early_window = (time ge 5e-9) * (time lt 7.5e-9)
+  let late_window = (time ge 1.5e-9)
+  let early_window = (time ge 1e-9) * (time lt 1.5e-9)
   let late = mean(i(vibias) * late_window) / mean(late_window)
   let early = mean(i(vibias) * early_window) / mean(early_window)
 
@@ -57,9 +42,16 @@ while code < 8
   if error > worst
     let worst = error
   end
+  let pin = mean(v(iref) * late_window) / mean(late_window)
+  if pin > pin_worst
+    let pin_worst = pin
+  end
   echo ibias_k{$&code}_ma = $&ma
   let code = code + 1
 end
+let nbout_ua = 1e6 * mean(i(vnbout) * late_window) / mean(late_window)
+echo nbout_ua = $&nbout_ua
+echo iref_pin_v = $&pin_worst
 echo error_pct = $&worst
 .endc
 .end
