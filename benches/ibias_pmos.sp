@@ -7,6 +7,8 @@ ibias_pmos: laser bias DAC current at the eight BIAS codes with IREF from a wide
 * A self-biased wide-swing cascoded PMOS mirror, every device 20 um by 1 um. The ideal sink stands for
 * the reference's own origin off chip. The 3 kOhm drop sets the cascode gate 0.3 V below the mirror gate,
 * which keeps the mirror pair about 0.3 V from the supply and leaves the most swing at the output.
+* The mirror needs about 1.5 V of gate drive at ss_cold, so the sink node then sits just below 0 V,
+* which the ideal sink allows.
 isource source_gate 0 100u
 rsource source_top source_gate 3k
 xsource_mirror_in source_in_drain source_top vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
