@@ -23,7 +23,7 @@ IREF -> vd_bias -+- NBREF -> vd_gain, vd_ocl                                 |  
 | INP, INN | input | data, AC-coupled off chip, 50 ohm per side on chip |
 | OUTP, OUTN | output | open drain with 50 ohm to VDD on chip; OUTP sinks the modulation current while INP > INN |
 | IBIAS | output | laser bias sink, 4.0 + k * 3/7 mA, tied to OUTP on the board |
-| IREF | input | 100 uA reference current into the chip |
+| IREF | input | 100 uA reference current into the chip; the pin sits at 0.83 V or less |
 | RANGE | input | 1 selects 6 to 8 mA, 0 selects 3 to 4 mA |
 | MOD2..MOD0 | input | modulation word, binary |
 | BIAS2..BIAS0 | input | bias word, binary |

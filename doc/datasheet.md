@@ -23,7 +23,7 @@ The gain is spread over four CML stages of gain sqrt(e) each, for a total of abo
 | OUTP | output | open drain with 50 ohm to VDD on chip, to the laser cathode; sinks the modulation current while INP > INN |
 | OUTN | output | open drain with 50 ohm to VDD on chip, to a 50 ohm far-end termination |
 | IBIAS | output | laser bias sink, tied to OUTP on the board |
-| IREF | input | 100 uA reference current into the chip |
+| IREF | input | 100 uA reference current into the chip; the pin sits at 0.83 V or less |
 | RANGE | static input | 1 selects the high range, 0 the low range |
 | MOD2, MOD1, MOD0 | static input | modulation word, binary, MOD2 is the MSB |
 | BIAS2, BIAS1, BIAS0 | static input | bias word, binary, BIAS2 is the MSB |
@@ -34,7 +34,7 @@ The gain is spread over four CML stages of gain sqrt(e) each, for a total of abo
 |---|---|---|---|---|---|
 | Supply voltage, VDD | 1.71 | 1.80 | 1.89 | V | |
 | Temperature | -40 | 27 | 85 | C | |
-| Reference current into IREF | | 100 | | uA | from a current source at VDD |
+| Reference current into IREF | | 100 | | uA | from a current source at VDD that stays saturated down to 0.9 V |
 | Data rate | | 2.5 | | Gb/s | NRZ |
 | Input swing at the pins | | 100 | | mV p-p | differential, 200 mV p-p open circuit from 50 ohm per side |
 | Input coupling capacitor | | 100 | | nF | per side |
@@ -180,7 +180,7 @@ model/weyvcseldrive.va has the same pins as the macro and is compiled with OpenV
 - The laser anode goes to VDD and its cathode to OUTP (common anode). The on-chip 50 ohm from OUTP to VDD is the back-termination, so with a laser that looks like 50 ohm about half of the modulation current flows in the laser (the laser current swing line of the table).
 - OUTN needs a 50 ohm termination to VDD at the far end, so that both outputs see the same load.
 - IBIAS is tied to the laser cathode at OUTP. Its current is drawn through the laser and the back-termination in parallel, like the modulation current, and adds to the drop on the pad.
-- IREF takes 100 uA from a current source at VDD. The bias current follows it and settles after a 10% step of IREF without overshoot (table).
+- IREF takes 100 uA from a current source at VDD. The pin sits at one NMOS gate-source voltage, 0.76 to 0.83 V over the corners, so a cascoded PMOS source at 1.71 V stays saturated. The bias current follows IREF and settles after a 10% step of IREF without overshoot (table).
 - The data source drives INP and INN from 50 ohm per side through 100 nF per side. The on-chip termination sets the common mode, so no bias network is needed on the board.
 - RANGE, MOD2..MOD0 and BIAS2..BIAS0 are static and must be tied to VSS or VDD. The testbenches drive them through 1 kohm.
 - Every testbench includes 1 pF of package capacitance on each output pad.
