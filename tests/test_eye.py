@@ -261,6 +261,114 @@ def test_pin_mean_of_pattern_source(pattern, expected):
     assert figure(wave, "pin_mean_mv", pattern) == pytest.approx(expected, abs=1e-6)
 
 
+# LASER LEVELS AND SPLIT
+THERMAL_27C = 8.617333e-5 * 300.15
+TARGETS = {"bias_ma": 2.0, "imod_ma": 8.0, "rback_ohm": 50.0, "laser_rs_ohm": 60.0, "laser_n": 2.0, "temp_c": 27.0}
+
+
+def write_targets(path, targets=TARGETS, drop=None):
+    path.write_text("".join(f"{name} = {value}\n" for name, value in targets.items() if name != drop))
+    return str(path)
+
+
+def laser_eye(wave, targets=TARGETS):
+    return Eye(wave, "pattern16", RATE, t0=T0, targets=dict(targets))
+
+
+def test_laser_levels_and_mean():
+    eye = laser_eye(synth())
+    assert eye.figure("one_ma") == pytest.approx(10.0, abs=1e-4)
+    assert eye.figure("zero_ma") == pytest.approx(2.0, abs=1e-4)
+    assert eye.figure("mean_ma") == pytest.approx(6.0, abs=1e-3)
+
+
+def test_laser_mean_follows_the_latency():
+    # A slow ramp that averages to zero over the delayed judged window. The window as sent lies
+    # 1.2 ns earlier and would read 0.12 mA low.
+    latency = 1.2e-9
+    middle = T0 + latency + 23.5 * UNIT
+    wave = synth(latency=latency)
+    wave.laser = wave.laser + 1e5 * (wave.time - middle)
+    assert laser_eye(wave).figure("mean_ma") == pytest.approx(6.0, abs=0.01)
+
+
+def test_mean_error_sign_and_scale():
+    wave = synth()
+    assert laser_eye(wave).figure("mean_error_pct") == pytest.approx(0.0, abs=0.02)
+    low_bias = dict(TARGETS, bias_ma=1.0)      # target 5 mA, laser 6 mA
+    assert laser_eye(wave, low_bias).figure("mean_error_pct") == pytest.approx(20.0, abs=0.02)
+    high_bias = dict(TARGETS, bias_ma=4.0)     # target 8 mA
+    assert laser_eye(wave, high_bias).figure("mean_error_pct") == pytest.approx(-25.0, abs=0.02)
+
+
+def test_split_known_answer():
+    # Zlaser = 60 + 2 Vt / 6 mA, 68.63 ohm at 27 C; an 8 mA swing is the split of 18.98 mA.
+    impedance = 60 + 2 * THERMAL_27C / 6e-3
+    imod = 8.0 * (50 + impedance) / 50
+    wave = synth()
+    matched = laser_eye(wave, dict(TARGETS, imod_ma=imod, bias_ma=6.0 - imod / 2))
+    assert matched.figure("split_ma") == pytest.approx(8.0, abs=2e-3)
+    assert matched.figure("swing_error_pct") == pytest.approx(0.0, abs=0.03)
+    nominal = laser_eye(wave)
+    split = 8.0 * 50 / (50 + impedance)
+    assert nominal.figure("split_ma") == pytest.approx(split, abs=1e-3)
+    assert nominal.figure("swing_error_pct") == pytest.approx((8.0 - split) / split * 100, abs=0.05)
+
+
+def test_split_follows_temperature():
+    hot = laser_eye(synth(), dict(TARGETS, temp_c=85.0))
+    impedance = 60 + 2 * 8.617333e-5 * 358.15 / 6e-3
+    assert hot.figure("split_ma") == pytest.approx(8.0 * 50 / (50 + impedance), abs=1e-3)
+
+
+def test_laser_mean_of_a_truncated_waveform_fails():
+    # The pattern is complete, but the driver delay pushes the last judged bit past the end.
+    eye = laser_eye(synth(latency=300e-12, tail=100e-12))
+    with pytest.raises(MeasureError, match="before the last judged bit"):
+        eye.figure("mean_ma")
+
+
+def test_split_needs_targets():
+    eye = Eye(synth(), "pattern16", RATE, t0=T0)
+    assert eye.figure("mean_ma") == pytest.approx(6.0, abs=1e-3)
+    for name in ("split_ma", "mean_error_pct", "swing_error_pct"):
+        with pytest.raises(MeasureError, match="--targets"):
+            eye.figure(name)
+
+
+def test_cli_laser_figures(tmp_path):
+    path = write(tmp_path / "wave.txt", synth(step=3e-12))
+    targets = write_targets(tmp_path / "laser.txt")
+    result = run("--wave", path, "--pattern", "pattern16", "--rate", "2.5e9", "--targets", targets,
+                 "--figures", "one_ma,zero_ma,mean_ma,mean_error_pct,swing_error_pct")
+    assert result.returncode == 0, result.stderr
+    values = parse(result.stdout)
+    assert values["one_ma"] == pytest.approx(10.0, abs=1e-3)
+    assert values["zero_ma"] == pytest.approx(2.0, abs=1e-3)
+    assert values["mean_ma"] == pytest.approx(6.0, abs=1e-3)
+    assert values["mean_error_pct"] == pytest.approx(0.0, abs=0.02)
+    assert values["swing_error_pct"] > 100
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(), "not found"),
+    (lambda path: write_targets(path, drop="rback_ohm"), "no rback_ohm"),
+    (lambda path: path.write_text(path.read_text()[:40]), "line 3"),
+    (lambda path: path.write_text(path.read_text().replace("50.0", "nan")), "expected name = number"),
+    (lambda path: path.write_text(path.read_text().replace("= 60.0", "= ")), "expected name = number"),
+    (lambda path: write_targets(path, dict(TARGETS, rback_ohm=0.0)), "must be positive"),
+])
+def test_cli_rejects_bad_targets(tmp_path, capsys, damage, message):
+    path = write(tmp_path / "wave.txt", synth())
+    targets = tmp_path / "laser.txt"
+    write_targets(targets)
+    damage(targets)
+    assert main(["--wave", path, "--pattern", "pattern16", "--rate", "2.5e9", "--targets", str(targets),
+                 "--figures", "mean_ma,swing_error_pct"]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == "" and message in captured.err
+
+
 def test_two_column_file_without_power(tmp_path):
     wave = synth()
     path = tmp_path / "two.txt"

@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import patterns
+from . import laser, patterns
 from .eye import DEFAULT_FIGURES, FIGURES, Eye
 from .wave import MeasureError, read_wave
 
@@ -25,7 +25,8 @@ def measure(args):
         names = DEFAULT_FIGURES[args.pattern]
 
     wave = read_wave(path, vectors=3)
-    eye = Eye(wave, args.pattern, args.rate, t0=args.t0, max_latency=args.max_latency)
+    targets = laser.read_targets(args.targets) if args.targets else None
+    eye = Eye(wave, args.pattern, args.rate, t0=args.t0, max_latency=args.max_latency, targets=targets)
     values = [(name, eye.figure(name)) for name in names]
 
     if args.plot:
@@ -48,6 +49,8 @@ def main(argv=None):
     parser.add_argument("--max-latency", type=float, default=4e-9,
                         help="longest driver delay searched in s (default 4e-9)")
     parser.add_argument("--figures", help="comma-separated figures instead of the pattern's own set")
+    parser.add_argument("--targets", help="file of bias_ma, imod_ma, rback_ohm, laser_rs_ohm, laser_n and temp_c "
+                                          "for the laser's mean and split figures")
     parser.add_argument("--plot", help="write an eye diagram PNG here")
     args = parser.parse_args(argv)
 

@@ -3,7 +3,7 @@ from functools import cached_property
 
 import numpy as np
 
-from . import patterns
+from . import laser, patterns
 from .wave import MeasureError
 
 EYE_WINDOW = 0.05      # half width of the vertical eye window, UI
@@ -13,7 +13,8 @@ SEPARATION = 0.1       # least level difference, share of the peak-to-peak curre
 SETTLED = 1e-14        # phase step that ends the refinement, s
 
 FIGURES = ("bit_errors", "rise_ps", "fall_ps", "pwd_ps", "dj_ps", "eye_pct", "power_mw",
-           "pin_mean_mv", "amplitude_ma", "latency_ps")
+           "pin_mean_mv", "amplitude_ma", "latency_ps", "one_ma", "zero_ma", "mean_ma",
+           "split_ma", "mean_error_pct", "swing_error_pct")
 
 DEFAULT_FIGURES = {
     "pattern16": ("bit_errors", "rise_ps", "fall_ps", "pwd_ps", "power_mw", "pin_mean_mv", "amplitude_ma"),
@@ -70,7 +71,7 @@ def time_mean(time, value, start, stop):
 
 
 class Eye:
-    def __init__(self, wave, pattern, rate, t0=1e-9, max_latency=4e-9):
+    def __init__(self, wave, pattern, rate, t0=1e-9, max_latency=4e-9, targets=None):
         if not rate > 0:
             raise MeasureError(f"bit rate {rate:g} must be positive")
         # Keep every column contiguous. A column sliced from the file's table is strided, and
@@ -84,6 +85,7 @@ class Eye:
         self.unit = 1.0 / rate
         self.t0 = t0
         self.max_latency = max_latency
+        self.targets = targets
 
         # COVERAGE
         time = wave.time
@@ -113,6 +115,29 @@ class Eye:
 
     def amplitude_ma(self):
         return (self.lock.one - self.lock.zero) * 1e3
+
+    def one_ma(self):
+        return self.lock.one * 1e3
+
+    def zero_ma(self):
+        return self.lock.zero * 1e3
+
+    def mean_ma(self):
+        # The window is the judged one delayed by the latency and moved back by half a UI, so that both
+        # ends lie on eye centres and no edge is cut in half. The lead-in repeats the last judged bit.
+        start = self.t0 + self.lock.latency + (self.first - 0.5) * self.unit
+        return time_mean(self.wave.time, self.wave.laser, start, start + self.count * self.unit) * 1e3
+
+    def split_ma(self):
+        return laser.split_ma(self.needs_targets("split_ma"), self.mean_ma())
+
+    def mean_error_pct(self):
+        expected = laser.mean_target_ma(self.needs_targets("mean_error_pct"))
+        return (self.mean_ma() - expected) / expected * 100
+
+    def swing_error_pct(self):
+        split = self.split_ma()
+        return (self.amplitude_ma() - split) / split * 100
 
     def latency_ps(self):
         return self.lock.latency * 1e12
@@ -156,6 +181,11 @@ class Eye:
         return self.window_mean(self.wave.vdiff, "differential pin voltage") * 1e3
 
     # HELPERS
+    def needs_targets(self, name):
+        if self.targets is None:
+            raise MeasureError(f"{name} needs the programmed currents and the laser constants (--targets)")
+        return self.targets
+
     def window_mean(self, value, what):
         # Both averages use the transmitted window, not the one delayed by the driver. The lead-in
         # repeats the end of the judged bits, so a delay below the lead-in keeps the same bits.

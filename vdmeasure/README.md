@@ -3,7 +3,8 @@
 We measure the eye of the laser current after every pattern bench. The bench writes its transient with `wrdata wave.txt i_laser vdiff psupply`, and `python3 -m vdmeasure` reads it and prints one `name = number` line per figure. The units are part of the names.
 
 ```
-python3 -m vdmeasure --wave PATH --pattern pattern16|prbs7|prbs15 --rate 2.5e9 [--t0 1e-9] [--figures a,b] [--plot eye.png]
+python3 -m vdmeasure --wave PATH --pattern pattern16|prbs7|prbs15 --rate 2.5e9 [--t0 1e-9] [--figures a,b]
+    [--targets laser.txt] [--plot eye.png]
 ```
 
 When `--wave` is left out, the file is `$SIGNOFF_DIR/wave.txt`. The command is run from the repository root.
@@ -51,8 +52,15 @@ If the correlation peak is negative, the current is inverted against the pattern
 | `pin_mean_mv` | mean differential pin voltage over the judged bits |
 | `amplitude_ma` | one - zero |
 | `latency_ps` | driver delay after the phase lock |
+| `one_ma`, `zero_ma` | the one and zero levels |
+| `mean_ma` | mean laser current over the judged bits as received: the judged window delayed by the latency and moved back by half a UI, so that both ends lie on eye centres |
+| `split_ma` | Imod * Rback / (Rback + Zlaser), Zlaser = Rs + n Vt / `mean_ma` at the run's temperature |
+| `mean_error_pct` | (`mean_ma` - (IBIAS + IMOD / 2)) / (IBIAS + IMOD / 2) |
+| `swing_error_pct` | (`amplitude_ma` - `split_ma`) / `split_ma` |
 
-The two averages use the judged bits as sent, not delayed by the driver. The lead-in repeats the end of the judged bits, so the delay only rotates the same bits through the window.
+The last three figures need `--targets`, a file of `name = value` lines written by the bench: `bias_ma` and `imod_ma` (the programmed currents), `rback_ohm` (the corner's back-termination), `laser_rs_ohm` and `laser_n` (the laser equivalent) and `temp_c`. A missing key or a value that is not a number is an error.
+
+The power and pin averages use the judged bits as sent, not delayed by the driver. The lead-in repeats the end of the judged bits, so the delay only rotates the same bits through the window.
 
 The default sets are:
 
