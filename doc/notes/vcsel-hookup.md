@@ -20,11 +20,11 @@ Because VTERM is shared, any difference between the mean pad voltages drives DC 
 
 rx = (Rs * IBIAS + n Vt ln(Ip / In)) / (IMOD / 2), with Ip = IBIAS + IMOD / 2 and In = IMOD / 2.
 
-With Rs = 60 ohm, n = 2 and the bench's codes this gives 108 ohm. A resistor of 1 % is adequate. The dummy laser was chosen over a resistor to a supply for three reasons:
+With Rs = 60 ohm, n = 2 and the bench's codes this gives 108 ohm. By hand, the mean row leaves about 15 ohm of tolerance on rx at these codes (68 mV at OUTN). The dummy laser was chosen over a resistor to a supply for three reasons:
 
-- Temperature. The dummy's junction follows the laser's, so only the n Vt ln(Ip / In) term moves (about 12 mV over the range). A resistor to a supply leaves the laser's 1 to 2 mV/K uncorrected.
+- Temperature. The dummy's junction follows the laser's, so only the n Vt ln(Ip / In) term moves (about 21 mV from -40 to 85 C, 0.2 mA of laser mean). A resistor to a supply leaves the laser's 1 to 2 mV/K uncorrected.
 - Codes. The pad loop has 100 ohm plus both loads in series, so a code change away from the sizing point is mostly absorbed by the loads. From BIAS 7 to BIAS 3 without resizing, the laser mean is 9.93 mA against 9.63 mA programmed (+3.1 %) at tt.
-- AC balance. With cx bypassing rx, both pads see the same AC load, so VTERM's decoupling carries only the difference of the two diodes' n Vt / I (about 7 ohm). A resistor of about 540 ohm to 3.3 V would leave about 3 mA p-p of imbalance in the 12.8 pF, which moves VTERM by about 0.2 V over a four-bit run.
+- AC balance. With cx bypassing rx, both pads see the same AC load, so VTERM's decoupling carries only the difference of the two diodes' n Vt / I (about 7 ohm). A hand estimate for a resistor of about 540 ohm to 3.3 V gives about 3 mA p-p of imbalance in the 12.8 pF, which would move VTERM by about 0.2 V over a four-bit run. This option was not simulated.
 
 ## Rows and their split
 
