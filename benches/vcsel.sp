@@ -56,8 +56,9 @@ let psupply = -i(vdd) * v(vdd)
 wrdata wave.txt ilaser vdiff psupply
 
 * PADS AND RETURN
-* Means over the transmitted judged window plus 1 ns of driver delay, from vector sums.
-let window = (time ge 8.4e-9) * (time le 14.8e-9)
+* Means over 16 bits from vector sums. The window is the judged one delayed by about the driver's
+* 0.2 ns latency, and it closes before the source stops repeating the pattern.
+let window = (time ge 7.45e-9) * (time le 13.85e-9)
 let weight = window * deriv(time)
 let outp_mean_v = mean(v(outp) * weight) / mean(weight)
 let outn_mean_v = mean(v(outn) * weight) / mean(weight)
