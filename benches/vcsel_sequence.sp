@@ -1,0 +1,118 @@
+vcsel_sequence: supply order with a VCSEL equivalent on its own 3.3 V anode supply
+.include circuits/weyvcseldrive.spice
+
+.param seq=1 vanode=3.3 rx=120
+* Anode only: the anode rises in the first microsecond and VDD stays at 0 V.
+* Supply ramp: the anode first, then VDD and IREF from 8 to 9 us, after the pads have drifted up on leakage.
+* No IREF: VDD first, then the anode from 1.5 to 2.5 us, and IREF stays at 0.
+.param tanode = {seq == 3 ? 1.5u : 0}
+.param tsupply = {seq == 1 ? 1 : seq == 2 ? 8u : 0}
+.param irefon = {seq == 2 ? 100u : 0}
+
+* SUPPLIES AND REFERENCE
+vanode anode 0 pwl(0 0 {tanode} 0 {tanode + 1u} {vanode})
+vdd vdd 0 pwl(0 0 {tsupply} 0 {tsupply + 1u} {vdd})
+iref vdd iref pwl(0 0 {tsupply} 0 {tsupply + 1u} {irefon})
+
+* STATIC PINS
+* RANGE = 1, MOD = 7 and BIAS = 7, each pin on VDD through 1 kOhm, so they rise with the supply.
+rrange range vdd 1k
+rmod2 mod2 vdd 1k
+rmod1 mod1 vdd 1k
+rmod0 mod0 vdd 1k
+rbias2 bias2 vdd 1k
+rbias1 bias1 vdd 1k
+rbias0 bias0 vdd 1k
+
+* DATA SOURCE AT REST
+vsrcp srcp 0 0
+vsrcn srcn 0 0
+rsrcp srcp cplp 50
+rsrcn srcn cpln 50
+ccplp cplp inp 100n
+ccpln cpln inn 100n
+
+* LASER AND PACKAGE
+.model dvcsel d is=9.5e-17 n=2 cjo=0.3p rs=0 eg=1.42
+vlaser anode la 0
+dlaser la lk dvcsel
+rlaser lk lb 60
+llaser lb outp 1n
+cpadp outp 0 1p
+
+* DUMMY LASER ON OUTN
+* The 120 ohm resistor, bypassed by 10 nF, brings the mean level of OUTN to that of OUTP.
+vdummy anode da 0
+ddummy da dk dvcsel
+rdummy dk dx 60
+rx dx db {rx}
+cx dx db 10n
+ldummy db outn 1n
+cpadn outn 0 1p
+vibias outp ibias 0
+
+xdut inp inn outp outn vterm ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
+
+.control
+set num_threads=1
+save i(vlaser) i(vdd) v(vdd) v(outp) v(outn) v(ibias) v(vterm) v(iref) v(xdut.s4p) v(xdut.s4n)
+save v(xdut.xout.tail) v(xdut.xbias.cascode)
+save v(xdut.xbias.drain_base) v(xdut.xbias.drain_bias0) v(xdut.xbias.drain_bias1) v(xdut.xbias.drain_bias2)
+let index = 1
+foreach sequence anode_only supply_ramp no_iref
+  alterparam seq = $&index
+  reset
+  destroy all
+
+  let tend = 0
+  tran 10n 12u 0 10n uic
+  let tend = time[length(time) - 1]
+  if tend < 11.999e-6
+    echo vcsel_sequence: the $sequence run stopped early
+    quit 1
+  end
+
+  * PEAKS
+  * Every figure is a vector maximum, so no measure can leave a stale value behind.
+  let laser_peak_ma = 1e3 * vecmax(i(vlaser))
+  let outp_max_v = vecmax(v(outp))
+  let ibias_max_v = vecmax(v(ibias))
+  let vterm_max_v = vecmax(v(vterm))
+  let vdd_current_ma = -1e3 * i(vdd)[length(time) - 1]
+  let pair_vds_v = vecmax(abs(v(outp) - v(xdut.xout.tail)))
+  let other = vecmax(abs(v(outn) - v(xdut.xout.tail)))
+  let pair_vds_v = (pair_vds_v + other + abs(pair_vds_v - other)) / 2
+  let pair_vgd_v = vecmax(abs(v(xdut.s4p) - v(outp)))
+  let other = vecmax(abs(v(xdut.s4n) - v(outn)))
+  let pair_vgd_v = (pair_vgd_v + other + abs(pair_vgd_v - other)) / 2
+  let pin_vds_v = vecmax(abs(v(ibias) - v(xdut.xbias.cascode)))
+  let pin_vgd_v = vecmax(abs(v(vdd) - v(ibias)))
+  let dac_vgd_v = vecmax(abs(v(iref) - v(xdut.xbias.cascode)))
+  let dac_vds_v = 0
+  foreach node drain_base drain_bias0 drain_bias1 drain_bias2
+    let other = vecmax(abs(v(xdut.xbias.cascode) - v(xdut.xbias.$node)))
+    let dac_vds_v = (dac_vds_v + other + abs(dac_vds_v - other)) / 2
+  end
+  let pair_max_v = (pair_vds_v + pair_vgd_v + abs(pair_vds_v - pair_vgd_v)) / 2
+  let bias_max_v = pin_vds_v
+  foreach figure pin_vgd_v dac_vds_v dac_vgd_v
+    let bias_max_v = (bias_max_v + $figure + abs(bias_max_v - $figure)) / 2
+  end
+
+  echo "{$sequence}_laser_peak_ma = $&laser_peak_ma"
+  echo "{$sequence}_outp_max_v = $&outp_max_v"
+  echo "{$sequence}_ibias_max_v = $&ibias_max_v"
+  echo "{$sequence}_vterm_max_v = $&vterm_max_v"
+  echo "{$sequence}_vdd_current_ma = $&vdd_current_ma"
+  echo "{$sequence}_pair_vds_v = $&pair_vds_v"
+  echo "{$sequence}_pair_vgd_v = $&pair_vgd_v"
+  echo "{$sequence}_pin_vds_v = $&pin_vds_v"
+  echo "{$sequence}_pin_vgd_v = $&pin_vgd_v"
+  echo "{$sequence}_dac_vds_v = $&dac_vds_v"
+  echo "{$sequence}_dac_vgd_v = $&dac_vgd_v"
+  echo "{$sequence}_pair_max_v = $&pair_max_v"
+  echo "{$sequence}_bias_max_v = $&bias_max_v"
+  let index = index + 1
+end
+.endc
+.end
