@@ -3,7 +3,7 @@ vcsel_sequence: supply order with a VCSEL equivalent on its own 3.3 V anode supp
 
 .param seq=1 vanode=3.3 rx=120
 * Anode only: the anode rises in the first microsecond and VDD stays at 0 V.
-* Supply ramp: the anode first, then VDD and IREF from 8 to 9 us, after the pads have drifted up on leakage.
+* Supply ramp: the anode first, then VDD and IREF from 8 to 9 us, once the anode-only state has settled.
 * No IREF: VDD first, then the anode from 1.5 to 2.5 us, and IREF stays at 0.
 .param tanode = {seq == 3 ? 1.5u : 0}
 .param tsupply = {seq == 1 ? 1 : seq == 2 ? 8u : 0}
@@ -64,6 +64,7 @@ foreach sequence anode_only supply_ramp no_iref
   reset
   destroy all
 
+  * Every sequence starts with all supplies off and every node at 0 V, so no operating point is needed.
   let tend = 0
   tran 10n 12u 0 10n uic
   let tend = time[length(time) - 1]
@@ -78,7 +79,8 @@ foreach sequence anode_only supply_ramp no_iref
   let outp_max_v = vecmax(v(outp))
   let ibias_max_v = vecmax(v(ibias))
   let vterm_max_v = vecmax(v(vterm))
-  let vdd_current_ma = -1e3 * i(vdd)[length(time) - 1]
+  * The supply current goes negative where the clamp returns laser current into a VDD held at 0 V.
+  let vdd_supply_ma = -1e3 * i(vdd)[length(time) - 1]
   let pair_vds_v = vecmax(abs(v(outp) - v(xdut.xout.tail)))
   let other = vecmax(abs(v(outn) - v(xdut.xout.tail)))
   let pair_vds_v = (pair_vds_v + other + abs(pair_vds_v - other)) / 2
@@ -103,7 +105,7 @@ foreach sequence anode_only supply_ramp no_iref
   echo "{$sequence}_outp_max_v = $&outp_max_v"
   echo "{$sequence}_ibias_max_v = $&ibias_max_v"
   echo "{$sequence}_vterm_max_v = $&vterm_max_v"
-  echo "{$sequence}_vdd_current_ma = $&vdd_current_ma"
+  echo "{$sequence}_vdd_supply_ma = $&vdd_supply_ma"
   echo "{$sequence}_pair_vds_v = $&pair_vds_v"
   echo "{$sequence}_pair_vgd_v = $&pair_vgd_v"
   echo "{$sequence}_pin_vds_v = $&pin_vds_v"

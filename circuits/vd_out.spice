@@ -79,4 +79,10 @@ xdecap_vterm1 vterm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; parallel unit
 xdecap_vterm2 vterm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; parallel unit
 xdecap_vterm3 vterm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; parallel unit
 
+* VTERM CLAMP
+* With VDD at 0 V and the laser anode up, this device holds VTERM about 1 V above VDD, so the
+* back-terminations pull both pads down and the laser carries about 6 mA instead of the pads floating
+* towards the anode. In operation VTERM sits below VDD and the device is off. VTERM is on the outer strips.
+xclamp_vterm vdd vdd vterm vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+
 .ends vd_out
