@@ -1,7 +1,7 @@
 vcsel_sequence: supply order with a VCSEL equivalent on its own 3.3 V anode supply
 .include circuits/weyvcseldrive.spice
 
-.param seq=1 vanode=3.3 rx=120
+.param seq=1 vanode=3.3 rx=120 toggle=0
 * Anode only: the anode rises in the first microsecond and VDD stays at 0 V.
 * Supply ramp: the anode first, then VDD and IREF from 8 to 9 us, once the anode-only state has settled.
 * No IREF: VDD first, then the anode from 1.5 to 2.5 us, and IREF stays at 0.
@@ -24,9 +24,12 @@ rbias2 bias2 vdd 1k
 rbias1 bias1 vdd 1k
 rbias0 bias0 vdd 1k
 
-* DATA SOURCE AT REST
-vsrcp srcp 0 0
-vsrcn srcn 0 0
+* DATA SOURCE
+* At rest at 0.9 V. With toggle = 1 it alternates at 100 MHz, 200 mV p-p differential, from t = 0.
+.param swing = {0.05 * toggle}
+.param period = {toggle > 0 ? 10n : 1}
+vsrcp srcp 0 pulse({0.9 - swing} {0.9 + swing} 0 0.5n 0.5n 4.5n {period})
+vsrcn srcn 0 pulse({0.9 + swing} {0.9 - swing} 0 0.5n 0.5n 4.5n {period})
 rsrcp srcp cplp 50
 rsrcn srcn cpln 50
 ccplp cplp inp 100n
