@@ -225,3 +225,15 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
      - The benches themselves: runs of each at tt before and after the guard gave the same figures, and the largest
        settled drift over the five corners was 0.50 mV (NBOUT, imod, ss_hot). The inter-block
        wire has no cover until the assembled macro's LVS.
+   * - 24
+     - With the laser anode on its own 3.3 V supply and VDD at 0 V, nothing holds the pads. OUTP,
+       OUTN and IBIAS float to 2.18 to 2.36 V with the gates of the output pair and of
+       xcascode_pin at 0 V, and a later supply ramp starts from that state.
+     - high
+     - xclamp_vterm in vd_out, a pfet of 200 / 0.15 um from VTERM to VDD with its gate on VDD and
+       its n-well on VDD. It holds VTERM about 1 V above VDD when VDD is down, so the
+       back-terminations pull the pads to 1.22 to 1.38 V and the laser carries 5.6 to 7.1 mA. It
+       is off in operation (0.85 uA at ff_hot) and inert with VTERM tied to VDD. The supply order
+       and the anode window (3.5 to 3.7 V with the bench's laser) are in note power-sequencing.
+     - Rows sequence_* on the vcsel_sequence bench (anode only, supply ramp, no IREF, at 3.3 and
+       3.7 V of anode, every corner, schematic) and vterm_clamp_leakage.
