@@ -83,6 +83,6 @@ xdecap_vterm3 vss vterm sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; parallel unit
 * With VDD at 0 V and the laser anode up, this device holds VTERM about 1 V above VDD, so the
 * back-terminations pull both pads down and the laser carries about 6 mA instead of the pads floating
 * towards the anode. In operation VTERM sits below VDD and the device is off. VTERM is on the outer strips.
-xclamp_vterm vdd vdd vterm vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+xclamp_vterm vdd vdd vterm vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2  ; 40 fingers of 5 um, so no strip carries more than 0.75 mA of the fault current
 
 .ends vd_out

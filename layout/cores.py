@@ -44,6 +44,8 @@ OUT = {
     "cas_decap": {"w": 40, "l": 40},
     "term": {"w": 15, "l": 12.56, "units": 6},     # xtermp0..5, xtermn0..5, top heads on vterm
     "vterm_decap": {"w": 40, "l": 40, "units": 4},  # xdecap_vterm0..3, bottom plates on vterm
+    "clamp": {"w": 200, "l": 0.15, "nf": 40},      # xclamp_vterm, vterm on the outer strips
+    "clamp_ma": 15.0,                              # VTERM into VDD held at 0 V, anode at 3.7 V
     "term_rows": 2,
     "row_width": 150,
     "reference_ma": 0.9143,                        # from vd_bias into nbout
@@ -564,8 +566,25 @@ def output_stage(size=OUT):
     trunk_zone = (len(nets) + 1) // 2 * TRUNK_PITCH + 1.0
     x_left, x_right = -half - trunk_zone - MARGIN - RING, half + trunk_zone + MARGIN
     bar_top = bank_top + 2.0
+
+    # VTERM CLAMP
+    # It conducts only while VDD is held down with the anode up, but that can last, so its strips,
+    # the VTERM plane over it and its VDD bus carry the whole fault current.
+    clamp = size["clamp"]
+    clamp_strip = size["clamp_ma"] / (clamp["nf"] // 2)
+
+    def clamp_island(x0, y0):
+        nf = clamp["nf"]
+        strips = ["vterm"] + ["vdd", "vterm"] * (nf // 2)
+        return Island(x0, y0, -1, snap(clamp["w"] / nf), clamp["l"], strips, ["vdd"] * nf, kind="p",
+                      stacks={"vterm"}, deep=True, strap=0.31,
+                      flows={"vterm": (clamp_strip, 1), "vdd": (clamp_strip, 1)})
+
+    clamp_stack = Stack(sheet, bar_top + 1.0)
+    clamp_gate, clamp_strips, clamp_islands = clamp_stack.row([clamp_island], [("vdd", 0.5)], [("vdd", 6.0)],
+                                                              tap=False)
     decap_units = size["vterm_decap"]
-    decap_y = bar_top + 0.14
+    decap_y = clamp_stack.y + 0.14
     y_top = decap_y + decap_units["l"] + 0.14 + MARGIN
     tap_ring(sheet, x_left, 0, x_right + RING, y_top + RING)
     inside = (x_left + RING, x_right)
@@ -585,6 +604,9 @@ def output_stage(size=OUT):
             island.draw(sheet, strip, gate, span)
             if has_gate_tap and span:
                 gate_tap(sheet, max(islands, key=lambda other: other.width), span)
+    for islands, strip, gate, _, _ in clamp_stack.islands:
+        for island in islands:
+            island.draw(sheet, strip, gate)
     for channel in stack.channels:
         if "vss" in channel.buses:
             ring_vias(sheet, channel, "vss", x_left, x_right)
@@ -661,7 +683,24 @@ def output_stage(size=OUT):
     net_trunks(sheet, stack.channels, [net for net, _ in others], [x for _, x in others])
     x_vdd = xs[nets.index("vdd")]
     vdd_top = max(channel.y("vdd") for channel in stack.channels if "vdd" in channel.buses)
-    for channel in stack.channels:
+
+    # The VTERM strips of the clamp rise into a met3 plane that joins the bar below, and its VDD bus
+    # runs out to the VDD trunk, which rises to meet it.
+    clamp_row = clamp_islands[0]
+    sheet.rect("met3", clamp_row.x0 - 0.5, bar[3] - 0.1, clamp_row.x1 + 0.5, clamp_row.y0 + 0.3)
+    sheet.log("vterm", "clamp plane", "met3", clamp_row.x1 - clamp_row.x0 + 1.0, clamp["w"] / clamp["nf"],
+              size["clamp_ma"], collected=True)
+    for channel in (clamp_gate, clamp_strips):
+        channel.reach("vdd", min(x_vdd - 0.3, clamp_row.x0), max(x_vdd + 0.3, clamp_row.x1))
+    strip_centre, strip_height = clamp_strips.buses["vdd"]
+    sheet.rect("met3", x_vdd - 1.5, vdd_top, x_vdd + 1.5, strip_centre + strip_height / 2)
+    with sheet.carry("vdd", "clamp trunk", size["clamp_ma"], along="y"):
+        sheet.rect("met3", x_vdd - 1.5, clamp_gate.y("vdd"), x_vdd + 1.5, strip_centre)
+    sheet.log("vdd", "clamp bus", "met2", strip_height, abs(x_vdd), size["clamp_ma"])
+    with sheet.carry("vdd", "bus to trunk", size["clamp_ma"]):
+        clamp_strips.via2(sheet, "vdd", x_vdd - 1.5, x_vdd + 1.5)
+    clamp_gate.via2(sheet, "vdd", x_vdd - 1.5, x_vdd + 1.5)
+    for channel in stack.channels + clamp_stack.channels:
         channel.draw(sheet)
 
     # VTERM DECOUPLING
@@ -695,7 +734,7 @@ def output_stage(size=OUT):
     for net, (x0, y0, x1, y1) in planes.items():
         sheet.label(net, "met3", x0 + 2.0 if net == "outp" else x1 - 2.0, (y0 + y1) / 2)
     sheet.label("vterm", "met3", 0, (bar[1] + bar[3]) / 2)
-    sheet.label("vdd", "met3", x_vdd, vdd_top)
+    sheet.label("vdd", "met3", x_vdd, strip_centre)
     sheet.label("vss", "met4", 0, (vss_top[1] + vss_top[3]) / 2)
     return sheet
 
@@ -716,10 +755,11 @@ class _Padded:
 # mV from the farthest device terminal to the port, at the peak current. A mirror copies its reference
 # only as well as their sources share one potential, so VSS gets the tightest budget. Every source net
 # of the tail is drawn like the reference's own, so their drops match and cost headroom only, as do
-# the drops on the drain side of the mirrors and on the pair drains.
+# the drops on the drain side of the mirrors and on the pair drains. VDD of vd_out carries current only
+# through the clamp while VDD is held down, where a drop only moves the clamp's level.
 BUDGET = {
     "vd_stage4": {"vss": 1.0, "tail": 5.0, "outp": 10.0, "outn": 10.0, "vdd": 5.0},
-    "vd_out": {"vss": 1.0, "tail": 10.0, "stack": 10.0, "outp": 15.0, "outn": 15.0, "vterm": 10.0, "nbout": 15.0,
+    "vd_out": {"vss": 1.0, "tail": 10.0, "stack": 10.0, "outp": 15.0, "outn": 15.0, "vterm": 10.0, "vdd": 50.0, "nbout": 15.0,
                **{f"source_{name}_{copy}": 6.0 for name in OUT["segments"] for copy in OUT["range_gates"]},
                **{f"drain_{name}_{copy}": 15.0 for name in OUT["segments"] for copy in OUT["range_gates"]},
                "ref_source": 6.0, "ref_drain": 15.0, "ref_stack": 10.0},
