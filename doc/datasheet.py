@@ -138,7 +138,8 @@ class Values:
             if int(parts[2]) in runs:
                 raise DatasheetError(f"{where_text}: {row} at {where} appears twice")
             runs[int(parts[2])] = value
-        elif len(parts) == 1:
+        elif len(parts) == 1 or all("=" in part for part in parts[1:]):
+            # a row with an at key keeps its setting, "tt vanode=3.6", and no table line reads it as a corner
             if (row, where) in self.corner:
                 raise DatasheetError(f"{where_text}: {row} at {where} appears twice")
             self.corner[(row, where)] = value
@@ -222,6 +223,8 @@ LINES = [
     Line("Bias current error, IREF from a cascoded PMOS mirror", "wide-swing mirror of 20 um by 1 um devices at VDD",
          "bias_error_pmos_source"),
     Line("IREF pin voltage", "highest of the eight codes, 100 uA", "iref_pin"),
+    Line("VCSEL mean current error", "VCSEL hookup, anode 3.3 V, against BIAS + IMOD / 2", "vcsel_mean"),
+    Line("VCSEL swing error", "VCSEL hookup, anode 3.3 V, against IMOD * Rback / (Rback + Zlaser)", "vcsel_swing"),
     Line("Bias current error after power-up", "after the supply and IREF ramp", "startup_bias"),
     Line("Bias settling to 1%", "10% step of IREF", "bias_master_settle"),
     Line("Bias overshoot", "10% step of IREF, share of the step", "bias_master_overshoot"),

@@ -5,8 +5,10 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
 review of the plan added two cases. Rows 8 to 12 come from the review of the first circuit, and
 rows 13 to 17 from a review of the offset loop's error amplifier and the model fit, made by reading
 them and by short loops runs at the corners, the crossings and over mismatch. Rows 18 and 22 come
-from the review of the drawn cores, the model and the datasheet; its other rows are answered by
-later work. Each row below gives
+from the review of the drawn cores, the model and the datasheet, and rows 19, 21, 24, 25 and 27
+from that review and the review of the plan for the chip and the board, answered by the VCSEL
+hookup, the supply order and the IREF pin; the other rows of those reviews are answered by later
+work. Each row below gives
 the failing case, its severity, what we did about it and what covers it now. Figures are from the
 ``signoff run signoff/weyvcseldrive.toml`` that ``.ci/run`` made in a fresh clone of commit 7dfbbda,
 with vd_stage4 and vd_out extracted and the other blocks as schematics, unless another run is named.
@@ -208,9 +210,38 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
        the five corners, 76 to 121 fF over the 200 fF budget.
      - tests/test_wiring.py on the table that ``make layout`` prints. doc/resistance.md
        (``make resistance``, tt, ss_cold, ss_hot): the output tail at the four range ends reads
-       0.72 to 1.14% low with resistance, and the stage-4 tail 2.7 to 3.2% low. The five figures
-       over 1% stand in signoff/pending after three attempts. Pad capacitance from
+       0.76 to 1.18% low with resistance on the drawing with VTERM and its clamp, and the stage-4
+       tail 2.7 to 3.2% low. The figures over 1% stand in signoff/pending after three attempts. Pad capacitance from
        ``signoff sim signoff/vd_out.toml pad_cap`` at the five corners.
+   * - 19
+     - Every bench drove a 50 ohm resistor to VDD as the laser, and the datasheet tied the anode to
+       VDD. A VCSEL needs about 2.3 V at 11 mA, so its anode sits well above VDD, and then the
+       back-terminations to VDD carried DC that the laser should have carried: with a VCSEL
+       equivalent on a 3.3 V anode the laser got a mean of 3.86 mA at tt against 7 mA of bias and
+       8.6 mA switched.
+     - high
+     - The back-terminations return to their own pin, VTERM, with four 3.2 pF MIM units to VSS
+       drawn in vd_out above the VTERM bar, so no bond wire lies in their AC path. The benches of
+       the specification's rows tie VTERM to VDD. With a VCSEL, VTERM is left open and OUTN drives
+       a dummy laser with a resistor bypassed by 10 nF that matches the pad levels (note
+       vcsel-hookup). The laser then carries BIAS + IMOD / 2, within 0.4% at tt with the cores
+       extracted.
+     - Bench vcsel at every corner: rows vcsel_mean and vcsel_swing on a 3.3 V anode, and the same
+       two rows with the anode at 3.6 V. vcsel_swing misses at ff_cold at 3.3 V, where the OUTP
+       one level is 0.78 V, and stands in signoff/pending with its three attempts.
+   * - 21
+     - The IREF pin sat at 1.24 V at tt and 1.31 V at ss_cold, on the cascode gate of a
+       resistor-biased master. A wide-swing cascoded PMOS reference at 1.71 V then left its own
+       devices out of saturation, and the bias missed 6% at ss_cold (6.6%) and at ss, 85 C, res
+       high (11.4%).
+     - medium-high
+     - IREF now enters vd_bias at the mirror gate with the master cascode inside the diode loop,
+       and a PMOS copy returns 1/7 of IREF through 33 kohm to set the cascode gate 0.47 V above the
+       pin (note iref-pin-voltage). The pin sits at 0.76 to 0.83 V over the corners and crossings.
+       The datasheet gives the pin voltage and the compliance that a source needs.
+     - Rows iref_pin and bias_error_pmos_source (benches ibias and ibias_pmos, IREF from a
+       wide-swing cascoded PMOS mirror of 20 um by 1 um devices at VDD) at every corner, and the
+       same two rows at ss_hot_reshigh in signoff/iref_crossing.toml.
    * - 22
      - pad_cap forced half of the 914.3 uA NBOUT reference. imod, imod_codes, out_block and
        stage4_block took their figures 1.5 to 3.5 ns into the run with no check that the
@@ -230,10 +261,32 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
        OUTN and IBIAS float to 2.18 to 2.36 V with the gates of the output pair and of
        xcascode_pin at 0 V, and a later supply ramp starts from that state.
      - high
-     - xclamp_vterm in vd_out, a pfet of 200 / 0.15 um from VTERM to VDD with its gate on VDD and
-       its n-well on VDD. It holds VTERM about 1 V above VDD when VDD is down, so the
-       back-terminations pull the pads to 1.22 to 1.38 V and the laser carries 5.6 to 7.1 mA. It
-       is off in operation (0.85 uA at ff_hot) and inert with VTERM tied to VDD. The supply order
-       and the anode window (3.5 to 3.7 V with the bench's laser) are in note power-sequencing.
+     - xclamp_vterm in vd_out, a pfet of 200 / 0.15 um in 40 fingers from VTERM to VDD with its
+       gate and n-well on VDD, drawn between the VTERM bar and its decoupling for the 15 mA that it
+       carries at a 3.7 V anode. It holds VTERM about 1 V above VDD when VDD is down, so the
+       back-terminations pull the pads to 1.2 to 1.5 V and the laser carries 5.6 to 9.9 mA. It is
+       off in operation (0.85 uA at ff_hot) and inert with VTERM tied to VDD. The supply order and
+       the anode window are in the datasheet's application section and note power-sequencing.
      - Rows sequence_* on the vcsel_sequence bench (anode only, supply ramp, no IREF, at 3.3 and
-       3.7 V of anode, every corner, schematic) and vterm_clamp_leakage.
+       3.7 V of anode, every corner) and vterm_clamp_leakage.
+   * - 25
+     - The back-termination shunts the laser at the data rate whatever its DC return, so the laser
+       receives about 0.43 of the switched current, and no row defined what the laser itself
+       should receive.
+     - high
+     - The vcsel bench holds the laser's mean within 6% of BIAS + IMOD / 2 and its one-minus-zero
+       swing within 10% of IMOD * Rback / (Rback + Zlaser), with the programmed IMOD, the corner's
+       Rback read from one back-termination unit in the bench, and the laser's series resistance
+       plus n Vt / I. The datasheet's application section gives the split, the zero-level offset
+       (1 - share) * IMOD / 2 and the time the laser takes to follow a BIAS change (2 us to 1%).
+     - Rows vcsel_mean, vcsel_swing, vcsel_mean_window and vcsel_swing_window; hookup/bias_follow.sp
+       outside CI.
+   * - 27
+     - The IREF repair was asked for at the five corners, but the review's worst case, ss at
+       1.71 V and 85 C with high passives, is neither a corner nor a crossing.
+     - medium-high
+     - The crossing ss_hot_reshigh joins crossings/corners.toml and make crossings, and a small
+       configuration that CI runs, signoff/iref_crossing.toml, holds the pin voltage and the bias
+       error from the PMOS reference there. With the new master the pin sits highest at
+       ss_cold_reslow (0.83 V), and the crossing reads 0.80 V and 0.87%.
+     - signoff/iref_crossing.toml (SIGNOFF PASS in CI); doc/crossings.md.

@@ -42,7 +42,7 @@ def number(value):
 
 
 def table(values_path):
-    corner_values, sample_values, statistics_of, netlists = {}, {}, {}, {}
+    corner_values, sample_values, statistics_of, netlists, settings = {}, {}, {}, {}, {}
     with open(values_path) as handle:
         for record in csv.DictReader(handle):
             where = record["where"].split()
@@ -54,21 +54,27 @@ def table(values_path):
             elif len(where) == 3 and where[1] == "sample":
                 sample_values.setdefault(record["row"], {}).setdefault(where[0], []).append(value)
             else:
-                corner_values[(record["row"], where[0])] = value
+                # a row with an at key is run once per setting, such as "tt vanode=3.6"
+                setting = " ".join(where[1:])
+                known = settings.setdefault(record["row"], [])
+                if setting not in known:
+                    known.append(setting)
+                corner_values[(record["row"], setting, where[0])] = value
 
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | 30 mismatch samples | Netlist | Status |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
-    for spec in specs_of(CONFIGS):
-        name = spec["name"]
+    rows = [(spec, setting) for spec in specs_of(CONFIGS) for setting in settings.get(spec["name"], [""])]
+    for spec, setting in rows:
+        name = spec["name"] + (f" ({setting})" if setting else "")
         unit = spec.get("unit", "")
-        values = [corner_values.get((name, corner)) for corner in CORNERS]
-        samples = sample_values.get(name, {})
-        statistic = statistics_of.get(name, [])
+        values = [corner_values.get((spec["name"], setting, corner)) for corner in CORNERS]
+        samples = sample_values.get(spec["name"], {})
+        statistic = statistics_of.get(spec["name"], [])
         if statistic:
             text = "; ".join(f"{where}: {number(value)}" for where, value in statistic)
             status = "met" if all(holds(spec, value) for _, value in statistic) else "missed"
             lines.append(f"| {name} | {limit_text(spec)} {unit} | " + " | ".join("" for _ in CORNERS)
-                         + f" | {text} | {netlist_text(netlists.get(name, []))} | {status} |")
+                         + f" | {text} | {netlist_text(netlists.get(spec['name'], []))} | {status} |")
             continue
         if all(value is None for value in values) and not samples:
             lines.append(f"| {name} | {limit_text(spec)} {unit} | " + " | ".join("" for _ in CORNERS)
@@ -84,7 +90,7 @@ def table(values_path):
             status = "stretch, " + ("met" if all(holds(spec, value) for value in judged) else "missed")
         else:
             status = "met" if all(holds(spec, value) for value in judged) else "missed"
-        netlist = netlist_text(netlists.get(name, []))
+        netlist = netlist_text(netlists.get(spec["name"], []))
         if spec["figure"].startswith("model."):
             netlist = "model, against " + netlist
         lines.append(f"| {name} | {limit_text(spec)} {unit} | " + " | ".join(cells)

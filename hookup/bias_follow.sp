@@ -30,22 +30,10 @@ vsrcp srcp 0 0.9
 vsrcn srcn 0 0.9
 
 * LASER AND OUTN LOAD
-.model dvcsel d is=9.5e-17 n={laser_n} eg=1.42 xti=24 cjo=0.3p
 vanode anode 0 {vanode}
-vlaser anode laser_anode 0
-dlaser laser_anode laser_junction dvcsel
-rlaser laser_junction laser_bond {laser_rs}
-llaser laser_bond outp 1n
-cpadp outp 0 1p
-vdummy anode dummy_anode 0
-ddummy dummy_anode dummy_junction dvcsel
-rdummy dummy_junction dummy_x {laser_rs}
-rx dummy_x dummy_bond {rx}
-cx dummy_x dummy_bond 10n
-ldummy dummy_bond outn 1n
-cpadn outn 0 1p
+.include benches/vcsel_board.inc
 
-xdut inp inn outp outn vterm outp iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
+xdut inp inn outp outn vterm ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 vdd 0 weyvcseldrive
 
 .control
 set num_threads=1

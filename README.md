@@ -1,6 +1,6 @@
 # weyvcseldrive
 
-weyvcseldrive is a 2.5 Gb/s common-anode VCSEL driver macro on SKY130, designed at transistor level. It takes a 100 mV p-p differential NRZ stream, sinks a switched modulation current of 6 to 8 mA (3 to 4 mA in the low range) from the laser cathode, and adds a programmable DC bias current of 4 to 7 mA. It runs from 1.71 to 1.89 V over -40 to 85 C and has no clock and no logic.
+weyvcseldrive is a 2.5 Gb/s common-anode VCSEL driver macro on SKY130, designed at transistor level. It takes a 100 mV p-p differential NRZ stream, sinks a switched modulation current of 6 to 8 mA (3 to 4 mA in the low range) from the laser cathode, and adds a programmable DC bias current of 4 to 7 mA. It runs from 1.71 to 1.89 V over -40 to 85 C and has no clock and no logic. The laser's anode sits on a supply of its own, and the on-chip back-terminations return through their own pin, VTERM, so the laser carries the whole DC.
 
 The gain is spread over an optimum-gain cascade of four CML stages of gain sqrt(e), for a total of about e^2 (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). Loads halve and pairs double from stage to stage, so every stage sees the same fan-out. A replica loop holds gm * R of every stage at 1.65 over the corners, and an offset loop with its own error amplifier holds the stage-4 output average at zero.
 
@@ -10,7 +10,7 @@ The gain is spread over an optimum-gain cascade of four CML stages of gain sqrt(
               +------ vd_ocl (low-pass, error amplifier, gm) <--------+
               | inject                                          sense |
 INP/INN -> vd_term -> vd_stage1 -> vd_stage2 -> vd_stage3 -> vd_stage4 -> vd_out -> OUTP/OUTN
-           50R + VCM    gain 1.65 each, held by vd_gain (NBPRE)              |        50R to VDD each
+           50R + VCM    gain 1.65 each, held by vd_gain (NBPRE)              |        50R to VTERM each
                                                                              | tail segments
 IREF -> vd_bias -+- NBREF -> vd_gain, vd_ocl                                 |  (RANGE, MOD[2:0])
                  +- NBOUT ---------------------------------------------------+
@@ -21,7 +21,8 @@ IREF -> vd_bias -+- NBREF -> vd_gain, vd_ocl                                 |  
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | input | data, AC-coupled off chip, 50 ohm per side on chip |
-| OUTP, OUTN | output | open drain with 50 ohm to VDD on chip; OUTP sinks the modulation current while INP > INN |
+| OUTP, OUTN | output | open drain with 50 ohm to VTERM on chip; OUTP sinks the modulation current while INP > INN |
+| VTERM | return | return of both back-terminations, 12.8 pF to VSS and a clamp to VDD on chip; tied to VDD with the specification's load, left open with a VCSEL |
 | IBIAS | output | laser bias sink, 4.0 + k * 3/7 mA, tied to OUTP on the board |
 | IREF | input | 100 uA reference current into the chip; the pin sits at 0.83 V or less |
 | RANGE | input | 1 selects 6 to 8 mA, 0 selects 3 to 4 mA |
@@ -93,18 +94,24 @@ The table below is written by `doc/results.py` from the `spec/values.csv` of the
 
 The crossings of the ranges that the five corners leave out are in [doc/crossings.md](doc/crossings.md), from `make crossings`.
 
+### The laser and the reference on a board
+
+The rows of the specification keep its load, 50 ohm from each pad to VDD with VTERM tied to VDD. With a real laser the anode sits on its own supply, VTERM is left open on its on-chip decoupling, and OUTN drives a dummy laser whose mean level matches that of OUTP ([datasheet](doc/datasheet.md), section Application). The bench vcsel runs the 16-bit pattern into a VCSEL equivalent (1.55 V at 1 mA, 60 ohm, 0.3 pF, 1 nH of bond wire, 1 pF) on a 3.3 V anode, and holds the laser's mean within 6% of BIAS + IMOD / 2 and its swing within 10% of the share that the back-termination leaves it, at every corner. The bench vcsel_sequence brings the anode up while VDD and IREF are at 0 V, ramps VDD and IREF with the anode already up, and runs VDD and the anode without IREF, and holds the laser current and every output-pair and IBIAS device voltage. A clamp from VTERM to VDD in vd_out holds the pads down while VDD is down. IREF enters at one gate-source voltage, 0.76 to 0.83 V, and the bench ibias_pmos feeds it from a wide-swing cascoded PMOS mirror at VDD. signoff/iref_crossing.toml holds both at ss, 1.71 V and 85 C with high passives, a crossing that no corner reaches.
+
+At a 3.3 V anode the laser pulls the OUTP one level down to 0.78 V at ff_cold, where the output pair no longer switches fully, and the swing row misses there (signoff/pending). The datasheet gives the anode window for this laser, 3.55 to 3.7 V, and the two rows at a 3.6 V anode hold at every corner.
+
 ### What the extracted figures include
 
 The capacitance-only extraction carries every drawn device finger by finger, with its junction areas, and the capacitance of every wire to the substrate and to its neighbours. It leaves out the resistance of wires, vias and contacts, and inductance. The other seven blocks and the wires that will join the blocks are schematics with estimated loads.
 
-Wire resistance is checked outside CI. Every current-carrying wire and via of the two cores is sized against the average and RMS limits of the kit's technology LEF at RANGE = 1, MOD = 7 (8.7 mA of tail, 8.3 mA through one side's back-terminations at res low, 6.5 mA in stage 4, pair drains at half duty), and `make layout` prints each such net's current, its worst wire and cut array, and the IR drop that the drawn path gives, against a budget per net. tests/test_wiring.py fails on any excess. `make resistance` extracts both cores with resistance and compares DC figures of the output tail and of stage 4 against the capacitance-only extraction ([doc/resistance.md](doc/resistance.md)). Before the redraw the output tail at RANGE = 1, MOD = 7 read 37 to 47 % low there. The redrawn cores read the output tail at the four range ends 0.72 to 1.14 % low at tt, ss_cold and ss_hot, and the stage-4 tail 2.7 to 3.2 % low, mostly at the extracted device terminals (doc/notes/resistance-extraction-terminals.md). The figures that miss 1 % stand in signoff/pending.
+Wire resistance is checked outside CI. Every current-carrying wire and via of the two cores is sized against the average and RMS limits of the kit's technology LEF at RANGE = 1, MOD = 7 (8.7 mA of tail, 8.3 mA through one side's back-terminations at res low, 6.5 mA in stage 4, pair drains at half duty), and `make layout` prints each such net's current, its worst wire and cut array, and the IR drop that the drawn path gives, against a budget per net. tests/test_wiring.py fails on any excess. `make resistance` extracts both cores with resistance and compares DC figures of the output tail and of stage 4 against the capacitance-only extraction ([doc/resistance.md](doc/resistance.md)). Before the redraw the output tail at RANGE = 1, MOD = 7 read 37 to 47 % low there. The redrawn cores read the output tail at the four range ends 0.76 to 1.18 % low at tt, ss_cold and ss_hot, and the stage-4 tail 2.7 to 3.2 % low, mostly at the extracted device terminals (doc/notes/resistance-extraction-terminals.md). The figures that miss 1 % stand in signoff/pending.
 
 Figures that the rows do not hold:
-- The pad capacitance of the drawn vd_out at 1 GHz is 276 to 321 fF with its side of the pair on and 268 to 308 fF with it off over the five corners, 76 to 121 fF above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted, with the tail reference fed from vd_bias). Most of it is the back-termination resistors, which must be 90 um wide for their current density, and about 30 fF is the current-sized wiring of the redraw. Rise and fall still meet their rows.
+- The pad capacitance of the drawn vd_out at 1 GHz is 277 to 322 fF with its side of the pair on and 269 to 309 fF with it off over the five corners, 77 to 122 fF above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted, with the tail reference fed from vd_bias). Most of it is the back-termination resistors, which must be 90 um wide for their current density, and about 30 fF is the current-sized wiring of the redraw. Rise and fall still meet their rows.
 - The random-jitter estimate (stretch row rj) reads 1.2 to 2.1 ps, over its 2 ps at ff_cold, against 1.0 to 1.4 ps before the offset loop had its error amplifier. The estimate integrates the output noise of .noise, and the amplifier and the 950 kohm filter resistors add noise below the loop's crossover (0.33 to 0.79 MHz), which a receiver would see as slow wander rather than edge jitter. The row is printed and does not gate.
 - Stage 4 is a limiting stage with its own load ratio, so its small-signal bandwidth (2.7 to 4.2 GHz drawn, `signoff run signoff/vd_stage4.toml`) is under the 4.5 GHz budget of a linear stage. Its row is the off-side share of the output pair that it drives.
 
-The drawn cores are signed off in their own configurations, signoff/vd_stage4.toml and signoff/vd_out.toml (kind analog: Magic and KLayout DRC, netgen LVS and one row on the block alone, with the planted missing contact caught by LVS).
+The drawn cores are signed off in their own configurations, signoff/vd_stage4.toml and signoff/vd_out.toml (kind analog: Magic and KLayout DRC, netgen LVS and one row on the block alone, with the planted missing contact caught by LVS). vd_out holds the VTERM bar, its 12.8 pF of MIM decoupling and the VTERM clamp.
 
 ![vd_out layout](doc/layout_vd_out.png) ![vd_stage4 layout](doc/layout_vd_stage4.png)
 
@@ -127,7 +134,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy, whose 
 model/weyvcseldrive.va is a Verilog-A model of the whole macro with the same pins as the subcircuit. `make model` compiles it with OpenVAF into build/model/weyvcseldrive.osdi, which ngspice loads with `pre_osdi`. An instance name starts with N and takes a card `.model vdmodel weyvcseldrive_model name=value ...`. The model is continuous in time and uses only ddt and tanh:
 
 - Each stage k holds y_k + dy_k/dt / (2 pi pole_k) = level_k tanh(gain_k y_(k-1) / level_k), with y_0 the pin difference.
-- The output pair steers share = (1 + tanh(y_out / vswitch)) / 2 of the modulation current into OUTP and the rest into OUTN, where y_out follows y_4 behind pole_out. Each pad has rback to VDD and cpad to VSS.
+- The output pair steers share = (1 + tanh(y_out / vswitch)) / 2 of the modulation current into OUTP and the rest into OUTN, where y_out follows y_4 behind pole_out. Each pad has rback to VTERM and cpad to VSS, and VTERM has cvterm to VSS.
 - The modulation current runs linearly with MOD between the fitted ends of the selected range, the bias current linearly with BIAS, and both scale with the IREF current over 100 uA.
 - The supply draws iquiet beside the pad and bias currents.
 
@@ -174,13 +181,14 @@ Other targets: `make gmid` writes the gm/ID tables to build/gmid, `make sizing` 
 |---|---|
 | circuits/ | one subcircuit a block, and the top level weyvcseldrive.spice with its wire loads |
 | benches/ | ngspice decks for every row, the shared board, and the generated data sources |
-| vdmeasure/ | eye and jitter measurement used by the transient benches |
+| vdmeasure/ | eye, jitter and laser-level measurement used by the transient benches |
 | sizing/ | gm/ID sweep and the sizing scripts |
 | layout/ | the gdstk script that draws vd_stage4 and vd_out, and its plot |
 | model/ | the Verilog-A model and its fit, the bench `model` |
 | crossings/ | the crossing corners and the report script of `make crossings` |
+| hookup/ | studies of the VCSEL hookup outside CI: the lowest pad voltage at which the output pair switches, and the laser after a BIAS step |
 | resistance/ | the configuration copies and the report script of `make resistance` |
-| signoff/ | the main configuration, the two drawn-core configurations, the locked limits and corners, and the pending list |
+| signoff/ | the main configuration, the two drawn-core configurations, the IREF crossing configuration, the locked limits and corners, and the pending list |
 | tests/ | pytest cases and planted faults |
 | datasheet/ | the side configuration of the MOD sweep for the datasheet |
 | doc/ | the datasheet, the PRBS15 and crossing reports, the design review table, design notes and plots |

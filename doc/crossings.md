@@ -4,7 +4,7 @@
 
 The five sign-off corners hold the rows in CI. The crossings below are the other combinations of process, supply, temperature and passives that the specification's ranges allow, and each block's shortest bench runs once at each of them, outside CI, with vd_stage4 and vd_out extracted as in the sign-off run:
 
-    make crossings (signoff sim crossings/crossings.toml loops imod ibias bias_step --corner ss_cold_reslow,tt_cold_reshigh,tt_hot_reshigh,ff_hot_reshigh,ff_hot_lowvdd,ff_hot_lowvdd_reshigh --samples 0)
+    make crossings (signoff sim crossings/crossings.toml loops imod ibias ibias_pmos bias_step --corner ss_cold_reslow,tt_cold_reshigh,tt_hot_reshigh,ff_hot_reshigh,ff_hot_lowvdd,ff_hot_lowvdd_reshigh,ss_hot_reshigh --samples 0)
 
 loops covers vd_term, the four stages, vd_ocl and vd_gain, imod covers vd_out, and ibias and bias_step cover vd_bias. Mismatch is not run here.
 
@@ -16,22 +16,25 @@ loops covers vd_term, the four stages, vd_ocl and vd_gain, imod covers vd_out, a
 | ff_hot_reshigh | ff | 1.89 V | 85 C | high |
 | ff_hot_lowvdd | ff | 1.71 V | 85 C | low |
 | ff_hot_lowvdd_reshigh | ff | 1.71 V | 85 C | high |
+| ss_hot_reshigh | ss | 1.71 V | 85 C | high |
 
-| Row | Limit | ss_cold_reslow | tt_cold_reshigh | tt_hot_reshigh | ff_hot_reshigh | ff_hot_lowvdd | ff_hot_lowvdd_reshigh |
-|---|---|---|---|---|---|---|---|
-| imod_high_min | <= 6 mA | 5.483 | 5.471 | 5.5 | 5.532 | 5.523 | 5.505 |
-| imod_high_max | >= 8 mA | 8.565 | 8.578 | 8.543 | 8.605 | 8.501 | 8.543 |
-| imod_low_min | <= 3 mA | 2.758 | 2.748 | 2.769 | 2.783 | 2.787 | 2.768 |
-| imod_low_max | >= 4 mA | 4.342 | 4.334 | 4.354 | 4.378 | 4.365 | 4.348 |
-| bias_error | <= 6 % | 0.1172 | 0.07577 | 0.1276 | 0.1501 | 0.2797 | 0.386 |
-| ocl_phase_margin | >= 60 deg | 85.62 | 80.3 | 84.32 | 84.17 | 88.21 | 84.57 |
-| gain_phase_margin | >= 60 deg | 86.2 | 73.65 | 81.06 | 80.34 | 86.8 | 81.33 |
-| stage_gain | >= 1.5675 and <= 1.7325  | 1.618 | 1.631 | 1.631 | 1.646 | 1.638 | 1.64 |
-| ocl_loop_gain | >= 5  | 43.71 | 84.71 | 53.85 | 55.63 | 29.34 | 52.71 |
-| ocl_corner | <= 1000 kHz | 663.3 | 736.8 | 444.5 | 448.9 | 401.2 | 425.7 |
-| bias_master_overshoot | <= 5 % | 0 | 0 | 0 | 0 | 0 | 0 |
-| bias_master_settle | <= 300 ns | 118.8 | 168.8 | 205.2 | 192.8 | 142.8 | 217.2 |
-| off_share | <= 1 % | 0.2171 | 0.3027 | 0.9355 | 0.8311 | 0.9348 | 0.8225 |
+| Row | Limit | ss_cold_reslow | tt_cold_reshigh | tt_hot_reshigh | ff_hot_reshigh | ff_hot_lowvdd | ff_hot_lowvdd_reshigh | ss_hot_reshigh |
+|---|---|---|---|---|---|---|---|---|
+| imod_high_min | <= 6 mA | 5.46 | 5.457 | 5.507 | 5.545 | 5.53 | 5.5 | 5.497 |
+| imod_high_max | >= 8 mA | 8.529 | 8.556 | 8.554 | 8.625 | 8.513 | 8.535 | 8.522 |
+| imod_low_min | <= 3 mA | 2.746 | 2.741 | 2.772 | 2.79 | 2.791 | 2.765 | 2.761 |
+| imod_low_max | >= 4 mA | 4.323 | 4.323 | 4.359 | 4.388 | 4.372 | 4.344 | 4.34 |
+| bias_error | <= 6 % | 0.3452 | 0.3346 | 0.1044 | 0.124 | 0.1282 | 0.4803 | 0.3981 |
+| ocl_phase_margin | >= 60 deg | 85.66 | 80.33 | 84.31 | 84.15 | 88.19 | 84.58 | 84.37 |
+| gain_phase_margin | >= 60 deg | 86.37 | 73.71 | 81.04 | 80.3 | 86.78 | 81.34 | 82.46 |
+| stage_gain | >= 1.5675 and <= 1.7325  | 1.618 | 1.631 | 1.631 | 1.646 | 1.638 | 1.64 | 1.628 |
+| ocl_loop_gain | >= 5  | 43.43 | 84.42 | 53.94 | 55.82 | 29.4 | 52.64 | 52.84 |
+| ocl_corner | <= 1000 kHz | 659.1 | 734.3 | 445.3 | 450.4 | 402 | 425.1 | 445.9 |
+| bias_master_overshoot | <= 5 % | 0.7 | 0.28 | 0.19 | 0.24 | 0.44 | 0.24 | 0.3 |
+| bias_master_settle | <= 300 ns | 48.25 | 52.25 | 69.25 | 66.75 | 62.25 | 69.25 | 72.75 |
+| off_share | <= 1 % | 0.2153 | 0.3005 | 0.9381 | 0.8355 | 0.9373 | 0.8208 | 0.8701 |
+| iref_pin | <= 1 V | 0.8291 | 0.808 | 0.7775 | 0.7579 | 0.7616 | 0.7585 | 0.7977 |
+| bias_error_pmos_source | <= 6 % | 0.6993 | 0.5923 | 0.327 | 0.09504 | 0.5433 | 0.8801 | 0.867 |
 
 ## Misses
 

@@ -1,6 +1,6 @@
 # weyvcseldrive: 2.5 Gb/s common-anode VCSEL driver
 
-weyvcseldrive is a VCSEL driver macro for SKY130 short-reach optical links. It receives a 100 mV p-p differential NRZ stream and sinks a switched modulation current from the cathode of a laser whose anode sits at VDD. A programmable DC bias current is sunk through the same cathode. The macro is built at transistor level from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, and has no clock and no logic.
+weyvcseldrive is a VCSEL driver macro for SKY130 short-reach optical links. It receives a 100 mV p-p differential NRZ stream and sinks a switched modulation current from the cathode of a common-anode laser, whose anode sits on its own supply. A programmable DC bias current is sunk through the same cathode. The macro is built at transistor level from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, and has no clock and no logic.
 
 The gain is spread over four CML stages of gain sqrt(e) each, for a total of about e^2, which gives the widest bandwidth for a fixed gain-bandwidth per stage (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). A replica loop holds gm * R of every stage at 1.65 over process, supply and temperature, and an offset loop holds the average of the last stage at zero. The output stage is a CML pair whose tail is split into segments that RANGE and MOD select.
 
@@ -9,8 +9,9 @@ The gain is spread over four CML stages of gain sqrt(e) each, for a total of abo
 - 2.5 Gb/s NRZ from a 100 mV p-p differential input, AC-coupled, with 50 ohm per side and the common mode set on chip.
 - Modulation current in eight binary steps per range, covering 6 to 8 mA (RANGE = 1) and 3 to 4 mA (RANGE = 0) at every corner.
 - Laser bias sink of 4.0 + k * 3/7 mA (k = BIAS, 0 to 7), untrimmed, from a 100 uA reference.
-- On-chip 50 ohm back-termination on each output.
-- Starts from a supply and reference ramp with no sequencing.
+- On-chip 50 ohm back-termination on each output, returned through its own pin (VTERM) with 12.8 pF of decoupling on chip, so that a laser on its own anode supply carries the whole DC.
+- IREF pin at 0.83 V or less, so that a cascoded PMOS reference at 1.71 V stays saturated.
+- Starts from a supply and reference ramp. The laser supply may also come up first if VDD is held at 0 V (see Application).
 - 1.71 to 1.89 V supply, -40 to 85 C.
 
 ## Pins
@@ -20,8 +21,9 @@ The gain is spread over four CML stages of gain sqrt(e) each, for a total of abo
 | VDD | supply | 1.71 to 1.89 V |
 | VSS | supply | ground |
 | INP, INN | input | differential data, AC-coupled off chip, 50 ohm per side to the on-chip common mode |
-| OUTP | output | open drain with 50 ohm to VDD on chip, to the laser cathode; sinks the modulation current while INP > INN |
-| OUTN | output | open drain with 50 ohm to VDD on chip, to a 50 ohm far-end termination |
+| OUTP | output | open drain with 50 ohm to VTERM on chip, to the laser cathode; sinks the modulation current while INP > INN |
+| OUTN | output | open drain with 50 ohm to VTERM on chip, to a dummy load that matches the laser's level |
+| VTERM | return | return of both back-terminations, 12.8 pF to VSS on chip and clamped to VDD while VDD is down; tied to VDD with a resistive load, left open with a VCSEL |
 | IBIAS | output | laser bias sink, tied to OUTP on the board |
 | IREF | input | 100 uA reference current into the chip; the pin sits at 0.83 V or less |
 | RANGE | static input | 1 selects the high range, 0 the low range |
@@ -39,12 +41,13 @@ The gain is spread over four CML stages of gain sqrt(e) each, for a total of abo
 | Input swing at the pins | | 100 | | mV p-p | differential, 200 mV p-p open circuit from 50 ohm per side |
 | Input coupling capacitor | | 100 | | nF | per side |
 | Source impedance | | 50 | | ohm | per side, 30 ps edges |
-| Laser load on OUTP | | 50 | | ohm | to VDD |
+| Laser load on OUTP | | 50 | | ohm | to VDD, the specification's load |
 | Far-end termination on OUTN | | 50 | | ohm | to VDD |
+| VTERM | | VDD | | | tied to VDD with this load |
 | Package capacitance per output pad | | 1 | | pF | to VSS |
 | Static pin level | | VSS or VDD | | | driven through 1 kohm in the testbenches |
 
-Only the typical input swing, source and load above were simulated. The corners are the five of the sign-off run:
+Only the typical input swing, source and load above, and the VCSEL hookup of the application section, were simulated. The corners are the five of the sign-off run:
 
 | Corner | Process | VDD | Temperature | res, cap |
 |---|---|---|---|---|
@@ -54,11 +57,11 @@ Only the typical input swing, source and load above were simulated. The corners 
 | ff_hot | ff | 1.89 V | 85 C | low, low |
 | ff_cold | ff | 1.89 V | -40 C | high, high |
 
-While OUTP sinks the modulation current, its pad sits at VDD - 25 ohm * (IMOD + IBIAS), because the laser and the back-termination are in parallel. That is 1.32 V at 1.71 V with 8.6 mA of modulation and 7 mA of bias. The drawn output stage loads each pad with 276 to 321 fF while its side of the pair is on and 268 to 308 fF while it is off, at 1 GHz over the five corners (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted vd_out with its reference from vd_bias). That is 76 to 121 fF above the 200 fF that the output-stage budget allows (weyvcseldrive architecture, section Blocks), about 30 fF of it from wiring sized for the output current, and the rise and fall rows still hold with it.
+With the specification's load, while OUTP sinks the modulation current, its pad sits at VDD - 25 ohm * (IMOD + IBIAS), because the laser and the back-termination are in parallel. That is 1.32 V at 1.71 V with 8.6 mA of modulation and 7 mA of bias. With a VCSEL the anode supply and the laser set the pad level instead (Application). The drawn output stage loads each pad with 277 to 322 fF while its side of the pair is on and 269 to 309 fF while it is off, at 1 GHz over the five corners (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted vd_out with its reference from vd_bias). That is 77 to 122 fF above the 200 fF that the output-stage budget allows (weyvcseldrive architecture, section Blocks), about 30 fF of it from wiring sized for the output current, and the rise and fall rows still hold with it.
 
 ## Electrical characteristics
 
-Unless a line says otherwise, RANGE = 1, MOD = 7 and BIAS = 7, and the macro sits on the board of the application section. The timing and eye figures are taken from the laser current, which is the current in the 50 ohm laser load on OUTP. The figures are defined as follows:
+Unless a line says otherwise, RANGE = 1, MOD = 7 and BIAS = 7, and the macro sits on the specification's resistive load (Application). The timing and eye figures are taken from the laser current, which is the current in the 50 ohm laser load on OUTP. The VCSEL lines use the hookup of the application section. The figures are defined as follows:
 
 - Bit errors count eye-centre samples on the wrong side of the midpoint of the one and zero levels.
 - Rise and fall run from 20 to 80% of the levels, averaged over the edges that follow four equal bits.
@@ -70,7 +73,7 @@ Unless a line says otherwise, RANGE = 1, MOD = 7 and BIAS = 7, and the macro sit
 - Supply power is the mean VDD power over the 16-bit pattern, terminations included.
 - Random jitter is an estimate from .noise at the crossing point divided by the edge slope, because the devices are silent in a transient run.
 
-The mismatch column gives the 30 fixed-seed samples at the corners that each row names. Limits are the specification's, apart from the rows that the project adds on top of them: the off-side share, bias settling and overshoot, the stage gain, the mismatch runs of the modulation and bias currents, and the pulse-width distortion at ss_hot.
+The mismatch column gives the 30 fixed-seed samples at the corners that each row names. Limits are the specification's, apart from the rows that the project adds on top of them: the off-side share, bias settling and overshoot, the stage gain, the mismatch runs of the modulation and bias currents, the pulse-width distortion at ss_hot, the IREF pin voltage, the bias error from a PMOS reference, and the VCSEL lines.
 
 <!-- electrical characteristics: written by doc/datasheet.py from build/signoff/weyvcseldrive/spec and the MOD sweep; do not edit by hand -->
 
@@ -124,6 +127,8 @@ The current rises with every code at every corner.
 
 ### Figures not met
 
+- The laser swing of the VCSEL hookup with a 3.3 V anode at ff_cold. There the OUTP one level falls to about 0.78 V, the conducting side of the output pair enters triode and pulls the tail node down, and the off side carries part of the tail. The swing is 27% under its share against the row's 10%, while the other corners are within about 6%. Three size changes were tried (doc/notes/vcsel-hookup.md), and the one that met the row broke the pulse-width distortion at ss_hot, so none was kept. From an anode of 3.55 V, inside the window of the application section, the row holds at every corner (rows vcsel_mean_window and vcsel_swing_window).
+
 - Pulse-width distortion at ss_hot over the mismatch run. The specification's row over the 30 samples at tt holds. At ss_hot every one of the 30 samples stays within 15 ps (10.4 to 13.6 ps), but the project's row on their mean plus three sigma gives 15.25 ps against 15 ps (the sign-off run of the table, extracted cores). What is left is the systematic part of the output stage, which is largest at ss_hot (the Max of the table line).
 - The specification sets the 85 mW of supply power at typical only, where it holds. At ff_hot the macro draws more than 85 mW (the Max of the table line).
 - The random-jitter estimate, a stretch row, reaches 2.1 ps at ff_cold against 2 ps. The error amplifier of the offset loop and its 950 kohm filter resistors add noise below the loop's crossover (at most 0.79 MHz), which the estimate counts in full.
@@ -154,7 +159,7 @@ PRBS15 eye at tt and 2.5 Gb/s from the Verilog-A model (model, not transistors).
 
 vd_stage4 and vd_out are drawn by layout/cores.py (`make layout`), clean in Magic DRC and matched by netgen LVS in their own sign-off configurations, and every transistor line above simulates their Magic extraction. The pairs are common-centroid with dummies, the tail segments are interdigitated and each core sits in its own substrate guard ring. The other blocks are schematics with estimated wire loads.
 
-Every current-carrying wire and via is sized for the kit's average and RMS current limits at 8.7 mA of output tail and 8.3 mA through one side's back-terminations, and `make layout` prints the current, density and IR drop of each path. VSS of each core is a plane over its tail (met3 in vd_stage4, met4 in vd_out), VDD a met3 bar along the top edge, and OUTP and OUTN of vd_out are met3 planes at the two sides of the block, mirror images of each other, to which the pad route connects. The transistor lines use the capacitance-only extraction. With wire resistance extracted as well (doc/resistance.md), the output tail reads 0.72 to 1.14 % lower and the stage-4 tail 2.7 to 3.2 % lower, mostly at the device terminals (doc/notes/resistance-extraction-terminals.md).
+Every current-carrying wire and via is sized for the kit's average and RMS current limits at 8.7 mA of output tail and 8.3 mA through one side's back-terminations, and `make layout` prints the current, density and IR drop of each path. VSS of each core is a plane over its tail (met3 in vd_stage4, met4 in vd_out), VTERM of vd_out and VDD of vd_stage4 a met3 bar along the top edge, and OUTP and OUTN of vd_out are met3 planes at the two sides of the block, mirror images of each other, to which the pad route connects. The transistor lines use the capacitance-only extraction. With wire resistance extracted as well (doc/resistance.md), the output tail reads 0.76 to 1.18 % lower and the stage-4 tail 2.7 to 3.2 % lower, mostly at the device terminals (doc/notes/resistance-extraction-terminals.md).
 
 ![vd_out layout](layout_vd_out.png) ![vd_stage4 layout](layout_vd_stage4.png)
 
@@ -164,26 +169,56 @@ model/weyvcseldrive.va has the same pins as the macro and is compiled with OpenV
 
 ## Application
 
-```
- VDD ---+-----------------+-----------------+
-        |                 |                 |
-      laser             50 ohm            100 uA
-        |                 |                 |
-        +---- OUTP        +---- OUTN        +---- IREF
-        +---- IBIAS
+### VCSEL on its own anode supply
 
+```
+ VANODE ------+----------------------------+
+              |                            |
+            laser                     dummy laser
+              |                            |
+              |                        rx || 10 nF
+             1 nH                          |
+              |                           1 nH
+   OUTP ------+---- IBIAS                  |
+                           OUTN -----------+
+   VTERM: open, on its on-chip decoupling
+
+ VDD ---- cascoded PMOS source, 100 uA ---- IREF
  50 ohm source ---- 100 nF ---- INP
  50 ohm source ---- 100 nF ---- INN
  RANGE, MOD2..MOD0, BIAS2..BIAS0 tied to VSS or VDD
 ```
 
-- The laser anode goes to VDD and its cathode to OUTP (common anode). The on-chip 50 ohm from OUTP to VDD is the back-termination, so with a laser that looks like 50 ohm about half of the modulation current flows in the laser (the laser current swing line of the table).
-- OUTN needs a 50 ohm termination to VDD at the far end, so that both outputs see the same load.
-- IBIAS is tied to the laser cathode at OUTP. Its current is drawn through the laser and the back-termination in parallel, like the modulation current, and adds to the drop on the pad.
-- IREF takes 100 uA from a current source at VDD. The pin sits at one NMOS gate-source voltage, 0.76 to 0.83 V over the corners, so a cascoded PMOS source at 1.71 V stays saturated. The bias current follows IREF and settles after a 10% step of IREF without overshoot (table).
+The laser's cathode goes to OUTP and IBIAS, and its anode to a supply of its own. Both back-terminations return to VTERM, which is left open on its 12.8 pF of on-chip decoupling, so no bond wire lies in their AC path and they carry no DC. The laser then carries BIAS + IMOD / 2 on average.
+
+- The back-termination still shunts the laser at the data rate, so the laser receives the share Rback / (Rback + Zlaser) of the modulation current, where Zlaser is the laser's series resistance plus n Vt / I at its mean current. With 60 ohm of series resistance and 50 ohm of back-termination the share is about 0.44, so at RANGE = 1 and MOD = 7 the laser swings about 3.6 mA, not 8.7 mA. Its zero level lies (1 - share) * IMOD / 2 above BIAS, about 9.5 mA with 7 mA of bias. BIAS should therefore be chosen for the zero level that the laser needs.
+- OUTN needs a load whose mean level matches that of OUTP, because the two back-terminations share VTERM. A difference dV between the mean pad levels drives dV / 100 ohm of DC from one side to the other, which the laser loses or gains. A dummy laser from the same anode, with a resistor rx bypassed by 10 nF, tracks the laser over temperature and gives both pads the same AC load. It is sized as rx = (Rs * IBIAS + n Vt ln(Ip / In)) / (IMOD / 2), with Ip = IBIAS + IMOD / 2 and In = IMOD / 2, which is 108 ohm at BIAS = 7, RANGE = 1, MOD = 7 for the laser below. At BIAS = 3 without resizing rx, the laser's mean is 3.1% above BIAS + IMOD / 2.
+- The anode must keep the OUTP one level at 1.0 V or more, where the output pair still switches fully, and every pad and device voltage at 1.89 V or less at the zero level and while VDD ramps. For a laser of 1.55 V at 1 mA with 60 ohm in series, at the codes above and over -40 to 85 C, this is an anode of 3.55 to 3.7 V. For another laser the window moves with its forward voltage at its one and zero levels. At 3.3 V the one level of OUTP falls to 0.78 V at ff_cold, where the laser swing is 27% under its share (row vcsel_swing, below).
+- After a BIAS change the laser takes about 80% of the new step within tens of nanoseconds and settles to 1% within 2 us, while the 10 nF across rx recharges (hookup/bias_follow.sp, BIAS 3 to 7 at rest).
+- IREF takes 100 uA from a current source at VDD. The pin sits at one NMOS gate-source voltage, 0.76 to 0.83 V over the corners and crossings, so the source needs about 0.9 V of compliance. A wide-swing cascoded PMOS mirror of 20 um by 1 um devices at 1.71 V delivers 99.5 to 99.8 uA into it (row bias_error_pmos_source).
+
+The rows of the vcsel bench hold this hookup at every corner, and the sequence rows its power-up (doc/notes/vcsel-hookup.md and doc/notes/power-sequencing.md):
+
+| Row | Conditions | Limit |
+|---|---|---|
+| vcsel_mean | 16-bit pattern, anode 3.3 V, laser mean against BIAS + IMOD / 2 | within 6% |
+| vcsel_swing | same, laser one minus zero against IMOD * Rback / (Rback + Zlaser), Rback of the corner | within 10% |
+| vcsel_mean_window, vcsel_swing_window | the same with the anode at 3.6 V | within 6% and 10% |
+| sequence_* | anode up with VDD and IREF at 0, VDD and IREF ramped with the anode up, IREF absent; anode 3.3 and 3.7 V | laser peak 15.7 mA or less, every output-pair and IBIAS device voltage 1.89 V or less |
+| vterm_clamp_leakage | VTERM and both pads at 0.93 V | 40 uA or less |
+
+### Power-up
+
+- VDD and IREF come up before the anode, or with it. The driver then holds the pads from the start, and the laser stays dark until its currents are set.
+- The anode may come up first only if VDD is held at 0 V and can sink up to 15 mA. A clamp from VTERM to VDD then pulls both pads down through the back-terminations to 1.2 to 1.5 V, and the laser carries 5.6 to 9.9 mA unmodulated while VDD is down. A VDD rail that floats instead of being held at 0 V is not covered.
+- IREF may be absent with VDD and the anode up. The laser stays dark, and OUTP and IBIAS sit up to 0.7 V above VDD, with every device voltage inside its limit.
+
+### Resistive load of the specification
+
+The rows of the specification use its load, 50 ohm from each pad to VDD with 1 pF, with VTERM tied to VDD, and IBIAS tied to OUTP. The back-termination is then in parallel with the 50 ohm, so about half of the modulation current flows in the load (the laser current swing line of the table), and IBIAS adds to the drop on the pad. The startup bench ramps VDD and IREF together from 0 V in 1 us and then runs the 16-bit pattern without a bit error.
+
 - The data source drives INP and INN from 50 ohm per side through 100 nF per side. The on-chip termination sets the common mode, so no bias network is needed on the board.
 - RANGE, MOD2..MOD0 and BIAS2..BIAS0 are static and must be tied to VSS or VDD. The testbenches drive them through 1 kohm.
 - Every testbench includes 1 pF of package capacitance on each output pad.
-- No power-up sequence is needed. The startup bench ramps VDD and IREF together from 0 V in 1 us and then runs the 16-bit pattern without a bit error.
 
 The nominal modulation current is (1 + RANGE) * (24 + 2 * MOD) * 0.8 mA / 7, so the low range is half of the high range at every code, and the sweep table gives the step that was measured.

@@ -65,20 +65,20 @@ The planted fault tests/faults/bias2_half_width.patch was rebased on the new nod
 ## Bench time
 ibias ran eight 10 ns transients of the whole driver. It now runs vd_bias and vd_out alone, with eight 2 ns transients, and keeps the check that refuses a current that is still settling.
 At tt on schematics, ngspice takes 4.8 s for the old bench and 1.5 s for the new one (2.3 s for the whole `signoff sim` call). ibias_pmos takes 1.9 s.
-The extracted figure could not be measured while vd_out's extraction fails.
+With vd_out extracted, `signoff sim signoff/weyvcseldrive.toml ibias --corner tt --samples 0` takes 11.3 s, most of it the extraction of vd_out, where the old bench took 46 s.
 
 ## Commands
 Run from the project root:
 
 ```
-signoff sim signoff/weyvcseldrive.toml ibias ibias_pmos --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 --schematic --out build/h1/final_ibias
-signoff sim crossings/crossings.toml ibias ibias_pmos --corner ss_hot_reshigh --samples 0 --schematic --out build/h1/final_crossing
-signoff sim signoff/weyvcseldrive.toml ibias --corner tt,ff_cold --samples 30 --schematic --out build/h1/final_mismatch
-signoff sim signoff/weyvcseldrive.toml bias_step --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 --schematic -j 2 --out build/h1/final_bias_step
-signoff sim signoff/weyvcseldrive.toml startup --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 --schematic -j 2 --out build/h1/final_startup
-signoff sim signoff/weyvcseldrive.toml imod loops --corner tt --samples 0 --schematic -j 2 --out build/h1/final_imod_loops
-signoff sim signoff/weyvcseldrive.toml model --corner tt --samples 0 --schematic --out build/h1/final_model
+signoff sim signoff/weyvcseldrive.toml ibias ibias_pmos --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 --schematic --out build/iref/final_ibias
+signoff sim crossings/crossings.toml ibias ibias_pmos --corner ss_hot_reshigh --samples 0 --schematic --out build/iref/final_crossing
+signoff sim signoff/weyvcseldrive.toml ibias --corner tt,ff_cold --samples 30 --schematic --out build/iref/final_mismatch
+signoff sim signoff/weyvcseldrive.toml bias_step --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 --schematic -j 2 --out build/iref/final_bias_step
+signoff sim signoff/weyvcseldrive.toml startup --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 --schematic -j 2 --out build/iref/final_startup
+signoff sim signoff/weyvcseldrive.toml imod loops --corner tt --samples 0 --schematic -j 2 --out build/iref/final_imod_loops
+signoff sim signoff/weyvcseldrive.toml model --corner tt --samples 0 --schematic --out build/iref/final_model
 ```
 
-The previous master was run with the same commands in a copy of commit 20fb850 that holds the new benches and configuration.
+The previous master was run with the same commands in a copy of commit 20fb850 with the new benches and configuration added.
 The crossing's rows are also held by signoff/iref_crossing.toml, which `signoff run` judges with vd_out extracted.

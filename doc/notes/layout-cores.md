@@ -57,3 +57,12 @@ With the pair still in 4 um fingers the same run gave 0.33 to 0.66 % off side, a
 The bandwidth misses the 4.5 GHz budget of a linear stage at every corner, on the schematic as well, because the 840 ohm loads were chosen for swing. The drawing takes about 10 % off the bandwidth, mostly through the met1 straps of the drains running beside the tail straps (about 22 fF to the tail and 20 fF to VSS per side).
 
 With the first drawing and 640 ohm load units the stage-4 bandwidth at tt fell from 6.17 GHz (schematic) to 4.92 GHz. Channel buses that ran the full width of the block added about 12 fF between OUTP and OUTN and 33 fF from OUTP to the tail, and cutting each bus to the span that reaches it, with narrower straps and no tap under the pair, brought it back to 5.28 GHz.
+
+## VTERM, its decoupling and its clamp
+
+The back-terminations of vd_out return to VTERM, the bar along the top edge that used to be VDD. Above the bar sit the VTERM clamp and four 40 um MIM units. The clamp's VTERM strips rise into a met3 plane that stands on the bar, and its 6 um VDD bus runs out to the VDD trunk, which now rises to meet it and carries the VDD label. The MIM bottom plates are strapped down to the bar over the clamp row, and their top plates join in one met4 plate that drops over both trunk zones into the VSS plane of the tail. The block grew from 179 x 264 um to 179 x 320 um.
+
+- The clamp carries up to 15 mA while VDD is held at 0 V with the anode at 3.7 V. In 20 fingers of 10 um its VDD straps read 6.5 mA/um RMS on 0.23 um of met1, against 6.1. It is drawn in 40 fingers of 5 um with 0.31 um straps, 2.4 mA/um, and the schematic took the same finger form.
+- The clamp's VDD path has a 50 mV drop budget at 15 mA, because a drop there only moves the clamp's level while VDD is down.
+
+`signoff run signoff/vd_out.toml --only drc,lvs` passed on the first drawing of each step, and `make layout` prints the clamp's path under vterm and vdd.

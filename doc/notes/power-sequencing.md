@@ -4,7 +4,7 @@ With a VCSEL the anode sits on its own supply of about 3.3 V, the cathode on OUT
 
 ## Normal operation
 
-The draft of the VCSEL pattern bench (benches/vcsel_draft.sp, RANGE = 1, MOD = 7, BIAS = 7, anode at 3.3 V) gives a laser current of 9.61 to 13.26 mA at tt with a mean of 11.0 mA, OUTP between 0.82 and 1.06 V and VTERM at 0.93 V. The clamp described below changes none of this.
+An earlier form of the vcsel bench (rx = 120 ohm and the diode's default temperature exponent, RANGE = 1, MOD = 7, BIAS = 7, anode at 3.3 V) gave a laser current of 9.61 to 13.26 mA at tt with a mean of 11.0 mA, OUTP between 0.82 and 1.06 V and VTERM at 0.93 V. The clamp described below changes none of this.
 
 | corner | VTERM mean, no clamp | VTERM mean, clamp | laser peak, no clamp | laser peak, clamp |
 |---|---|---|---|---|
@@ -15,7 +15,7 @@ On the benches of the specification's rows VTERM is tied to VDD, so every termin
 
 ## Sequences
 
-The vcsel_sequence bench uses the draft's laser hookup unchanged and runs three sequences in one deck by alterparam. Every node starts at 0 V (uic). RANGE, MOD and BIAS are on VDD through 1 kohm, so they rise with it. The data source rests at 0.9 V (toggle = 0). With toggle = 1 it alternates at 100 MHz with 200 mV p-p from t = 0.
+The vcsel_sequence bench uses the hookup of the vcsel bench (benches/vcsel_board.inc) and runs three sequences in one deck by alterparam. Every node starts at 0 V (uic). RANGE, MOD and BIAS are on VDD through 1 kohm, so they rise with it. The data source rests at 0.9 V (toggle = 0). With toggle = 1 it alternates at 100 MHz with 200 mV p-p from t = 0.
 
 | sequence | anode | VDD | IREF | run |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ The vcsel_sequence bench uses the draft's laser hookup unchanged and runs three 
 Each figure is a vector maximum over the whole run, and device voltages are taken as magnitudes.
 
 - For the output pair, drain-source runs from outp and outn to the tail of vd_out, and gate-drain from s4p and s4n to outp and outn.
-- For the bias, xcascode_pin has its drain on ibias, gate on VDD and source on cascode, and the DAC cascodes below it have their drains on cascode, gates on iref and sources on drain_base and drain_bias0 to drain_bias2.
+- For the bias, xcascode_pin has its drain on ibias, gate on VDD and source on cascode, and the DAC cascodes below it have their drains on cascode, gates on vcas and sources on drain_base and drain_bias0 to drain_bias2.
 
 The rows hold the peak laser current at or below the programmed one level (15.7 mA) and each of the pair and bias maxima at or below 1.89 V, for each sequence at every corner, at an anode of 3.3 V and at the top of the window, 3.7 V.
 
@@ -50,9 +50,9 @@ A pfet from VTERM to VDD conducts once VTERM rises above VDD, and holds it about
 
 | instance | device | W / L | fingers | drain | gate | source | bulk | ad / as | pd / ps |
 |---|---|---|---|---|---|---|---|---|---|
-| xclamp_vterm | pfet_01v8 | 200 / 0.15 um | 20 of 10 um | VDD | VDD | VTERM | n-well on VDD | 29 / 31.9 um2 | 205.8 / 226.4 um |
+| xclamp_vterm | pfet_01v8 | 200 / 0.15 um | 40 of 5 um | VDD | VDD | VTERM | n-well on VDD | 29 / 30.45 um2 | 211.6 / 222.2 um |
 
-VTERM takes the 11 outer strips, VDD the 10 inner ones. The device carries up to 15 mA with VDD at 0 V and the anode at 3.7 V, so its VTERM and VDD straps must be sized for that current.
+VTERM takes the 21 outer strips, VDD the 20 inner ones. The device carries up to 15 mA with VDD at 0 V and the anode at 3.7 V, so it is drawn in 40 fingers, which keeps each VDD strap at 0.75 mA, with its VTERM strips rising into a met3 plane on the VTERM bar and a 6 um VDD bus out to the VDD trunk (layout/cores.py prints that path in its current table). The attempts below used 20 fingers of 10 um on the schematic.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -89,22 +89,21 @@ Attempt 1 is kept. The wider device buys 0.1 V of anode with 10 mV of margin for
 - VDD and IREF come up before the anode, or with it. The driver then holds the pads from the start and the laser stays dark until the currents are set.
 - The anode may come up first if the VDD rail is held at 0 V and can sink 8.6 to 15 mA. The laser then runs at 5.6 to 9.9 mA without modulation while VDD is down.
 - IREF may be absent with VDD and the anode up. The laser stays dark, and OUTP and IBIAS sit up to 0.7 V above VDD, inside the device limits.
-- With the laser equivalent of the bench (about 2.3 V at 11 mA), the anode must lie between 3.5 and 3.7 V. The top end is the supply ramp at ss_cold (1.87 V at 3.7 V). At the bottom end the lowest OUTP level must stay above about 1.0 V, because the output pair needs the headroom. In the draft pattern bench the laser swing at 3.5 V is within 2% of its value at 3.7 V at every corner, while at 3.3 V it is 11% low at ff_hot (3.12 against 3.50 mA) and 9% low at ff_cold. For another laser the window moves with its forward voltage, roughly so that the mean OUTP level in operation stays between 1.13 and 1.41 V.
+- With the laser equivalent of the bench (about 2.3 V at 11 mA), the sequences allow an anode of 3.7 V at most, and the vcsel bench's swing row asks for 3.55 V or more (note vcsel-hookup), so the anode must lie between 3.55 and 3.7 V. The top end is the supply ramp at ss_cold (1.87 V at 3.7 V). At the bottom end the lowest OUTP level must stay above about 1.0 V, because the output pair needs the headroom. In the earlier form of the vcsel bench the laser swing at 3.5 V is within 2% of its value at 3.7 V at every corner, while at 3.3 V it is 11% low at ff_hot (3.12 against 3.50 mA) and 9% low at ff_cold. For another laser the window moves with its forward voltage, roughly so that the mean OUTP level in operation stays between 1.13 and 1.41 V.
 
 ## Open items
 
-- The drawn vd_out has neither the VTERM pin nor xclamp_vterm, so these rows run on the schematic until the core is redrawn.
 - The vertical PNP of the p+ strips in the VDD n-well is not in the models. With VDD at 0 V part of the clamp current will go to the substrate instead of VDD. Nothing is powered in that state, but the split is not known.
 - A VDD rail that floats instead of being held at 0 V is not covered. The clamp would then lift VDD from VTERM.
-- The hookup of the running-pattern rows uses 3.3 V, below the window found here.
+- The figures of this note come from the schematics, before the hookup took its final laser model (xti = 24, rx = 108 ohm). The sign-off run gives the rows on the extracted vd_out with the final hookup (README results table).
 
 ## Commands
 
 Every figure comes from the clone root with the schematics.
 
-- Sequences at 3.3 and 3.7 V: `signoff sim signoff/weyvcseldrive.toml vcsel_sequence --corner CORNER --samples 0 --schematic -j 1 --out build/h2/final_CORNER`, 6.0 to 7.5 s per corner for both anode levels.
-- Toggling source: `signoff sim signoff/weyvcseldrive.toml vcsel_sequence --samples 0 --schematic --at toggle=1 -j 2 --out build/h2/toggle_all`, about 60 s per corner.
-- Anode sweep: `signoff sim signoff/weyvcseldrive.toml vcsel_sequence --samples 0 --schematic --at vanode=3.6,3.9 -j 2 --out build/h2/window_seq`, and the same with `vanode=3.7,3.8`.
+- Sequences at 3.3 and 3.7 V: `signoff sim signoff/weyvcseldrive.toml vcsel_sequence --corner CORNER --samples 0 --schematic -j 1 --out build/sequence/final_CORNER`, 6.0 to 7.5 s per corner for both anode levels.
+- Toggling source: `signoff sim signoff/weyvcseldrive.toml vcsel_sequence --samples 0 --schematic --at toggle=1 -j 2 --out build/sequence/toggle_all`, about 60 s per corner.
+- Anode sweep: `signoff sim signoff/weyvcseldrive.toml vcsel_sequence --samples 0 --schematic --at vanode=3.6,3.9 -j 2 --out build/sequence/window_seq`, and the same with `vanode=3.7,3.8`.
 - Attempts 0 and 2: the same command with vd_out at commit 0f1bb70, and with xclamp_vterm set to w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2.
-- Leakage: `signoff sim signoff/weyvcseldrive.toml vterm_leak --samples 0 --schematic -j 1 --out build/h2/final_leak`.
-- Draft pattern bench, imod and ibias: run from a scratch configuration with the same [library] and [spice] sections, `--at vanode=3.3,3.4,3.5,3.6,3.7 -j 2` for the window, with and without the clamp for the normal-operation table.
+- Leakage: `signoff sim signoff/weyvcseldrive.toml vterm_leak --samples 0 --schematic -j 1 --out build/sequence/final_leak`.
+- The earlier form of the vcsel bench, imod and ibias: run from a configuration outside the repository with the same [library] and [spice] sections, `--at vanode=3.3,3.4,3.5,3.6,3.7 -j 2` for the window, with and without the clamp for the normal-operation table.

@@ -28,7 +28,7 @@ With Rs = 60 ohm, n = 2 and the bench's codes this gives 108 ohm. By hand, the m
 
 ## Rows and their split
 
-The mean row compares the laser's mean current over the judged bits with BIAS + IMOD / 2 = 11.343 mA, within 6 %. The swing row compares one minus zero with the split Imod * Rback / (Rback + Zlaser), within 10 %. The split uses the programmed Imod (8.686 mA), because the imod rows hold the driver to it separately. Rback is the corner's value, read from one unit of the back-termination (res_high_po, w = 15, l = 12.56) placed in the bench and divided by six. Zlaser = 60 ohm + n Vt / I at the laser's measured mean current and the corner's temperature. The levels and the mean come from vdmeasure (one_ma, zero_ma, mean_ma, split_ma, mean_error_pct, swing_error_pct), aligned with the driver's latency.
+The mean row compares the laser's mean current over the judged bits with BIAS + IMOD / 2 = 11.343 mA, within 6 %. The swing row compares one minus zero with the split Imod * Rback / (Rback + Zlaser), within 10 %. The split uses the programmed Imod (8.686 mA), because the imod rows hold the driver to it separately. Rback is the corner's value, read from one unit of the back-termination (res_high_po, w = 15, l = 12.56) placed in the bench and divided by six. Zlaser = 60 ohm + n Vt / I at the laser's measured mean current and the corner's temperature. The levels and the mean come from vdmeasure (one_ma, zero_ma, mean_ma, split_ma, mean_error_pct, swing_error_pct), aligned with the driver's latency. Two more rows, vcsel_mean_window and vcsel_swing_window, hold the same figures with the anode at 3.6 V, inside the window below.
 
 ## Results at 3.3 V
 
@@ -43,7 +43,7 @@ The mean row compares the laser's mean current over the judged bits with BIAS + 
 Every corner has no bit error and a mean pin differential of -0.002 mV. Each corner was run on its own:
 
 ```
-signoff sim signoff/weyvcseldrive.toml vcsel --corner CORNER --samples 0 --schematic --out build/h3/final_CORNER
+signoff sim signoff/weyvcseldrive.toml vcsel --corner CORNER --samples 0 --schematic --out build/vcsel/final_CORNER
 ```
 
 The mean row is met at every corner. The swing row fails at ff_cold.
@@ -78,13 +78,13 @@ The vcsel bench swept over the anode confirms this at the cold corners:
 | 3.55 | 1.006 V | -4.2 % | |
 | 3.6 | 1.055 V | -3.7 % | -2.9 % |
 
-The upper end is set by the zero level, which must stay at 1.89 V or less. The hot laser drops least, and OUTP's highest level reached 1.840 V at 4.0 V and 1.940 V at 4.1 V at ff_hot (1.844 V and 1.944 V at ss_hot), with the swing within 3.1 % of the split and the mean within 1.1 %. For this laser at the bench's codes, the anode window over -40 to 85 C is therefore 3.55 to 4.05 V. The 3.3 V of the board meets the rows everywhere except ff_cold, and the row's 10 % is reached from about 3.42 V.
+The upper end is set by the zero level, which must stay at 1.89 V or less. The hot laser drops least, and OUTP's highest level reached 1.840 V at 4.0 V and 1.940 V at 4.1 V at ff_hot (1.844 V and 1.944 V at ss_hot), with the swing within 3.1 % of the split and the mean within 1.1 %. For this laser at the bench's codes, the pads alone allow an anode of 3.55 to 4.05 V over -40 to 85 C. The supply ramp with the anode up holds its device voltages only up to 3.7 V (note power-sequencing), so the window of the datasheet is 3.55 to 3.7 V. The 3.3 V of the board meets the rows everywhere except ff_cold, and the row's 10 % is reached from about 3.42 V.
 
 ```
-signoff sim hookup/hookup.toml pad_floor --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 --schematic -j 2 --out build/h3/pad_floor
-signoff sim signoff/weyvcseldrive.toml vcsel --corner ff_cold,ss_cold --samples 0 --schematic -j 2 --at vanode=3.4,3.5,3.6 --out build/h3/anode
-signoff sim signoff/weyvcseldrive.toml vcsel --corner ff_hot,ss_hot --samples 0 --schematic -j 2 --at vanode=3.55,4.0,4.1 --out build/h3/anode_hot
-signoff sim signoff/weyvcseldrive.toml vcsel --corner ff_cold,tt --samples 0 --schematic -j 2 --at vanode=3.55 --out build/h3/anode_355
+signoff sim hookup/hookup.toml pad_floor --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 --schematic -j 2 --out build/vcsel/pad_floor
+signoff sim signoff/weyvcseldrive.toml vcsel --corner ff_cold,ss_cold --samples 0 --schematic -j 2 --at vanode=3.4,3.5,3.6 --out build/vcsel/anode
+signoff sim signoff/weyvcseldrive.toml vcsel --corner ff_hot,ss_hot --samples 0 --schematic -j 2 --at vanode=3.55,4.0,4.1 --out build/vcsel/anode_hot
+signoff sim signoff/weyvcseldrive.toml vcsel --corner ff_cold,tt --samples 0 --schematic -j 2 --at vanode=3.55 --out build/vcsel/anode_355
 ```
 
 ## Attempts at 3.3 V
@@ -100,8 +100,8 @@ Three size changes were simulated on the schematic, each alone and drawable as a
 Attempt 2 gives the best figure on the swing row (-9.5 %, inside the 10 %), but it breaks the locked PWD row at ss_hot, so the circuit stays as drawn. The swing row is listed as unmet at ff_cold with 27.4 % and points to an anode of 3.55 V or more for a laser of this voltage. The commands were the vcsel bench at all five corners after each change, and pattern16 and prbs7 at tt, ss_hot and ff_cold for attempt 2 and for the circuit as drawn:
 
 ```
-signoff sim signoff/weyvcseldrive.toml vcsel --corner ff_cold,ff_hot,ss_cold,tt,ss_hot --samples 0 --schematic -j 2 --out build/h3/r1   # r2, r3
-signoff sim signoff/weyvcseldrive.toml pattern16 prbs7 --corner tt,ss_hot,ff_cold --samples 0 --schematic -j 2 --out build/h3/r2_p16   # base_p16 as drawn
+signoff sim signoff/weyvcseldrive.toml vcsel --corner ff_cold,ff_hot,ss_cold,tt,ss_hot --samples 0 --schematic -j 2 --out build/vcsel/r1   # r2, r3
+signoff sim signoff/weyvcseldrive.toml pattern16 prbs7 --corner tt,ss_hot,ff_cold --samples 0 --schematic -j 2 --out build/vcsel/r2_p16   # base_p16 as drawn
 ```
 
 ## Following a BIAS change
@@ -119,11 +119,11 @@ The bias_follow bench steps BIAS2 at 1 us (BIAS 3 to 7) with the source at rest 
 The laser receives about 80 % of the programmed 1.714 mA step, because rx is sized for BIAS 7 and the rest of the step returns through the back-terminations. Most of the step arrives within tens of nanoseconds. The last tenth follows the recharge of the 10 nF across rx, with a time constant of about 0.7 us, so a datasheet figure of 2 us to 1 % holds at every corner. A smaller bypass would shorten this, but it would raise the AC imbalance at low frequencies of the data.
 
 ```
-signoff sim hookup/hookup.toml bias_follow --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 --schematic -j 2 --out build/h3/bias_follow
+signoff sim hookup/hookup.toml bias_follow --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 --schematic -j 2 --out build/vcsel/bias_follow
 ```
 
 ## Open items
 
-- The drawn vd_out has no VTERM pin yet, so every figure here is on the schematic. The vcsel rows cannot run on the extraction until vd_out is redrawn.
+- Every figure here is on the schematics. The sign-off run gives the rows on the extracted vd_out, with VTERM and its clamp drawn (README results table).
 - The bias step was run at rest only, not during the pattern.
 - The application section of the datasheet does not yet state the anode window, the OUTN load or its sizing rule.
