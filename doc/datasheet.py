@@ -188,8 +188,10 @@ def check_extracted(folder, cells):
         text = path.read_text()
     except FileNotFoundError:
         raise DatasheetError(f"{path} not found") from None
+    # A bench that loads one block alone, such as ibias, holds only the cells it instantiates.
     for cell in cells:
-        if not re.search(rf"^\*\s*{cell}, extracted", text, re.MULTILINE):
+        used = re.search(rf"^\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE)
+        if used and not re.search(rf"^\*\s*{cell}, extracted", text, re.MULTILINE):
             raise DatasheetError(f"{path} does not hold the extraction of {cell}")
 
 

@@ -224,8 +224,8 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
        drawn in vd_out above the VTERM bar, so no bond wire lies in their AC path. The benches of
        the specification's rows tie VTERM to VDD. With a VCSEL, VTERM is left open and OUTN drives
        a dummy laser with a resistor bypassed by 10 nF that matches the pad levels (note
-       vcsel-hookup). The laser then carries BIAS + IMOD / 2, within 0.4% at tt with the cores
-       extracted.
+       vcsel-hookup). The laser then carries BIAS + IMOD / 2 within 1.1% at every corner, and its
+       swing is within 6.3% of its share except at ff_cold (sign-off run of commit b80e89f).
      - Bench vcsel at every corner: rows vcsel_mean and vcsel_swing on a 3.3 V anode, and the same
        two rows with the anode at 3.6 V. vcsel_swing misses at ff_cold at 3.3 V, where the OUTP
        one level is 0.78 V, and stands in signoff/pending with its three attempts.
@@ -264,8 +264,8 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
      - xclamp_vterm in vd_out, a pfet of 200 / 0.15 um in 40 fingers from VTERM to VDD with its
        gate and n-well on VDD, drawn between the VTERM bar and its decoupling for the 15 mA that it
        carries at a 3.7 V anode. It holds VTERM about 1 V above VDD when VDD is down, so the
-       back-terminations pull the pads to 1.2 to 1.5 V and the laser carries 5.6 to 9.9 mA. It is
-       off in operation (0.85 uA at ff_hot) and inert with VTERM tied to VDD. The supply order and
+       back-terminations pull the pads to 1.25 to 1.5 V and the laser carries 5.0 to 11.4 mA. It is
+       off in operation (0.78 uA at ff_hot) and inert with VTERM tied to VDD. The supply order and
        the anode window are in the datasheet's application section and note power-sequencing.
      - Rows sequence_* on the vcsel_sequence bench (anode only, supply ramp, no IREF, at 3.3 and
        3.7 V of anode, every corner) and vterm_clamp_leakage.

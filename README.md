@@ -33,7 +33,7 @@ IREF -> vd_bias -+- NBREF -> vd_gain, vd_ocl                                 |  
 
 The datasheet for integrating the macro is [doc/datasheet.md](doc/datasheet.md), and the PRBS15 eyes of the model are in [doc/prbs15.md](doc/prbs15.md).
 
-The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` that `.ci/run` made in a fresh clone of commit c5ef005, with both cores rewired for their current. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other seven blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The two model rows judge the model, fitted from those netlists, against the same transistors. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
+The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` that `.ci/run` made in a fresh clone of commit b80e89f, with VTERM, its decoupling and its clamp drawn in vd_out and the new IREF master in vd_bias. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other seven blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The two model rows judge the model, fitted from those netlists, against the same transistors. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
 
 | Corner | Process | VDD | Temperature | res, cap |
 |---|---|---|---|---|
@@ -49,46 +49,72 @@ The table below is written by `doc/results.py` from the `spec/values.csv` of the
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | = 0 bits | 0 |  |  |  |  |  | cores extracted | met |
 | function | = 0 bits | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
-| imod_high_min | <= 6 mA | 5.504 | 5.457 | 5.512 | 5.555 | 5.469 |  | cores extracted | met |
-| imod_high_max | >= 8 mA | 8.582 | 8.539 | 8.501 | 8.593 | 8.556 |  | cores extracted | met |
-| imod_low_min | <= 3 mA | 2.768 | 2.743 | 2.779 | 2.801 | 2.75 |  | cores extracted | met |
-| imod_low_max | >= 4 mA | 4.356 | 4.324 | 4.359 | 4.395 | 4.335 |  | cores extracted | met |
-| rise | <= 160 ps | 86.08 | 95.52 | 86.6 | 76.3 | 90.85 |  | cores extracted | met |
-| fall | <= 160 ps | 105.4 | 112.4 | 109 | 96.35 | 104.8 |  | cores extracted | met |
-| dj | <= 70 ps | 8.925 | 10.74 | 12.11 | 7.973 | 8.633 |  | cores extracted | met |
-| eye | >= 70 % | 98.4 | 98.28 | 98.03 | 98.68 | 98.27 |  | cores extracted | met |
-| pwd | <= 15 ps |  |  |  |  |  | tt: 6.682 to 10.49, sigma 0.8109 | cores extracted | met |
-| bias_error | <= 6 % | 0.09107 | 0.1412 | 0.2089 | 0.1451 | 0.3211 |  | cores extracted | met |
-| power | <= 85 mW | 67.14 |  |  |  |  |  | cores extracted | met |
-| model_rise | <= 15 % | 6.872 |  |  |  |  |  | model, against cores extracted | met |
-| ocl_phase_margin | >= 60 deg | 84.9 | 81.06 | 88.17 | 87.89 | 79.4 |  | cores extracted | met |
-| gain_phase_margin | >= 60 deg | 81.05 | 75.29 | 89.04 | 85.95 | 72.3 |  | cores extracted | met |
+| imod_high_min | <= 6 mA | 5.508 | 5.422 | 5.527 | 5.58 | 5.478 |  | cores extracted | met |
+| imod_high_max | >= 8 mA | 8.589 | 8.485 | 8.523 | 8.63 | 8.57 |  | cores extracted | met |
+| imod_low_min | <= 3 mA | 2.77 | 2.725 | 2.786 | 2.814 | 2.754 |  | cores extracted | met |
+| imod_low_max | >= 4 mA | 4.36 | 4.296 | 4.37 | 4.414 | 4.342 |  | cores extracted | met |
+| rise | <= 160 ps | 86.08 | 95.09 | 86.66 | 76.43 | 90.89 |  | cores extracted | met |
+| fall | <= 160 ps | 105.3 | 112.1 | 109 | 96.36 | 104.7 |  | cores extracted | met |
+| dj | <= 70 ps | 8.914 | 10.72 | 12.15 | 7.943 | 8.612 |  | cores extracted | met |
+| eye | >= 70 % | 98.39 | 98.29 | 98.03 | 98.67 | 98.27 |  | cores extracted | met |
+| pwd | <= 15 ps |  |  |  |  |  | tt: 6.561 to 10.53, sigma 1.107 | cores extracted | met |
+| bias_error | <= 6 % | 0.05639 | 0.5554 | 0.3041 | 0.343 | 0.1535 |  | cores extracted | met |
+| power | <= 85 mW | 67.19 |  |  |  |  |  | cores extracted | met |
+| model_rise | <= 15 % | 6.854 |  |  |  |  |  | model, against cores extracted | met |
+| ocl_phase_margin | >= 60 deg | 84.89 | 81.14 | 88.14 | 87.85 | 79.38 |  | cores extracted | met |
+| gain_phase_margin | >= 60 deg | 81.04 | 75.45 | 89.01 | 85.89 | 72.25 |  | cores extracted | met |
 | startup | = 0 bits | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
-| startup_bias | <= 6 % | 0.08846 | 0.1086 | 0.1972 | 0.1283 | 0.3201 |  | cores extracted | met |
-| eye_3g2 | >= 0 % |  | 95.37 | 96.82 |  |  |  | cores extracted | stretch, met |
-| rj | <= 2 ps | 1.565 | 1.942 | 1.313 | 1.244 | 2.146 |  | cores extracted | stretch, missed |
+| startup_bias | <= 6 % | 0.001459 | 0.5521 | 0.06409 | 0.3414 | 0.1524 |  | cores extracted | met |
+| eye_3g2 | >= 0 % |  | 95.47 | 96.83 |  |  |  | cores extracted | stretch, met |
+| rj | <= 2 ps | 1.565 | 1.937 | 1.314 | 1.245 | 2.148 |  | cores extracted | stretch, missed |
 | input_balance_pattern16 | >= -2 and <= 2 mV | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 |  | cores extracted | met |
 | input_balance_prbs7 | >= -2 and <= 2 mV | 0.3978 | 0.4194 | 0.3719 | 0.3723 | 0.4197 |  | cores extracted | met |
+| input_balance_vcsel | >= -2 and <= 2 mV | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 |  | cores extracted | met |
+| vcsel_mean | >= -6 and <= 6 % | -0.3721 | -1.053 | -0.8179 | 0.1295 | -0.0742 |  | cores extracted | met |
+| vcsel_swing | >= -10 and <= 10 % | -6.089 | -6.28 | -4.239 | -5.642 | -28.16 |  | cores extracted | missed |
+| vcsel_mean_window (vanode=3.6) | >= -6 and <= 6 % | -0.3093 | -1.001 | -0.7376 | 0.2104 | -0.1643 |  | cores extracted | met |
+| vcsel_swing_window (vanode=3.6) | >= -10 and <= 10 % | -2.381 | -3.729 | -3.082 | -2.14 | -3.789 |  | cores extracted | met |
 | stage_gain | >= 1.5675 and <= 1.7325  | 1.633 | 1.622 | 1.624 | 1.646 | 1.657 |  | cores extracted | met |
-| stage_gain_mismatch | >= 1.5675 and <= 1.7325  |  |  |  |  |  | tt: 1.6 to 1.667, sigma 0.02008 | cores extracted | met |
-| ocl_loop_gain | >= 5  | 49.49 | 77.54 | 29.27 | 31.04 | 93.35 |  | cores extracted | met |
-| ocl_corner | <= 1000 kHz | 538.4 | 690.9 | 330.3 | 424.4 | 791.5 |  | cores extracted | met |
-| ocl_corner_mismatch | <= 1000 kHz |  |  |  |  |  | ff_cold: 688.4 to 893.6, sigma 61.15 | cores extracted | met |
+| stage_gain_mismatch | >= 1.5675 and <= 1.7325  |  |  |  |  |  | tt: 1.601 to 1.668, sigma 0.02033 | cores extracted | met |
+| ocl_loop_gain | >= 5  | 49.55 | 76.87 | 29.38 | 31.24 | 93.57 |  | cores extracted | met |
+| ocl_corner | <= 1000 kHz | 539 | 685 | 331.5 | 427.1 | 793.3 |  | cores extracted | met |
+| ocl_corner_mismatch | <= 1000 kHz |  |  |  |  |  | ff_cold: 689.8 to 885, sigma 53.8 | cores extracted | met |
 | startup_gain | >= 1.5675 and <= 1.7325  | 1.585 | 1.584 | 1.586 | 1.581 | 1.585 |  | cores extracted | met |
-| bias_master_overshoot | <= 5 % | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
-| bias_master_settle | <= 300 ns | 154.2 | 181.8 | 171.2 | 137.2 | 167.2 |  | cores extracted | met |
-| input_balance_startup | >= -2 and <= 2 mV | -0.0036 | -0.0022 | -0.0021 | -0.0014 | -0.0022 |  | cores extracted | met |
-| imod_high_min_mismatch | <= 6 mA |  |  |  |  |  | tt: 5.432 to 5.584, sigma 0.04008; ff_hot: 5.487 to 5.634, sigma 0.03638 | cores extracted | met |
-| imod_high_max_mismatch | >= 8 mA |  |  |  |  |  | tt: 8.457 to 8.737, sigma 0.06787; ss_cold: 8.405 to 8.712, sigma 0.07796 | cores extracted | met |
-| imod_low_min_mismatch | <= 3 mA |  |  |  |  |  | tt: 2.731 to 2.803, sigma 0.01955; ff_hot: 2.768 to 2.833, sigma 0.01743 | cores extracted | met |
-| imod_low_max_mismatch | >= 4 mA |  |  |  |  |  | tt: 4.298 to 4.417, sigma 0.03156; ss_cold: 4.253 to 4.394, sigma 0.03716 | cores extracted | met |
-| imod_high_max_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.008035 | cores extracted | met |
-| imod_low_min_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.007182 | cores extracted | met |
-| off_share | <= 1 % | 0.504 | 0.3971 | 0.8647 | 0.9067 | 0.4838 |  | cores extracted | met |
-| pwd_worst_corner | <= 15 ps |  |  |  |  |  | ss_hot: 10.37 to 13.62, sigma 1.052 | cores extracted | met |
-| model_imod_high_max | >= 8 mA | 8.582 |  |  |  |  |  | model, against cores extracted | met |
-| pwd_worst_corner_3sigma | <= 15 ps |  |  |  |  |  | ss_hot, 3sigma of 30 samples: 8.834; ss_hot, 3sigma of 30 samples: 15.25 | cores extracted | missed |
-| bias_error_mismatch | <= 6 % |  |  |  |  |  | tt: 0.09291 to 1.753, sigma 0.4405; ff_cold: 0.07173 to 1.958, sigma 0.5247 | cores extracted | met |
+| bias_master_overshoot | <= 5 % | 0.32 | 0.21 | 0.61 | 0.57 | 0.29 |  | cores extracted | met |
+| bias_master_settle | <= 300 ns | 59.25 | 54.25 | 66.75 | 59.75 | 51.25 |  | cores extracted | met |
+| input_balance_startup | >= -2 and <= 2 mV | -0.0036 | -0.0022 | -0.0021 | -0.0016 | -0.0022 |  | cores extracted | met |
+| imod_high_min_mismatch | <= 6 mA |  |  |  |  |  | tt: 5.415 to 5.621, sigma 0.04827; ff_hot: 5.495 to 5.684, sigma 0.04555 | cores extracted | met |
+| imod_high_max_mismatch | >= 8 mA |  |  |  |  |  | tt: 8.435 to 8.749, sigma 0.07959; ss_cold: 8.313 to 8.657, sigma 0.08708 | cores extracted | met |
+| imod_low_min_mismatch | <= 3 mA |  |  |  |  |  | tt: 2.724 to 2.826, sigma 0.02365; ff_hot: 2.772 to 2.865, sigma 0.02202 | cores extracted | met |
+| imod_low_max_mismatch | >= 4 mA |  |  |  |  |  | tt: 4.29 to 4.443, sigma 0.03666; ss_cold: 4.217 to 4.387, sigma 0.04105 | cores extracted | met |
+| imod_high_max_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.00944 | cores extracted | met |
+| imod_low_min_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.008704 | cores extracted | met |
+| off_share | <= 1 % | 0.5051 | 0.3898 | 0.8691 | 0.9144 | 0.486 |  | cores extracted | met |
+| pwd_worst_corner | <= 15 ps |  |  |  |  |  | ss_hot: 9.761 to 14.44, sigma 1.435 | cores extracted | met |
+| model_imod_high_max | >= 8 mA | 8.589 |  |  |  |  |  | model, against cores extracted | met |
+| pwd_worst_corner_3sigma | <= 15 ps |  |  |  |  |  | ss_hot, 3sigma of 30 samples: 7.824; ss_hot, 3sigma of 30 samples: 16.58 | cores extracted | missed |
+| bias_error_mismatch | <= 6 % |  |  |  |  |  | tt: 0.08932 to 2.03, sigma 0.491; ff_cold: 0.0639 to 2.575, sigma 0.6177 | cores extracted | met |
+| iref_pin | <= 1 V | 0.7913 | 0.8267 | 0.8011 | 0.7609 | 0.7897 |  | cores extracted | met |
+| bias_error_pmos_source | <= 6 % | 0.3116 | 0.9038 | 0.4406 | 0.1393 | 0.3343 |  | cores extracted | met |
+| sequence_anode_only_laser (vanode=3.3) | <= 15.7 mA | 6.431 | 4.981 | 7.96 | 8.101 | 5.22 |  | cores extracted | met |
+| sequence_anode_only_laser (vanode=3.7) | <= 15.7 mA | 9.524 | 7.962 | 11.27 | 11.36 | 8.082 |  | cores extracted | met |
+| sequence_anode_only_pair (vanode=3.3) | <= 1.89 V | 1.278 | 1.302 | 1.26 | 1.253 | 1.29 |  | cores extracted | met |
+| sequence_anode_only_pair (vanode=3.7) | <= 1.89 V | 1.471 | 1.503 | 1.44 | 1.435 | 1.497 |  | cores extracted | met |
+| sequence_anode_only_bias (vanode=3.3) | <= 1.89 V | 1.278 | 1.302 | 1.26 | 1.253 | 1.29 |  | cores extracted | met |
+| sequence_anode_only_bias (vanode=3.7) | <= 1.89 V | 1.471 | 1.503 | 1.44 | 1.435 | 1.497 |  | cores extracted | met |
+| sequence_supply_ramp_laser (vanode=3.3) | <= 15.7 mA | 11.3 | 11.22 | 11.24 | 11.36 | 11.32 |  | cores extracted | met |
+| sequence_supply_ramp_laser (vanode=3.7) | <= 15.7 mA | 11.31 | 11.23 | 11.27 | 11.37 | 11.33 |  | cores extracted | met |
+| sequence_supply_ramp_pair (vanode=3.3) | <= 1.89 V | 1.281 | 1.323 | 1.297 | 1.253 | 1.29 |  | cores extracted | met |
+| sequence_supply_ramp_pair (vanode=3.7) | <= 1.89 V | 1.496 | 1.552 | 1.484 | 1.46 | 1.497 |  | cores extracted | met |
+| sequence_supply_ramp_bias (vanode=3.3) | <= 1.89 V | 1.538 | 1.563 | 1.568 | 1.512 | 1.511 |  | cores extracted | met |
+| sequence_supply_ramp_bias (vanode=3.7) | <= 1.89 V | 1.772 | 1.81 | 1.78 | 1.734 | 1.754 |  | cores extracted | met |
+| sequence_no_iref_laser (vanode=3.3) | <= 15.7 mA | 0.03065 | 0.03359 | 0.03357 | 0.02719 | 0.03317 |  | cores extracted | met |
+| sequence_no_iref_laser (vanode=3.7) | <= 15.7 mA | 0.0513 | 0.03769 | 0.349 | 0.1967 | 0.03723 |  | cores extracted | met |
+| sequence_no_iref_pair (vanode=3.3) | <= 1.89 V | 1.714 | 1.638 | 1.636 | 1.727 | 1.805 |  | cores extracted | met |
+| sequence_no_iref_pair (vanode=3.7) | <= 1.89 V | 1.714 | 1.638 | 1.636 | 1.727 | 1.805 |  | cores extracted | met |
+| sequence_no_iref_bias (vanode=3.3) | <= 1.89 V | 1.714 | 1.638 | 1.636 | 1.727 | 1.805 |  | cores extracted | met |
+| sequence_no_iref_bias (vanode=3.7) | <= 1.89 V | 1.714 | 1.638 | 1.636 | 1.727 | 1.805 |  | cores extracted | met |
+| vterm_clamp_leakage | >= -0.01 and <= 40 uA | 0.001447 | 3.121e-05 | 0.008616 | 0.7812 | 0.0001005 |  | cores extracted | met |
 
 <!-- end of results table -->
 

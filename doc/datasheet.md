@@ -77,49 +77,53 @@ The mismatch column gives the 30 fixed-seed samples at the corners that each row
 
 <!-- electrical characteristics: written by doc/datasheet.py from build/signoff/weyvcseldrive/spec and the MOD sweep; do not edit by hand -->
 
-Run: `signoff run signoff/weyvcseldrive.toml`, made by .ci/run in a fresh clone of commit c5ef005, the run of the README's results table. vd_stage4 and vd_out are simulated from their extraction and the other blocks as schematics (extracted cores) in every transistor line. Min and Max are taken over the corners tt, ss_cold, ss_hot, ff_hot, ff_cold, and Typ is the tt value. – marks a place that the line's run does not cover. The laser current swing, the bias current, the pulse-width distortion at the corners and the supply power away from tt are read from the bench logs of the same run. No row holds them, so they are not judged.
+Run: `signoff run signoff/weyvcseldrive.toml`, made by .ci/run in a fresh clone of commit b80e89f, the run of the README's results table. vd_stage4 and vd_out are simulated from their extraction and the other blocks as schematics (extracted cores) in every transistor line. Min and Max are taken over the corners tt, ss_cold, ss_hot, ff_hot, ff_cold, and Typ is the tt value. – marks a place that the line's run does not cover. The laser current swing, the bias current, the pulse-width distortion at the corners and the supply power away from tt are read from the bench logs of the same run. No row holds them, so they are not judged.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | 30 mismatch samples | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
 | Bit errors | 16-bit pattern, 2.5 Gb/s, 100 mV p-p input | 0 | 0 | 0 | bits | – | = 0 bits | met |
 | Bit errors after power-up | 1 us supply and IREF ramp from 0 V, then the 16-bit pattern | 0 | 0 | 0 | bits | – | = 0 bits | met |
-| Modulation current | RANGE = 1, MOD = 0 | 5.457 | 5.504 | 5.555 | mA | tt: 5.432 to 5.584, sigma 0.04076; ff_hot: 5.487 to 5.634, sigma 0.03701 | <= 6 mA | met |
-| Modulation current | RANGE = 1, MOD = 7 | 8.501 | 8.582 | 8.593 | mA | tt: 8.457 to 8.737, sigma 0.06903; ss_cold: 8.405 to 8.712, sigma 0.0793; tt, sigma/mean of 30 samples: 0.008035 | >= 8 mA | met |
-| Modulation current | RANGE = 0, MOD = 0 | 2.743 | 2.768 | 2.801 | mA | tt: 2.731 to 2.803, sigma 0.01988; ff_hot: 2.768 to 2.833, sigma 0.01773; tt, sigma/mean of 30 samples: 0.007182 | <= 3 mA | met |
-| Modulation current | RANGE = 0, MOD = 7 | 4.324 | 4.356 | 4.395 | mA | tt: 4.298 to 4.417, sigma 0.0321; ss_cold: 4.253 to 4.394, sigma 0.03779 | >= 4 mA | met |
-| Tail share left in the off side of the output pair | RANGE = 1, MOD = 7 | 0.3971 | 0.504 | 0.9067 | % | – | <= 1 % | met |
-| Laser current swing, one minus zero | 16-bit pattern, RANGE = 1, MOD = 7, BIAS = 7 | 3.953 | 4.267 | 4.45 | mA | – | none | no row |
-| Bias current | BIAS = 0 | 3.991 | 3.999 | 4.006 | mA | – | none | no row |
-| Bias current | BIAS = 7 | 6.978 | 6.994 | 7.007 | mA | – | none | no row |
-| Bias current error, worst of the eight codes | untrimmed, against 4.0 + k * 3/7 mA | 0.09107 | 0.09107 | 0.3211 | % | tt: 0.09291 to 1.753, sigma 0.448; ff_cold: 0.07173 to 1.958, sigma 0.5337 | <= 6 % | met |
-| Bias current error after power-up | after the supply and IREF ramp | 0.08846 | 0.08846 | 0.3201 | % | – | <= 6 % | met |
-| Bias settling to 1% | 10% step of IREF | 137.2 | 154.2 | 181.8 | ns | – | <= 300 ns | met |
-| Bias overshoot | 10% step of IREF, share of the step | 0 | 0 | 0 | % | – | <= 5 % | met |
-| Laser current rise time, 20 to 80% | 16-bit pattern, RANGE = 1, MOD = 7 | 76.3 | 86.08 | 95.52 | ps | – | <= 160 ps | met |
-| Laser current fall time, 80 to 20% | 16-bit pattern, RANGE = 1, MOD = 7 | 96.35 | 105.4 | 112.4 | ps | – | <= 160 ps | met |
-| Pulse-width distortion | 16-bit pattern, RANGE = 1, MOD = 7 | 7.699 | 8.405 | 11.67 | ps | tt: 6.682 to 10.49, sigma 0.8247; ss_hot: 10.37 to 13.62, sigma 1.07; ss_hot, 3sigma of 30 samples: 8.834 to 15.25 | <= 15 ps | missed (pwd_worst_corner_3sigma) |
-| Deterministic jitter, p-p | PRBS7, 2.5 Gb/s, 100 mV p-p input | 7.973 | 8.925 | 12.11 | ps | – | <= 70 ps | met |
-| Vertical eye opening | PRBS7, 2.5 Gb/s, share of the one-zero difference | 98.03 | 98.4 | 98.68 | % | – | >= 70 % | met |
-| Vertical eye opening | PRBS7, 3.2 Gb/s | 95.37 | – | 96.82 | % | – | >= 0 % at ss_cold, ss_hot | stretch, met |
-| Random jitter, rms | estimate from .noise at the crossing and the edge slope | 1.244 | 1.565 | 2.146 | ps | – | <= 2 ps | stretch, missed (rj) |
-| Supply power | RANGE = 1, MOD = 7, BIAS = 7, terminations included | 54.43 | 67.14 | 88.23 | mW | – | <= 85 mW at tt | met |
-| Offset-loop phase margin | – | 79.4 | 84.9 | 88.17 | deg | – | >= 60 deg | met |
-| Gain-loop phase margin | – | 72.3 | 81.05 | 89.04 | deg | – | >= 60 deg | met |
-| Stage gain, stages 1 to 3 | geometric mean at 100 MHz | 1.622 | 1.633 | 1.657 | V/V | tt: 1.6 to 1.667, sigma 0.02042 | >= 1.5675 and <= 1.7325 V/V | met |
-| Model rise-time error | 16-bit pattern, model against the extracted cores | – | 6.872 | – | % | – | <= 15 % at tt | met |
-| Model fall-time error | 16-bit pattern, model against the extracted cores | – | 12.69 | – | % | – | none | no row |
-| Model amplitude error | 16-bit pattern, model against the extracted cores | – | 4.089 | – | % | – | none | no row |
+| Modulation current | RANGE = 1, MOD = 0 | 5.422 | 5.508 | 5.58 | mA | tt: 5.415 to 5.621, sigma 0.0491; ff_hot: 5.495 to 5.684, sigma 0.04633 | <= 6 mA | met |
+| Modulation current | RANGE = 1, MOD = 7 | 8.485 | 8.589 | 8.63 | mA | tt: 8.435 to 8.749, sigma 0.08095; ss_cold: 8.313 to 8.657, sigma 0.08857; tt, sigma/mean of 30 samples: 0.00944 | >= 8 mA | met |
+| Modulation current | RANGE = 0, MOD = 0 | 2.725 | 2.77 | 2.814 | mA | tt: 2.724 to 2.826, sigma 0.02405; ff_hot: 2.772 to 2.865, sigma 0.0224; tt, sigma/mean of 30 samples: 0.008704 | <= 3 mA | met |
+| Modulation current | RANGE = 0, MOD = 7 | 4.296 | 4.36 | 4.414 | mA | tt: 4.29 to 4.443, sigma 0.03729; ss_cold: 4.217 to 4.387, sigma 0.04175 | >= 4 mA | met |
+| Tail share left in the off side of the output pair | RANGE = 1, MOD = 7 | 0.3898 | 0.5051 | 0.9144 | % | – | <= 1 % | met |
+| Laser current swing, one minus zero | 16-bit pattern, RANGE = 1, MOD = 7, BIAS = 7 | 3.96 | 4.268 | 4.454 | mA | – | none | no row |
+| Bias current | BIAS = 0 | 3.979 | 4.002 | 4.013 | mA | – | none | no row |
+| Bias current | BIAS = 7 | 6.961 | 7 | 7.024 | mA | – | none | no row |
+| Bias current error, worst of the eight codes | untrimmed, against 4.0 + k * 3/7 mA | 0.05639 | 0.05639 | 0.5554 | % | tt: 0.08932 to 2.03, sigma 0.4994; ff_cold: 0.0639 to 2.575, sigma 0.6283 | <= 6 % | met |
+| Bias current error, IREF from a cascoded PMOS mirror | wide-swing mirror of 20 um by 1 um devices at VDD | 0.1393 | 0.3116 | 0.9038 | % | – | <= 6 % | met |
+| IREF pin voltage | highest of the eight codes, 100 uA | 0.7609 | 0.7913 | 0.8267 | V | – | <= 1 V | met |
+| VCSEL mean current error | VCSEL hookup, anode 3.3 V, against BIAS + IMOD / 2 | -1.053 | -0.3721 | 0.1295 | % | – | >= -6 and <= 6 % | met |
+| VCSEL swing error | VCSEL hookup, anode 3.3 V, against IMOD * Rback / (Rback + Zlaser) | -28.16 | -6.089 | -4.239 | % | – | >= -10 and <= 10 % | missed (vcsel_swing) |
+| Bias current error after power-up | after the supply and IREF ramp | 0.001459 | 0.001459 | 0.5521 | % | – | <= 6 % | met |
+| Bias settling to 1% | 10% step of IREF | 51.25 | 59.25 | 66.75 | ns | – | <= 300 ns | met |
+| Bias overshoot | 10% step of IREF, share of the step | 0.21 | 0.32 | 0.61 | % | – | <= 5 % | met |
+| Laser current rise time, 20 to 80% | 16-bit pattern, RANGE = 1, MOD = 7 | 76.43 | 86.08 | 95.09 | ps | – | <= 160 ps | met |
+| Laser current fall time, 80 to 20% | 16-bit pattern, RANGE = 1, MOD = 7 | 96.36 | 105.3 | 112.1 | ps | – | <= 160 ps | met |
+| Pulse-width distortion | 16-bit pattern, RANGE = 1, MOD = 7 | 7.676 | 8.406 | 11.71 | ps | tt: 6.561 to 10.53, sigma 1.126; ss_hot: 9.761 to 14.44, sigma 1.459; ss_hot, 3sigma of 30 samples: 7.824 to 16.58 | <= 15 ps | missed (pwd_worst_corner_3sigma) |
+| Deterministic jitter, p-p | PRBS7, 2.5 Gb/s, 100 mV p-p input | 7.943 | 8.914 | 12.15 | ps | – | <= 70 ps | met |
+| Vertical eye opening | PRBS7, 2.5 Gb/s, share of the one-zero difference | 98.03 | 98.39 | 98.67 | % | – | >= 70 % | met |
+| Vertical eye opening | PRBS7, 3.2 Gb/s | 95.47 | – | 96.83 | % | – | >= 0 % at ss_cold, ss_hot | stretch, met |
+| Random jitter, rms | estimate from .noise at the crossing and the edge slope | 1.245 | 1.565 | 2.148 | ps | – | <= 2 ps | stretch, missed (rj) |
+| Supply power | RANGE = 1, MOD = 7, BIAS = 7, terminations included | 54.25 | 67.19 | 88.42 | mW | – | <= 85 mW at tt | met |
+| Offset-loop phase margin | – | 79.38 | 84.89 | 88.14 | deg | – | >= 60 deg | met |
+| Gain-loop phase margin | – | 72.25 | 81.04 | 89.01 | deg | – | >= 60 deg | met |
+| Stage gain, stages 1 to 3 | geometric mean at 100 MHz | 1.622 | 1.633 | 1.657 | V/V | tt: 1.601 to 1.668, sigma 0.02067 | >= 1.5675 and <= 1.7325 V/V | met |
+| Model rise-time error | 16-bit pattern, model against the extracted cores | – | 6.854 | – | % | – | <= 15 % at tt | met |
+| Model fall-time error | 16-bit pattern, model against the extracted cores | – | 12.68 | – | % | – | none | no row |
+| Model amplitude error | 16-bit pattern, model against the extracted cores | – | 4.088 | – | % | – | none | no row |
 
 The smallest PRBS7 eye of the run is at ss_hot.
 
-Missed in this run: pwd_worst_corner_3sigma, rj.
+Missed in this run: pwd_worst_corner_3sigma, rj, vcsel_swing.
 
 MOD sweep: `signoff sim datasheet/datasheet.toml imod_codes --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 --out build/datasheet`, extracted cores, nominal devices only. Min and Max are the smallest and largest single step over the corners, and Typ the mean step at tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Modulation current step, one MOD code | RANGE = 1 | 0.4115 | 0.4398 | 0.4475 | mA |
-| Modulation current step, one MOD code | RANGE = 0 | 0.2237 | 0.2269 | 0.2295 | mA |
+| Modulation current step, one MOD code | RANGE = 1 | 0.4124 | 0.4401 | 0.4483 | mA |
+| Modulation current step, one MOD code | RANGE = 0 | 0.2236 | 0.2271 | 0.2305 | mA |
 
 The current rises with every code at every corner.
 
@@ -129,7 +133,7 @@ The current rises with every code at every corner.
 
 - The laser swing of the VCSEL hookup with a 3.3 V anode at ff_cold. There the OUTP one level falls to about 0.78 V, the conducting side of the output pair enters triode and pulls the tail node down, and the off side carries part of the tail. The swing is 27% under its share against the row's 10%, while the other corners are within about 6%. Three size changes were tried (doc/notes/vcsel-hookup.md), and the one that met the row broke the pulse-width distortion at ss_hot, so none was kept. From an anode of 3.55 V, inside the window of the application section, the row holds at every corner (rows vcsel_mean_window and vcsel_swing_window).
 
-- Pulse-width distortion at ss_hot over the mismatch run. The specification's row over the 30 samples at tt holds. At ss_hot every one of the 30 samples stays within 15 ps (10.4 to 13.6 ps), but the project's row on their mean plus three sigma gives 15.25 ps against 15 ps (the sign-off run of the table, extracted cores). What is left is the systematic part of the output stage, which is largest at ss_hot (the Max of the table line).
+- Pulse-width distortion at ss_hot over the mismatch run. The specification's row over the 30 samples at tt holds. At ss_hot every one of the 30 samples stays within 15 ps (9.8 to 14.4 ps), but the project's row on their mean plus three sigma gives 16.58 ps against 15 ps (the sign-off run of the table, extracted cores). What is left is the systematic part of the output stage, which is largest at ss_hot (the Max of the table line).
 - The specification sets the 85 mW of supply power at typical only, where it holds. At ff_hot the macro draws more than 85 mW (the Max of the table line).
 - The random-jitter estimate, a stretch row, reaches 2.1 ps at ff_cold against 2 ps. The error amplifier of the offset loop and its 950 kohm filter resistors add noise below the loop's crossover (at most 0.79 MHz), which the estimate counts in full.
 
@@ -210,7 +214,7 @@ The rows of the vcsel bench hold this hookup at every corner, and the sequence r
 ### Power-up
 
 - VDD and IREF come up before the anode, or with it. The driver then holds the pads from the start, and the laser stays dark until its currents are set.
-- The anode may come up first only if VDD is held at 0 V and can sink up to 15 mA. A clamp from VTERM to VDD then pulls both pads down through the back-terminations to 1.2 to 1.5 V, and the laser carries 5.6 to 9.9 mA unmodulated while VDD is down. A VDD rail that floats instead of being held at 0 V is not covered.
+- The anode may come up first only if VDD is held at 0 V and can sink up to 15 mA. A clamp from VTERM to VDD then pulls both pads down through the back-terminations to 1.25 to 1.5 V, and the laser carries 5.0 to 8.1 mA unmodulated at a 3.3 V anode and up to 11.4 mA at 3.7 V while VDD is down. A VDD rail that floats instead of being held at 0 V is not covered.
 - IREF may be absent with VDD and the anode up. The laser stays dark, and OUTP and IBIAS sit up to 0.7 V above VDD, with every device voltage inside its limit.
 
 ### Resistive load of the specification
