@@ -43,11 +43,17 @@ def report(values_path, corners_path, command, log_path):
     corners = corners_of(corners_path)
     names = [corner["name"] for corner in corners]
 
-    values = {}
+    # A row with an at key is run once per setting, "tt vanode=3.6", and gets a line per setting.
+    values, settings = {}, {}
     with open(values_path) as handle:
         for record in csv.DictReader(handle):
-            values[(record["row"], record["where"])] = float(record["value"])
-    judged = [name for name in specs if any((name, corner) in values for corner in names)]
+            corner, _, setting = record["where"].partition(" ")
+            values[(record["row"], setting, corner)] = float(record["value"])
+            known = settings.setdefault(record["row"], [])
+            if setting not in known:
+                known.append(setting)
+    judged = [(name, setting) for name in specs for setting in settings.get(name, [])
+              if any((name, setting, corner) in values for corner in names)]
     if not judged:
         raise SystemExit(f"{values_path} holds no value at the crossing corners")
 
@@ -62,8 +68,9 @@ def report(values_path, corners_path, command, log_path):
         "",
         f"    {command}",
         "",
-        "loops covers vd_term, the four stages, vd_ocl and vd_gain, imod covers vd_out, and ibias and "
-        "bias_step cover vd_bias. Mismatch is not run here.",
+        "loops covers vd_term, the four stages, vd_ocl and vd_gain, imod covers vd_out, ibias, ibias_pmos and "
+        "bias_step cover vd_bias, and vcsel and vcsel_sequence cover the VCSEL hookup and its power-up. "
+        "Mismatch is not run here.",
         "",
         "| Corner | Process | VDD | Temperature | res, cap |",
         "|---|---|---|---|---|",
@@ -74,20 +81,21 @@ def report(values_path, corners_path, command, log_path):
 
     lines += ["", "| Row | Limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
     misses = []
-    for name in judged:
+    for name, setting in judged:
         spec = specs[name]
         cells = []
+        label = f"{name} ({setting})" if setting else name
         for corner in names:
-            value = values.get((name, corner))
+            value = values.get((name, setting, corner))
             if value is None:
                 cells.append("no value")
-                misses.append(f"{name} at {corner}: no value")
+                misses.append(f"{label} at {corner}: no value")
             elif holds(spec, value):
                 cells.append(f"{value:.4g}")
             else:
                 cells.append(f"**{value:.4g} missed**")
-                misses.append(f"{name} at {corner}: {value:.4g} {spec.get('unit', '')}".rstrip())
-        lines.append(f"| {name} | {limit_text(spec)} {spec.get('unit', '')} | " + " | ".join(cells) + " |")
+                misses.append(f"{label} at {corner}: {value:.4g} {spec.get('unit', '')}".rstrip())
+        lines.append(f"| {label} | {limit_text(spec)} {spec.get('unit', '')} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Misses", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["None: every row held at every crossing."]

@@ -151,8 +151,8 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy, whose 
 
 | Fault | Slip | Caught by | Figure in the faulty copy |
 |---|---|---|---|
-| range_base_imod, range_base_model | the range switch of the high-range base segment gated by VSS, in the schematic and the layout alike | rows imod_high_max and model_imod_high_max | imod_high_max 5.89 to 5.97 mA over the corners, the fitted model current 5.93 mA at tt |
-| bias2_half_width | the BIAS2 segment mirror at half width | row bias_error | 14.0 to 14.6% |
+| range_base_imod, range_base_model | the range switch of the high-range base segment gated by VSS, in the schematic and the layout alike | rows imod_high_max and model_imod_high_max | imod_high_max 5.86 to 6.00 mA over the corners, the fitted model current 5.94 mA at tt |
+| bias2_half_width | the BIAS2 segment mirror at half width | row bias_error | 13.8 to 14.6% |
 | output_contact (signoff/vd_out.toml) | one licon column of an OUTP drain strip of the output pair left out | LVS | no match |
 
 ## Behavioural model

@@ -4,9 +4,9 @@
 
 The five sign-off corners hold the rows in CI. The crossings below are the other combinations of process, supply, temperature and passives that the specification's ranges allow, and each block's shortest bench runs once at each of them, outside CI, with vd_stage4 and vd_out extracted as in the sign-off run:
 
-    make crossings (signoff sim crossings/crossings.toml loops imod ibias ibias_pmos bias_step --corner ss_cold_reslow,tt_cold_reshigh,tt_hot_reshigh,ff_hot_reshigh,ff_hot_lowvdd,ff_hot_lowvdd_reshigh,ss_hot_reshigh --samples 0)
+    make crossings (signoff sim crossings/crossings.toml loops imod ibias ibias_pmos bias_step vcsel vcsel_sequence --corner ss_cold_reslow,tt_cold_reshigh,tt_hot_reshigh,ff_hot_reshigh,ff_hot_lowvdd,ff_hot_lowvdd_reshigh,ss_hot_reshigh --samples 0)
 
-loops covers vd_term, the four stages, vd_ocl and vd_gain, imod covers vd_out, and ibias and bias_step cover vd_bias. Mismatch is not run here.
+loops covers vd_term, the four stages, vd_ocl and vd_gain, imod covers vd_out, ibias, ibias_pmos and bias_step cover vd_bias, and vcsel and vcsel_sequence cover the VCSEL hookup and its power-up. Mismatch is not run here.
 
 | Corner | Process | VDD | Temperature | res, cap |
 |---|---|---|---|---|
@@ -27,6 +27,11 @@ loops covers vd_term, the four stages, vd_ocl and vd_gain, imod covers vd_out, a
 | bias_error | <= 6 % | 0.3452 | 0.3346 | 0.1044 | 0.124 | 0.1282 | 0.4803 | 0.3981 |
 | ocl_phase_margin | >= 60 deg | 85.66 | 80.33 | 84.31 | 84.15 | 88.19 | 84.58 | 84.37 |
 | gain_phase_margin | >= 60 deg | 86.37 | 73.71 | 81.04 | 80.3 | 86.78 | 81.34 | 82.46 |
+| input_balance_vcsel | >= -2 and <= 2 mV | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 |
+| vcsel_mean | >= -6 and <= 6 % | -0.8846 | -0.5946 | -0.4434 | -0.0585 | -0.885 | -1.016 | -1.046 |
+| vcsel_swing | >= -10 and <= 10 % | -3.477 | -9.445 | -7.685 | -9.957 | -4.297 | -5.984 | -6.542 |
+| vcsel_mean_window (vanode=3.6) | >= -6 and <= 6 % | -0.8443 | -0.5588 | -0.3447 | 0.0266 | -0.8189 | -0.9079 | -0.921 |
+| vcsel_swing_window (vanode=3.6) | >= -10 and <= 10 % | -2.403 | -2.793 | -4.086 | -3.147 | -3.273 | -3.906 | -4.34 |
 | stage_gain | >= 1.5675 and <= 1.7325  | 1.618 | 1.631 | 1.631 | 1.646 | 1.638 | 1.64 | 1.628 |
 | ocl_loop_gain | >= 5  | 43.43 | 84.42 | 53.94 | 55.82 | 29.4 | 52.64 | 52.84 |
 | ocl_corner | <= 1000 kHz | 659.1 | 734.3 | 445.3 | 450.4 | 402 | 425.1 | 445.9 |
@@ -35,6 +40,24 @@ loops covers vd_term, the four stages, vd_ocl and vd_gain, imod covers vd_out, a
 | off_share | <= 1 % | 0.2153 | 0.3005 | 0.9381 | 0.8355 | 0.9373 | 0.8208 | 0.8701 |
 | iref_pin | <= 1 V | 0.8291 | 0.808 | 0.7775 | 0.7579 | 0.7616 | 0.7585 | 0.7977 |
 | bias_error_pmos_source | <= 6 % | 0.6993 | 0.5923 | 0.327 | 0.09504 | 0.5433 | 0.8801 | 0.867 |
+| sequence_anode_only_laser (vanode=3.3) | <= 15.7 mA | 5.541 | 5.074 | 7.178 | 7.258 | 8.101 | 7.258 | 7.118 |
+| sequence_anode_only_laser (vanode=3.7) | <= 15.7 mA | 8.929 | 8.01 | 10.06 | 10.12 | 11.36 | 10.12 | 10.02 |
+| sequence_anode_only_pair (vanode=3.3) | <= 1.89 V | 1.265 | 1.297 | 1.313 | 1.308 | 1.253 | 1.308 | 1.316 |
+| sequence_anode_only_pair (vanode=3.7) | <= 1.89 V | 1.442 | 1.501 | 1.518 | 1.515 | 1.435 | 1.515 | 1.52 |
+| sequence_anode_only_bias (vanode=3.3) | <= 1.89 V | 1.265 | 1.297 | 1.313 | 1.308 | 1.253 | 1.308 | 1.316 |
+| sequence_anode_only_bias (vanode=3.7) | <= 1.89 V | 1.442 | 1.501 | 1.518 | 1.515 | 1.435 | 1.515 | 1.52 |
+| sequence_supply_ramp_laser (vanode=3.3) | <= 15.7 mA | 11.24 | 11.28 | 11.3 | 11.35 | 11.24 | 11.23 | 11.22 |
+| sequence_supply_ramp_laser (vanode=3.7) | <= 15.7 mA | 11.25 | 11.28 | 11.31 | 11.36 | 11.36 | 11.25 | 11.24 |
+| sequence_supply_ramp_pair (vanode=3.3) | <= 1.89 V | 1.315 | 1.297 | 1.313 | 1.308 | 1.253 | 1.308 | 1.325 |
+| sequence_supply_ramp_pair (vanode=3.7) | <= 1.89 V | 1.532 | 1.514 | 1.52 | 1.515 | 1.469 | 1.515 | 1.531 |
+| sequence_supply_ramp_bias (vanode=3.3) | <= 1.89 V | 1.559 | 1.541 | 1.558 | 1.524 | 1.522 | 1.54 | 1.584 |
+| sequence_supply_ramp_bias (vanode=3.7) | <= 1.89 V | 1.794 | 1.786 | 1.791 | 1.762 | 1.744 | 1.777 | 1.813 |
+| sequence_no_iref_laser (vanode=3.3) | <= 15.7 mA | 0.02837 | 0.03339 | 0.03317 | 0.03241 | 0.04189 | 0.04464 | 0.03354 |
+| sequence_no_iref_laser (vanode=3.7) | <= 15.7 mA | 0.03183 | 0.03747 | 0.2506 | 0.1932 | 0.579 | 0.5544 | 0.3379 |
+| sequence_no_iref_pair (vanode=3.3) | <= 1.89 V | 1.626 | 1.722 | 1.714 | 1.75 | 1.572 | 1.592 | 1.636 |
+| sequence_no_iref_pair (vanode=3.7) | <= 1.89 V | 1.626 | 1.722 | 1.714 | 1.75 | 1.572 | 1.592 | 1.636 |
+| sequence_no_iref_bias (vanode=3.3) | <= 1.89 V | 1.626 | 1.722 | 1.714 | 1.75 | 1.572 | 1.592 | 1.636 |
+| sequence_no_iref_bias (vanode=3.7) | <= 1.89 V | 1.626 | 1.722 | 1.714 | 1.75 | 1.572 | 1.592 | 1.636 |
 
 ## Misses
 
