@@ -139,11 +139,11 @@ def bar_gaps(size, rows, centre_gap, side):
     return [side * (inner + (k + 1) * (size["w"] + 0.6) - 0.3) for k in range(per_row + 1)]
 
 
-def wire_banks(sheet, size, rows, centre_gap, buses, nets, plane_low, top, flows, vdd_peak, vdd="vdd"):
+def wire_banks(sheet, size, rows, centre_gap, buses, nets, plane_low, top, flows, top_peak, top_net="vdd"):
     """Current paths of the two banks: a met3 plane under each bank joined to every bottom head,
-    and met3 straps from every top head to a bar of the top net (vdd) along the top edge.
+    and met3 straps from every top head to a bar of the top net along the top edge.
 
-    nets are the (left, right) head nets, flows their (peak mA of one side, duty), and vdd_peak the
+    nets are the (left, right) head nets, flows their (peak mA of one side, duty), and top_peak the
     current of the bar. Returns the plane of each net as (x0, y0, x1, y1) and the bar.
     """
     unit_peak = {net: flows[net][0] / size["units"] for net in nets}
@@ -171,7 +171,7 @@ def wire_banks(sheet, size, rows, centre_gap, buses, nets, plane_low, top, flows
                         sheet.cuts("via2", x - 1.435, row_low + 0.085, x + 1.435, row_high - 0.085)
 
     # TOP BAR AND STRAPS
-    tops = buses[vdd]
+    tops = buses[top_net]
     first_low = min(y0 for _, _, y0, _ in tops)
     last_low = max(y0 for _, _, y0, _ in tops)
     x_left = min(x0 for x0, _, _, _ in tops)
@@ -179,19 +179,19 @@ def wire_banks(sheet, size, rows, centre_gap, buses, nets, plane_low, top, flows
     for _, _, low, high in tops:
         sheet.rect("met2", x_left, low, x_right, high)
     sheet.rect("met3", x_left, last_low, x_right, top)
-    sheet.log(vdd, "top bar", "met3", top - last_low, max(-x_left, x_right), vdd_peak / 2, collected=True)
+    sheet.log(top_net, "top bar", "met3", top - last_low, max(-x_left, x_right), top_peak / 2, collected=True)
     bar = (x_left, last_low, x_right, top)
-    with sheet.carry(vdd, "bar vias", vdd_peak):
+    with sheet.carry(top_net, "bar vias", top_peak):
         sheet.cuts("via2", x_left + 0.065, last_low + 0.085, x_right - 0.065, last_low + 2.1)
     gaps = [0.0] + [x for side in (-1, 1) for x in bar_gaps(size, rows, centre_gap, side)]
     unit = max(unit_peak.values())
     for x in gaps:
-        sheet.log(vdd, "head bus", "met2", 2.2, size["w"] / 2, unit * (1 if x else 2), collected=True)
+        sheet.log(top_net, "head bus", "met2", 2.2, size["w"] / 2, unit * (1 if x else 2), collected=True)
         if rows > 1:
-            with sheet.carry(vdd, "top straps", unit * (rows - 1), along="y"):
+            with sheet.carry(top_net, "top straps", unit * (rows - 1), along="y"):
                 sheet.rect("met3", x - 1.0, first_low, x + 1.0, last_low)
             for _, _, low, high in tops[:-2]:
-                with sheet.carry(vdd, "strap vias", unit):
+                with sheet.carry(top_net, "strap vias", unit):
                     sheet.cuts("via2", x - 0.935, low + 0.085, x + 0.935, high - 0.085)
     return planes, bar
 
@@ -664,7 +664,7 @@ def output_stage(size=OUT):
     out_low = pair_strip.y("outp") - pair_strip.buses["outp"][1] / 2
     out_peak = max(size["tail_ma"], size["term_ma"])
     planes, bar = wire_banks(sheet, size["term"], rows, gap, buses, ("outp", "outn"), out_low, bar_top,
-                             {"outp": (out_peak, 1), "outn": (out_peak, 1)}, 2 * size["term_ma"], vdd="vterm")
+                             {"outp": (out_peak, 1), "outn": (out_peak, 1)}, 2 * size["term_ma"], top_net="vterm")
     pair_half = pair_row.x1
     for side, net in ((-1, "outp"), (1, "outn")):
         x0, x1 = sorted((side * 0.4, side * pair_half))
