@@ -34,6 +34,13 @@ def limit_text(spec):
     return " and ".join(parts)
 
 
+def add_setting(settings, row, setting):
+    """Keep the at settings of a row, such as "vanode=3.6", in the order the run gives them."""
+    known = settings.setdefault(row, [])
+    if setting not in known:
+        known.append(setting)
+
+
 def holds(spec, value):
     return spec.get("min", -float("inf")) <= value <= spec.get("max", float("inf"))
 
@@ -49,9 +56,7 @@ def report(values_path, corners_path, command, log_path):
         for record in csv.DictReader(handle):
             corner, _, setting = record["where"].partition(" ")
             values[(record["row"], setting, corner)] = float(record["value"])
-            known = settings.setdefault(record["row"], [])
-            if setting not in known:
-                known.append(setting)
+            add_setting(settings, record["row"], setting)
     judged = [(name, setting) for name in specs for setting in settings.get(name, [])
               if any((name, setting, corner) in values for corner in names)]
     if not judged:

@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from crossings.report import holds, limit_text  # noqa: E402
+from crossings.report import add_setting, holds, limit_text  # noqa: E402
 
 CONFIGS = ["signoff/weyvcseldrive.limits.toml", "signoff/weyvcseldrive.toml"]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
@@ -56,9 +56,7 @@ def table(values_path):
             else:
                 # a row with an at key is run once per setting, such as "tt vanode=3.6"
                 setting = " ".join(where[1:])
-                known = settings.setdefault(record["row"], [])
-                if setting not in known:
-                    known.append(setting)
+                add_setting(settings, record["row"], setting)
                 corner_values[(record["row"], setting, where[0])] = value
 
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | 30 mismatch samples | Netlist | Status |",
