@@ -9,5 +9,5 @@ xrp1 vdd outp vss sky130_fd_pr__res_high_po w=9 l=16.46  ; 640 ohm unit, 9 um wi
 xrn1 vdd outn vss sky130_fd_pr__res_high_po w=9 l=16.46
 
 * TAIL
-xmt tail nbpre vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32  ; 1 unit tail of 0.7 mA, gm/ID about 10 leaves 0.3 V of headroom
+xmt tail nbpre vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32  ; 1 unit tail, 0.51 mA at tt and 0.31 to 0.76 mA over the corners as the gain loop holds gm * R, gm/ID about 10 leaves 0.3 V of headroom
 .ends vd_stage1

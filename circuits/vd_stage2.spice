@@ -11,5 +11,5 @@ xrn1 vdd outn vss sky130_fd_pr__res_high_po w=9 l=16.46
 xrn2 vdd outn vss sky130_fd_pr__res_high_po w=9 l=16.46
 
 * TAIL
-xmt tail nbpre vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.6  ; 2 unit tails of 0.7 mA, gm/ID about 10 leaves 0.3 V of headroom
+xmt tail nbpre vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.6  ; 2 unit tails, 0.51 mA each at tt, gm/ID about 10 leaves 0.3 V of headroom
 .ends vd_stage2

@@ -15,5 +15,5 @@ xrn3 vdd outn vss sky130_fd_pr__res_high_po w=9 l=16.46
 xrn4 vdd outn vss sky130_fd_pr__res_high_po w=9 l=16.46
 
 * TAIL
-xmt tail nbpre vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=169.3 ps=189.3  ; 4 unit tails of 0.7 mA, gm/ID about 10 leaves 0.3 V of headroom
+xmt tail nbpre vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=46.4 as=46.4 pd=169.3 ps=189.3  ; 4 unit tails, 0.51 mA each at tt, gm/ID about 10 leaves 0.3 V of headroom
 .ends vd_stage3
