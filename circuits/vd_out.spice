@@ -1,8 +1,12 @@
 .subckt vd_out inp inn outp outn vterm nbout range mod2 mod1 mod0 vdd vss
 
 * OUTPUT PAIR
-xpairp outp inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.18 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4  ; 43 uA/um at 8.7 mA, 99 % switched at 0.35 V at ss_hot; L = 0.18 because DIBL turns the IBIAS drop on OUTP into pulse-width distortion
-xpairn outn inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.18 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4  ; matches xpairp
+* OUTP has 20 % more width than OUTN on purpose. At each crossover the tail node dips and its capacitance
+* takes current from the pair, which delays the OUTP turn-on, advances its turn-off and shortens the laser
+* pulse by 8 to 12 ps. The wider OUTP device takes more than half the tail at the crossing point, which
+* moves both edges back and leaves 0.6 to 5.3 ps.
+xpairp outp inp tail vss sky130_fd_pr__nfet_01v8 w=240 l=0.18 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54  ; L = 0.18 because DIBL turns the IBIAS drop on OUTP into pulse-width distortion
+xpairn outn inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.18 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4  ; 43 uA/um at 8.7 mA, 99 % switched at 0.35 V at ss_hot
 
 * TAIL REFERENCE
 * Every tail and reference mirror finger is 24 um at L = 1 over its own 12 um switch finger. Fingers

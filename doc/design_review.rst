@@ -115,8 +115,9 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
      - Stage 4 swung 0.26 V at the slow corners against the 0.40 V for which the output pair
        was sized, and the off side kept 5.5% of the tail at ss_hot.
      - high
-     - Stage 4 limits with its own 840 ohm load units, the pair is 200 um at L = 0.18, and the
-       8% width fit of the tail mirrors is gone (notes vd_stage4-limiting, vd_out-crossover-pwd).
+     - Stage 4 limits with its own 880 ohm load units, the pair is 240 um on OUTP and 200 um on
+       OUTN at L = 0.18, and the 8% width fit of the tail mirrors is gone (notes
+       vd_stage4-limiting, vd_out-crossover-pwd, pwd-ss-hot-mismatch).
      - Row off_share at every corner (at most 1%; 0.40 to 0.91% with nominal devices. The
        imod samples do not print the share, so no row holds it over mismatch) and the vd_stage4 block
        row stage4_off_share in signoff/vd_stage4.toml, both extracted.
@@ -151,8 +152,11 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
      - Rows pwd_worst_corner (30 samples at ss_hot) and bias_error_mismatch (30 samples at tt
        and ff_cold), cores extracted. With the error amplifier in the offset loop, PWD at
        ss_hot spreads 9.1 to 14.8 ps and pwd_worst_corner holds. Its mean plus three sigma is
-       16.3 ps after three attempts, so the row pwd_worst_corner_3sigma stands in signoff/pending
-       (note pwd-ss-hot-mismatch). The bias error reaches 1.96% (ff_cold).
+       16.3 ps after three attempts. The fourth attempt widened the OUTP device of the output
+       pair by 20% against the tail-node dip at each crossover (note pwd-ss-hot-mismatch), and
+       ``signoff sim signoff/weyvcseldrive.toml pattern16 --corner ss_hot --samples 30`` then
+       gave 2.7 to 9.0 ps and a mean plus three sigma of 10.2 ps, so pwd_worst_corner_3sigma
+       holds. The bias error reaches 1.96% (ff_cold).
    * - 13
      - With the 825 kohm filter the offset loop crossed over at 0.91 MHz at ff_cold, and three
        of eight mismatch seeds there gave 0.99 to 1.03 MHz, over the 1 MHz corner of the plan.

@@ -16,13 +16,13 @@ from shapes import (BAR, BAR_GAP, ROW_GAP, TAP_GAP, Channel, Island, Sheet, mim,
 STAGE4 = {
     "pair": {"w": 96, "l": 0.15, "nf": 12},        # xm1 (inp, outn), xm2 (inn, outp)
     "tail": {"w": 320, "l": 0.25, "nf": 32},       # xmt
-    "load": {"w": 9, "l": 21.95, "units": 8},      # xrp1..8, xrn1..8
+    "load": {"w": 9, "l": 23.1, "units": 8},       # xrp1..8, xrn1..8
     "load_rows": 2,
     "tail_ma": 6.5,                                # above the 6.19 mA that tail_dc gives at ss_hot
 }
 
 OUT = {
-    "pair": {"w": 200, "l": 0.18, "nf": 20},       # xpairp (inp, outp), xpairn (inn, outn)
+    "pair": {"w": 240, "l": 0.18, "nf": 24, "nf_b": 20},  # xpairp (inp, outp) 24 fingers, xpairn (inn, outn) 20
     # Segment: mirror on nbout over its own mod switch, range switch in its drain, mod gate
     "segments": {
         "base": ({"w": 576, "l": 1, "nf": 24}, {"w": 288, "l": 0.15, "nf": 24}, {"w": 96, "l": 0.15, "nf": 12}, "vdd"),
@@ -67,8 +67,16 @@ LATCH_REACH = 14.0     # LU.2 allows 15 um from n-diffusion to a p-tap
 GATE_TAP_ROOM = 1.0    # rows of wider fingers get a second tap beyond their gates
 
 
-def pair_order(units):
-    """Units of two fingers, A and B, common-centroid (ABBA repeated)."""
+def pair_order(units, units_b=None):
+    """Units of two fingers, A and B, common-centroid (ABBA repeated, or a mirrored half when B has fewer)."""
+    if units_b is not None and units_b != units:
+        assert units % 2 == 0 and units_b % 2 == 0, "an uneven pair mirrors a half of each device"
+        half_a, half_b = units // 2, units_b // 2
+        half = []
+        for index in range(half_a + half_b):
+            placed_b = half.count("B")
+            half.append("B" if (placed_b + 0.5) * (half_a + half_b) / half_b <= index + 1 else "A")
+        return half + half[::-1]
     order = []
     while len(order) < 2 * units:
         order += ["A", "B", "B", "A"]
@@ -81,10 +89,10 @@ def pair_order(units):
 
 def pair_island(x0, y0, direction, size, gate_a, gate_b, drain_a, drain_b, source, **options):
     """Common-centroid pair of two-finger units with a dummy finger at each end; options go to Island."""
-    nf = size["nf"]
-    assert nf % 2 == 0, "pair fingers come in pairs around a drain"
+    nf, nf_b = size["nf"], size.get("nf_b", size["nf"])
+    assert nf % 2 == 0 and nf_b % 2 == 0, "pair fingers come in pairs around a drain"
     strips, gates = [source, source], [None]
-    for unit in pair_order(nf // 2):
+    for unit in pair_order(nf // 2, nf_b // 2):
         gate, drain = (gate_a, drain_a) if unit == "A" else (gate_b, drain_b)
         gates += [gate, gate]
         strips += [drain, source]
@@ -539,7 +547,7 @@ def output_stage(size=OUT):
 
     # OUTPUT PAIR
     pair_size = size["pair"]
-    pair_strip_ma = 2 * size["tail_ma"] / (pair_size["nf"] // 2)
+    pair_strip_ma = 2 * size["tail_ma"] / (min(pair_size["nf"], pair_size["nf_b"]) // 2)
 
     def pair(x0, y0):
         return pair_island(x0, y0, -1, pair_size, "inp", "inn", "outp", "outn", "tail", stacks={"tail"}, deep=True,

@@ -15,7 +15,7 @@ FINGER = 4.0        # um; narrower fingers fall into a bin with a much higher th
 FINGERS = 3
 LENGTH = 0.15
 LOAD = 640.0        # ohm, res_high_po unit
-LIMITING_LOAD = 840.0  # ohm, stage 4's own unit, so it limits and switches the output pair
+LIMITING_LOAD = 880.0  # ohm, stage 4's own unit, so it limits and switches the output pair
 LOAD_WIDTH = 9.0
 TAIL_WIDTH = 40.0
 TAIL_LENGTH = 0.25
@@ -25,7 +25,7 @@ DENSITY_LIMIT = 100e-6  # A/um of resistor width at res low
 DRAIN_PER_UM = 0.5e-15
 RESISTOR_CAP = 0.106e-15  # F/um^2 to substrate, half at each end
 WIRE = [5e-15, 6e-15, 8e-15, 0.0]  # stage 4 to the pair is in the extraction of the drawn cores
-OUTPUT_PAIR_GATE = 150e-15  # the 95 fF measured on the 150 um pair at L = 0.15, scaled to 200 um at L = 0.18
+OUTPUT_PAIR_GATE = 165e-15  # the 95 fF measured on the 150 um pair at L = 0.15, scaled to 220 um (mean of 240 and 200) at L = 0.18
 OCL_DRAIN = 10e-15
 
 # GAIN REPLICA AND REFERENCE STRING

@@ -50,11 +50,23 @@ Stage 4 limits, and its block row is the share of the output-pair current left i
 | ff_hot | 0.91 % | 0.346 V | 3.80 GHz |
 | ff_cold | 0.48 % | 0.282 V | 2.58 GHz |
 
+With 880 ohm load units and the output pair at 24 fingers on OUTP and 20 on OUTN (note pwd-ss-hot-mismatch, attempt 4), `signoff run signoff/vd_stage4.toml` gives:
+
+| corner | off side | swing | -3 dB, drawn |
+|---|---|---|---|
+| tt | 0.43 % | 0.349 V | 2.64 GHz |
+| ss_cold | 0.31 % | 0.315 V | 2.16 GHz |
+| ss_hot | 0.77 % | 0.367 V | 2.82 GHz |
+| ff_hot | 0.85 % | 0.359 V | 3.42 GHz |
+| ff_cold | 0.39 % | 0.295 V | 2.33 GHz |
+
+The longer loads and the wider OUTP gate take about 10 % off the bandwidth. The laser edges stay within their rows (72 to 90 ps rise, 100 to 117 ps fall in pattern16).
+
 The first drawing, with the same pair and its wiring on narrow buses, gave the same off-side shares and 2.69 to 4.22 GHz. The output planes under the loads and the tail plane over the pair take about 10 % off the bandwidth.
 
 With the pair still in 4 um fingers the same run gave 0.33 to 0.66 % off side, and the schematic bandwidth was 2.85 to 4.44 GHz against 2.56 to 3.95 GHz drawn.
 
-The bandwidth misses the 4.5 GHz budget of a linear stage at every corner, on the schematic as well, because the 840 ohm loads were chosen for swing. The drawing takes about 10 % off the bandwidth, mostly through the met1 straps of the drains running beside the tail straps (about 22 fF to the tail and 20 fF to VSS per side).
+The bandwidth misses the 4.5 GHz budget of a linear stage at every corner, on the schematic as well, because the limiting loads (840 ohm, now 880 ohm) were chosen for swing. The drawing takes about 10 % off the bandwidth, mostly through the met1 straps of the drains running beside the tail straps (about 22 fF to the tail and 20 fF to VSS per side).
 
 With the first drawing and 640 ohm load units the stage-4 bandwidth at tt fell from 6.17 GHz (schematic) to 4.92 GHz. Channel buses that ran the full width of the block added about 12 fF between OUTP and OUTN and 33 fF from OUTP to the tail, and cutting each bus to the span that reaches it, with narrower straps and no tap under the pair, brought it back to 5.28 GHz.
 

@@ -29,3 +29,10 @@ The larger swings also raised the pulse-width distortion at ss_hot (vd_out-cross
 | 0.29 | 0.24 | 0.65 | 0.48 | 0.29 |
 
 Over the 30 mismatch samples the share moves with the stage currents that the gain loop sets, from 0.18 to 0.52 % at tt and from 0.34 to 0.65 % at ss_hot.
+
+The loads are now 880 ohm units, which win back the off-side share that the wider OUTP device of the output pair costs (note pwd-ss-hot-mismatch, attempt 4). `signoff sim signoff/weyvcseldrive.toml imod --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0` then gives off_share_pct:
+
+| tt | ss_cold | ss_hot | ff_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| 0.43 | 0.31 | 0.77 | 0.85 | 0.39 |
+
