@@ -57,6 +57,15 @@ The PWD columns are pattern16 and the off-side columns the imod bench, each from
 
 The rising crossing is still the late one at every corner. `signoff sim signoff/weyvcseldrive.toml pattern16 --corner ss_hot --samples 30` then gave 2.67 to 8.99 ps, a mean of 5.81 ps and a sigma of 1.46 ps, so the mean plus three sigma is 10.2 ps. At tt (`--corner tt --samples 30`) the samples run from 0.07 to 3.32 ps.
 
+The other figures that the change moves, all on the extracted cores with nominal devices unless noted:
+
+- PRBS7 DJ falls from 7.9 to 12.2 ps to 1.5 to 5.8 ps, with the eye at 97.2 to 98.1 % (`signoff sim signoff/weyvcseldrive.toml prbs7 --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0`).
+- The off-side share reads 0.31 to 0.85 % (imod), against 0.39 to 0.91 % before.
+- The offset loop crosses over at 823 kHz at ff_cold instead of 793 kHz, because stage 4 has more gain (loops bench). Over the 30 samples at ff_cold it reaches 958 kHz against the 1 MHz of row ocl_corner_mismatch (`signoff sim signoff/weyvcseldrive.toml loops --corner ff_cold --samples 30`), against 885 kHz on the draw before.
+- The laser swing at ff_cold with the 3.3 V anode moves from 28.2 to 24.2 % under its split, still outside the row (vcsel bench, five corners).
+- The random-jitter estimate rises by about 10 % at every corner, to 1.36 to 2.37 ps, now over the 2 ps of the stretch row at ss_cold (2.14 ps) as well as at ff_cold (`signoff sim signoff/weyvcseldrive.toml rj --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0`). We did not separate how much of it is the lower stage-4 bandwidth.
+- The imod spread rows miss on the fresh draw that the new netlist gives, which note imod-sigma-reference shows to be the draw and not the pair.
+
 ## State
 
 Before attempt 4 the sign-off run of commit b80e89f read 16.58 ps (mean 12.2 ps, sigma 1.46 ps). The row pwd_worst_corner_3sigma now holds at 10.2 ps against 15 ps on the 30-sample run of attempt 4, and its line is out of signoff/pending. The sigma is the same as before (1.46 ps), so the random part described above is still there. It now has the room that the systematic part gave up. The stage offsets still reach stage 4 divided by a loop gain of 29, and a second gain stage in the error amplifier would cut that part further at the cost of a larger filter.
