@@ -26,5 +26,5 @@ xrn7 vdd outn vss sky130_fd_pr__res_high_po w=9 l=23.1
 xrn8 vdd outn vss sky130_fd_pr__res_high_po w=9 l=23.1
 
 * TAIL
-xmt tail nbpre vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.25 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9  ; 8 unit tails of 0.7 mA, gm/ID about 10 leaves 0.3 V of headroom
+xmt tail nbpre vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.25 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9  ; 8 unit tails, 0.51 mA each at tt, gm/ID about 10 leaves 0.3 V of headroom
 .ends vd_stage4
