@@ -36,7 +36,7 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
      - With fixed tails the stage gain falls to about 1.3 at ss_hot, the output pair sees about
        140 mV and switches only part of its tail, and the 8.6 mA code misses 8.0 mA.
      - high
-     - vd_gain holds gm * R of a replica of twenty stage-1 units at 1.65 with a resistor-ratio target. The
+     - vd_gain holds gm * R of a replica of stage-1 units at 1.65 with a resistor-ratio target. The
        unit pair had to grow to three 4 um fingers before 1.65 was reachable at ss_hot (note
        stage-gain-ss-hot).
      - Row stage_gain (1.622 to 1.657 over the five corners) and the imod rows at every corner
@@ -79,10 +79,12 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
        2 sigma a 50 mV replica input would set a stage gain of 1.35, and only PWD was judged
        over mismatch.
      - high
-     - The replica is twenty units in parallel, with an input that is a fixed share of the stage swing, the target is compared by a
-       passive resistor sum weighted 2:1, and the single amplifier pair is 64 um by 2 um (note
-       replica-offset, gain-loop-mismatch). The price is about 10 mA of supply current.
-     - Row stage_gain_mismatch over 30 samples at tt: 1.600 to 1.667 against 1.5675 to 1.7325.
+     - The replica is six units in parallel and chopped against its own offset and its load banks,
+       with an input that is a fixed share of the stage swing. The target is compared by a
+       passive resistor sum weighted 2:1, and the single amplifier pair is 64 um by 2 um (notes
+       replica-offset, gain-loop-mismatch, gain-loop-chopper). The replica draws about 3.1 mA.
+     - Row stage_gain_mismatch over 30 samples: 1.615 to 1.671 at tt and 1.625 to 1.712 at ff_cold
+       against 1.5675 to 1.7325 (signoff sim, schematic of vd_gain). Row chop_gain for the running chopper.
        imod over mismatch: row 8.
    * - 7
      - On power-up the gain loop can drive NBPRE to its rail, the tails then run in triode with a
