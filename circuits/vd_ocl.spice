@@ -1,10 +1,12 @@
 .subckt vd_ocl sensep sensen filtp filtn ctlp ctln injp injn nbref vdd vss
 
 * LOW-PASS
-* 950 kohm per side into 7.2 pF across the pair puts the filter near 12 kHz, so the loop crosses
+* 1.09 Mohm per side into 7.2 pF across the pair puts the filter near 10 kHz, so the loop crosses
 * over under 1 MHz at ff_cold over mismatch too, with the error amplifier's gain of about 5.4.
-xrp sensep filtp vss sky130_fd_pr__res_high_po w=0.5 l=1500
-xrn sensen filtn vss sky130_fd_pr__res_high_po w=0.5 l=1500
+* The loops bench judges the worse phase of the gain-loop chopper, whose stage gains differ by the
+* replica offset, so the filter carries 15 % more resistance than the chopped mean would need.
+xrp sensep filtp vss sky130_fd_pr__res_high_po w=0.5 l=1725
+xrn sensen filtn vss sky130_fd_pr__res_high_po w=0.5 l=1725
 xc1 filtp filtn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2 filtp filtn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc3 filtp filtn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
