@@ -26,6 +26,13 @@ cws3p s3p 0 8f
 cws3n s3n 0 8f
 cwnbpre nbpre 0 30f
 
+* STAGE-GAIN PROBE
+* A square of +-20 uA into the 100 ohm termination gives +-2 mV at the stage-1 input. Its 20 ns
+* plateaus sit far above the stage poles and far under the offset loop's crossover, so the
+* plateau steps give the gains of the running chopped loop, ripple and swaps included.
+iprobep 0 inp pulse(-20u 20u 1.5u 0.1n 0.1n 19.9n 40n)
+iproben 0 inn pulse(20u -20u 1.5u 0.1n 0.1n 19.9n 40n)
+
 * NBREF
 * The diode and decoupling of vd_bias, fed with the 100 uA that its master sets.
 xdiode1 nbref nbref 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -35,6 +42,7 @@ xdecap nbref 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .control
 set num_threads=1
 save v(vdd) i(vdd_chop) v(phase1) v(nbpre) v(xgain.rp) v(xgain.rn) v(xgain.a) v(xgain.c)
+save v(inp) v(inn) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n)
 tran 0.5n 2.5u 0 1n uic
 let tend = time[length(time) - 1]
 if tend < 2.499e-6
@@ -57,10 +65,47 @@ meas tran nbpre_min min v(nbpre) from=tstart to=tstop
 meas tran chop_supply avg i(vdd_chop) from=tstart to=tstop
 let nbpre_ripple_mv = 1e3 * (nbpre_max - nbpre_min)
 let chop_ua = -1e6 * chop_supply
+* STAGE GAINS FROM THE PLATEAU STEPS
+* Each plateau is read 1 ns before its end, and the steps of 40 plateaus are summed.
+let vin = v(inp) - v(inn)
+let vs1 = v(s1p) - v(s1n)
+let vs2 = v(s2p) - v(s2n)
+let vs3 = v(s3p) - v(s3n)
+let step_in = 0
+let step_s1 = 0
+let step_s2 = 0
+let step_s3 = 0
+let k = 0
+while k < 20
+  let t_high = 1.5e-6 + 40e-9 * k + 19e-9
+  let t_low = t_high + 20e-9
+  meas tran in_high find vin at=$&t_high
+  meas tran in_low find vin at=$&t_low
+  meas tran s1_high find vs1 at=$&t_high
+  meas tran s1_low find vs1 at=$&t_low
+  meas tran s2_high find vs2 at=$&t_high
+  meas tran s2_low find vs2 at=$&t_low
+  meas tran s3_high find vs3 at=$&t_high
+  meas tran s3_low find vs3 at=$&t_low
+  let step_in = step_in + in_high - in_low
+  let step_s1 = step_s1 + s1_high - s1_low
+  let step_s2 = step_s2 + s2_high - s2_low
+  let step_s3 = step_s3 + s3_high - s3_low
+  let k = k + 1
+end
+let chop_stage1_gain = step_s1 / step_in
+let chop_stage2_gain = step_s2 / step_s1
+let chop_stage3_gain = step_s3 / step_s2
+let chop_stage_gain = (chop_stage1_gain * chop_stage2_gain * chop_stage3_gain)^(1 / 3)
+
 echo "chop_mhz = $&chop_mhz"
 echo "chop_gain = $&chop_gain"
 echo "nbpre_v = $&nbpre_v"
 echo "nbpre_ripple_mv = $&nbpre_ripple_mv"
 echo "chop_ua = $&chop_ua"
+echo "chop_stage1_gain = $&chop_stage1_gain"
+echo "chop_stage2_gain = $&chop_stage2_gain"
+echo "chop_stage3_gain = $&chop_stage3_gain"
+echo "chop_stage_gain = $&chop_stage_gain"
 .endc
 .end
