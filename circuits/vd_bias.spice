@@ -5,8 +5,12 @@
 * mirror Vgs above the switch instead of a resistor drop higher.
 * The cascode gate sits 0.47 V above the pin. A PMOS copy feeds that drop through xr, and its current
 * returns into the pin, so the master carries IREF + IREF / 7 in 8 fingers, 14.3 uA each as before.
-* Only 1/8 of the master current passes the PMOS copy, so its error reaches the DAC divided by 8.
+* Only 1/8 of the master current passes the PMOS copy, so its error reaches the DAC divided by 7.
+* The PMOS loop devices run at L = 1 rather than 0.5, at the same W/L, because at L = 0.5 that seventh
+* is the second largest share of the modulation-current spread.
 * IREF alone pulls vcas up through xr when the loop is off, so there is no zero-current state.
+* Every ratio-setting mirror finger (master, copy, DAC, output copy) is 4.5 um by 1.5 um, which keeps the
+* W/L of a 3 um by 1 um finger at 2.25 times its area. The master mismatch dominates the modulation-current spread.
 xr vcas iref vss sky130_fd_pr__res_high_po w=0.69 l=68.3  ; 33 kOhm, 0.47 V at 14.3 uA
 xpmos_vcas vcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=28.7 l=1 nf=2 ad=4.162 as=8.323 pd=29.28 ps=58.56  ; 2 fingers of 14.35 um, 14.3 uA; 2.5 % wider than the diode fingers for the channel-length modulation at its lower Vsd
 xcascode_ref iref vcas ref_drain vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9  ; 8 fingers, same density as a DAC cascode
@@ -61,6 +65,6 @@ xpmos_out nbout pout vdd vdd sky130_fd_pr__pfet_01v8 w=2560 l=1 nf=128 ad=371.2 
 * once through it, and only the 0.47 V drop settles with the 33 kOhm time constant.
 xdecap_nbref nbref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  ; 2 pF
 xdecap_vcas vcas iref sky130_fd_pr__cap_mim_m3_1 w=32 l=32  ; 2 pF, cascode gate to the pin
-xdecap_iref iref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  ; 2 pF beside 8 pF of DAC gates
+xdecap_iref iref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  ; 2 pF beside about 18 pF of mirror gates
 
 .ends vd_bias

@@ -11,7 +11,7 @@ FINGER = UNIT / 10
 SEGMENTS = [("base", 28), ("bias0", 3), ("bias1", 6), ("bias2", 12)]
 
 # DEVICE PITCH
-MIRROR = ("nfet", 1.0, 3.0)  # device, L, finger width
+MIRROR = ("nfet", 1.5, 4.5)  # device, L, finger width
 CASCODE = ("nfet", 0.25, 1.5)
 SWITCH_FINGER = 1.5
 PIN_CASCODE = ("nfet", 0.25, 100.0)
@@ -57,8 +57,8 @@ def report():
     pin_low = device_line("pin cascode k=0", PIN_CASCODE[0], PIN_CASCODE[1], PIN_CASCODE[2], 28 * UNIT)
     pin_high = device_line("pin cascode k=7", PIN_CASCODE[0], PIN_CASCODE[1], PIN_CASCODE[2], 49 * UNIT)
     copy = 3 * FINGER
-    device_line("PMOS diode", "pfet", 0.5, 42.0, copy)
-    device_line("PMOS mirror", "pfet", 0.5, 98.0, copy * 14 / 6)
+    device_line("PMOS diode", "pfet", 1.0, 84.0, copy)
+    device_line("PMOS mirror", "pfet", 1.0, 196.0, copy * 14 / 6)
     device_line("NBREF diode", "nfet", 0.5, 10.0, IREF)
     print(f"copy to PMOS diode {copy * 1e6:.1f} uA, NBREF {copy * 14 / 6 * 1e6:.1f} uA")
     output = OUTPUT_FINGERS * IREF / 7

@@ -8,7 +8,7 @@ import tempfile
 
 import numpy as np
 
-LENGTHS = [0.15, 0.25, 0.5, 1.0]
+LENGTHS = [0.15, 0.25, 0.5, 1.0, 1.5]
 WIDTH = 10.0
 VDS = 0.6
 PARAMS = ["id", "gm", "gds", "cgg"]

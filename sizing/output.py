@@ -7,11 +7,14 @@ from sizing.gmid import table
 # MASTER FINGER IN VD_BIAS
 IREF = 100e-6
 MASTER_FINGERS = 7
-MASTER_AREA = 7 * 3.0 * 1.0  # um^2, 7 fingers of 3 um at L = 1
-OUTPUT_COPY_AREA = 64 * 3.0 * 1.0  # xmirror_out, 64 master fingers
+MASTER_FINGER = (4.5, 1.5)  # um, W and L of every ratio-setting mirror finger in vd_bias
+MASTER_AREA = 8 * 4.5 * 1.5  # um^2, 8 fingers carry IREF and the returned eighth
+OUTPUT_COPY_AREA = 64 * 4.5 * 1.5  # xmirror_out, 64 master fingers
+LOOP_COPY_AREA = 3 * 4.5 * 1.5  # xmirror_copy
+LOOP_PMOS = (84.0, 28.7, 1.0)  # xpmos_diode and xpmos_vcas W, their L
 PMOS_AREA = 2560 * 1.0  # xpmos_out_diode and xpmos_out, each
 NFET_AVT = 3.356e-3  # V um
-PFET_AVT = 5.9e-3
+PFET_AVT = 5.856e-3
 
 # TAIL FINGER, SHARED BY THE REFERENCE AND THE SEGMENTS
 # 24 um sits in the widest nfet bin, so one extracted finger and the whole schematic device use the same model.
@@ -94,14 +97,26 @@ def report():
     finger_density = UNIT / MIRROR_FINGER
     vgs = np.interp(np.log(finger_density), np.log(mirror.rows[:, 1]), mirror.rows[:, 0])
     gm_id = np.interp(vgs, mirror.rows[:, 0], mirror.rows[:, 2])
+    master = table("nfet", MASTER_FINGER[1])
+    master_density = IREF / MASTER_FINGERS / MASTER_FINGER[0]
+    master_gm_id = float(np.interp(np.log(master_density), np.log(master.rows[:, 1]), master.rows[:, 2]))
     pmos = table("pfet", 1.0)
     pmos_density = REFERENCE_FINGERS * UNIT / (PMOS_AREA / 1.0)
-    pmos_gm_id = float(np.interp(np.log(pmos_density), np.log(pmos.rows[::-1, 1]), pmos.rows[::-1, 2]))
+    pmos_gm_id = float(np.interp(np.log(pmos_density), np.log(pmos.rows[:, 1]), pmos.rows[:, 2]))
+
+    # The PMOS copy returns an eighth of the master current into IREF, so its error moves the master by 1/7.
+    loop_pmos = table("pfet", LOOP_PMOS[2])
+    loop_density = 3 * IREF / MASTER_FINGERS / LOOP_PMOS[0]
+    loop_gm_id = float(np.interp(np.log(loop_density), np.log(loop_pmos.rows[:, 1]), loop_pmos.rows[:, 2]))
+    loop = np.sqrt((master_gm_id * NFET_AVT) ** 2 / LOOP_COPY_AREA
+                   + (loop_gm_id * PFET_AVT) ** 2 / (LOOP_PMOS[0] * LOOP_PMOS[2])
+                   + (loop_gm_id * PFET_AVT) ** 2 / (LOOP_PMOS[1] * LOOP_PMOS[2])) / 7
     print(f"tail finger: {MIRROR_FINGER:g} um at L = {MIRROR_LENGTH:g} over a {SWITCH_FINGER:g} um switch finger, "
           f"{UNIT * 1e6:.1f} uA, VGS {vgs:.2f} V, gm/ID {gm_id:.1f}; reference {REFERENCE_FINGERS} fingers")
     shares = {
-        "master": gm_id * NFET_AVT / np.sqrt(MASTER_AREA),
-        "copy": gm_id * NFET_AVT / np.sqrt(OUTPUT_COPY_AREA),
+        "master": master_gm_id * NFET_AVT / np.sqrt(MASTER_AREA),
+        "loop": loop,
+        "copy": master_gm_id * NFET_AVT / np.sqrt(OUTPUT_COPY_AREA),
         "pmos pair": np.sqrt(2) * pmos_gm_id * PFET_AVT / np.sqrt(PMOS_AREA),
         "reference": gm_id * NFET_AVT / np.sqrt(REFERENCE_FINGERS * MIRROR_FINGER * MIRROR_LENGTH),
     }

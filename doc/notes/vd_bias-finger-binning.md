@@ -10,6 +10,6 @@ Bin 16 covers W = 5 to 7 um, and its parameters extrapolated to a 1 um finger gi
 Devices that are meant to match but fall into different bins also drift apart without any error, as the copy switch did (vd_bias-copy-switch.md).
 
 ## Fix
-Every matched nfet in the DAC and the master has a finger width of 1.5 um or 3 um and a total width above 7 um, so all of them share the wide bin of their length.
+Every matched nfet in the DAC and the master has a finger width of 1.5 um or 4.5 um and a total width above 7 um, so all of them share the wide bin of their length.
 The only narrow instance left is the three-finger copy cascode, which sets no ratio.
-No instance exceeds 1.01 mm, the top of the widest bin.
+No nfet instance exceeds 1.01 mm, the top of the widest bin. The base mirror of 280 fingers of 4.5 um is therefore two instances of 140 fingers.
