@@ -1,8 +1,8 @@
 # weyvcseldrive
 
-weyvcseldrive is a 2.5 Gb/s common-anode VCSEL driver macro on SKY130, designed at transistor level. It takes a 100 mV p-p differential NRZ stream, sinks a switched modulation current of 6 to 8 mA (3 to 4 mA in the low range) from the laser cathode, and adds a programmable DC bias current of 4 to 7 mA. It runs from 1.71 to 1.89 V over -40 to 85 C and has no clock and no logic. The laser's anode sits on a supply of its own, and the on-chip back-terminations return through their own pin, VTERM, so the laser carries the whole DC.
+weyvcseldrive is a 2.5 Gb/s common-anode VCSEL driver macro on SKY130, designed at transistor level. It takes a 100 mV p-p differential NRZ stream, sinks a switched modulation current of 6 to 8 mA (3 to 4 mA in the low range) from the laser cathode, and adds a programmable DC bias current of 4 to 7 mA. It runs from 1.71 to 1.89 V over -40 to 85 C and needs no clock and no digital interface. The laser's anode sits on a supply of its own, and the on-chip back-terminations return through their own pin, VTERM, so the laser carries the whole DC.
 
-The gain is spread over an optimum-gain cascade of four CML stages of gain sqrt(e), for a total of about e^2 (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). Loads halve and pairs double from stage to stage, so every stage sees the same fan-out. A replica loop holds gm * R of every stage at 1.65 over the corners, and an offset loop with its own error amplifier holds the stage-4 output average at zero.
+The gain is spread over an optimum-gain cascade of four CML stages of gain sqrt(e), for a total of about e^2 (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). Loads halve and pairs double from stage to stage, so every stage sees the same fan-out. A replica loop holds gm * R of every stage at 1.65 over the corners. Its replica is six unit stages, chopped by an on-chip clock of 15 to 19 MHz (vd_chop) so that its offset averages out instead of being paid for in area and current. An offset loop with its own error amplifier holds the stage-4 output average at zero.
 
 ## Block diagram
 
@@ -12,7 +12,7 @@ The gain is spread over an optimum-gain cascade of four CML stages of gain sqrt(
 INP/INN -> vd_term -> vd_stage1 -> vd_stage2 -> vd_stage3 -> vd_stage4 -> vd_out -> OUTP/OUTN
            50R + VCM    gain 1.65 each, held by vd_gain (NBPRE)              |        50R to VTERM each
                                                                              | tail segments
-IREF -> vd_bias -+- NBREF -> vd_gain, vd_ocl                                 |  (RANGE, MOD[2:0])
+IREF -> vd_bias -+- NBREF -> vd_gain (clock vd_chop), vd_ocl                 |  (RANGE, MOD[2:0])
                  +- NBOUT ---------------------------------------------------+
                  +- bias DAC (BIAS[2:0]) -> IBIAS
 ```

@@ -1,8 +1,8 @@
 # weyvcseldrive: 2.5 Gb/s common-anode VCSEL driver
 
-weyvcseldrive is a VCSEL driver macro for SKY130 short-reach optical links. It receives a 100 mV p-p differential NRZ stream and sinks a switched modulation current from the cathode of a common-anode laser, whose anode sits on its own supply. A programmable DC bias current is sunk through the same cathode. The macro is built at transistor level from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, and has no clock and no logic.
+weyvcseldrive is a VCSEL driver macro for SKY130 short-reach optical links. It receives a 100 mV p-p differential NRZ stream and sinks a switched modulation current from the cathode of a common-anode laser, whose anode sits on its own supply. A programmable DC bias current is sunk through the same cathode. The macro is built at transistor level from nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_high_po and cap_mim_m3_1. It needs no clock and has no digital interface.
 
-The gain is spread over four CML stages of gain sqrt(e) each, for a total of about e^2, which gives the widest bandwidth for a fixed gain-bandwidth per stage (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). A replica loop holds gm * R of every stage at 1.65 over process, supply and temperature, and an offset loop holds the average of the last stage at zero. The output stage is a CML pair whose tail is split into segments that RANGE and MOD select.
+The gain is spread over four CML stages of gain sqrt(e) each, for a total of about e^2, which gives the widest bandwidth for a fixed gain-bandwidth per stage (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). A replica loop holds gm * R of every stage at 1.65 over process, supply and temperature, with its six-stage replica chopped by an internal clock of 15 to 19 MHz, and an offset loop holds the average of the last stage at zero. The output stage is a CML pair whose tail is split into segments that RANGE and MOD select.
 
 ## Features
 

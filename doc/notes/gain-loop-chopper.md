@@ -66,9 +66,35 @@ The split between the phases is the uncancelled offset that a data bench sees. I
 The chop bench on the same 30 samples puts NBPRE above the two-phase mean by 1.31 mV (sigma 0.09 mV) at tt and 0.72 mV (sigma 0.07 mV) at ff_cold. The difference is nearly the same in every sample, so the model carries the mismatch spread correctly, and only the swap loss is missing from it. Taken through each sample's own slope of stage gain against NBPRE (from the two phases), the chopped loop holds the stages 0.010 to 0.014 higher than the model. That is 1.626 to 1.683 at tt and 1.636 to 1.723 at ff_cold, with the same sigma. chop_gain over the samples is 1.572 to 1.604 at tt and 1.566 to 1.610 at ff_cold, the chop frequency 15.6 to 19.5 MHz and 14.7 to 18.5 MHz.
 
 ## Open points
-- Row ocl_corner_mismatch misses in one of the 30 ff_cold samples (sample 26, 1041 kHz against 1000 kHz) because the loops bench takes the worse phase. An estimate from the phase split, not a simulation, puts the mean of the two phases near 950 kHz. The stage-gain split between the phases moves the chain gain by about 10% there.
-- With the swap loss included, ff_cold reaches 1.680 + 3 * 0.021 = 1.743 by the 3-sigma guide, over 1.7325. The target cannot come down by the 0.7% without taking start_gain and chop_gain towards 1.5675, because the replica reads about 1% lower against the stages than the twenty-unit replica did. The arm current drops 1.7 mV in the 107 ohm banks against 0.5 mV in 32 ohm.
+- The loops bench takes the worse phase for the offset loop's crossover. With the 950 kohm filter, ff_cold sample 26 crossed over at 1041 kHz in its worse phase, against 1000 kHz. The filter resistors are now 15% longer (1.09 Mohm), and the same 30 samples give 652 to 876 kHz (`signoff sim signoff/weyvcseldrive.toml loops --corner ff_cold --samples 30 -j 4 --out build/w/ocl_mm`).
+- The data benches run in one static phase, so their stages carry the uncancelled replica offset. Over 30 samples at ss_hot, pattern16 PWD spreads 2.3 to 10.4 ps with a sigma of 1.78 ps, against 1.46 ps with the twenty-unit replica, and its mean plus three sigma is 11.8 ps (`signoff sim signoff/weyvcseldrive.toml pattern16 --corner ss_hot --samples 30 -j 7 --out build/w/p16mm`, cores extracted).
 - One ff_cold sample reads chop_gain 1.566, under 1.5675. The row holds only at the five corners.
+
+## Stage gain of the running loop at ff_cold
+The chop bench also reads the stage gains of the running chopped loop. A square of +-2 mV at the stage-1 input steps every 20 ns, and the steps of stages 1 to 3 are read 1 ns before each plateau ends and summed over 20 periods. The plateaus are long against the stage poles and short against the offset loop. With the phases held static (a scratch copy of the bench at tt), stages 2 and 3 read exactly the gains of the loops bench, while stage 1 reads 1.4% higher (1.608 against 1.585 at 100 MHz, cause not found), so the bench's geometric mean sits about 0.5% above the loops definition. The row chop_stage_gain takes it at the five corners, and chop_stage_gain_3sigma its mean plus and minus three sigma over 30 samples at ff_cold.
+
+Over 30 samples (`signoff sim signoff/weyvcseldrive.toml chop --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 30 -j 5 --out build/w/chop30`):
+
+| Corner | nominal | samples | sigma | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|---|
+| tt | 1.662 | 1.636 to 1.692 | 0.0133 | 1.624 | 1.703 |
+| ss_cold | 1.650 | 1.612 to 1.691 | 0.0181 | 1.598 | 1.707 |
+| ss_hot | 1.649 | 1.631 to 1.670 | 0.0094 | 1.622 | 1.679 |
+| ff_hot | 1.673 | 1.655 to 1.694 | 0.0093 | 1.646 | 1.702 |
+| ff_cold | 1.687 | 1.645 to 1.732 | 0.0201 | 1.629 | 1.749 |
+
+Every sample holds, but at ff_cold the upper end reaches 1.749 against 1.7325. Two things put it there. The replica compresses more at ff_cold than at tt (replica 1.584 against 1.668 for the stages at ff_cold, 1.583 against 1.642 at tt), and the swaps hold the running loop about 0.012 above the two static phases. The spread at ff_cold (0.020) is the same as with the twenty-unit replica (0.021), so it does not come from the replica.
+
+Attempts:
+
+| attempt | change | result | run |
+|---|---|---|---|
+| 1 | six-unit replica chopped at its gates and bank heads (the design above) | 1.749 at ff_cold | build/w/chop30 |
+| 2 | the string arms swapped instead of the bank heads, so the whole sum and the amplifier pair alternate, and the amplifier's drain currents swapped back onto x1 and y1 | the running loop held NBPRE 26 mV above the static phases at tt (chop_gain 1.78, ripple 7.5 mV). Each swap moves the drain nodes' charge between x1 and y1, which differ by the integrator's state, and that charge pump acts as an offset far larger than the one removed | build/w/c2 |
+| 3 | amplifier pair of 128 um by 4 um, four times the area, against its offset | gain_phase_margin 43.5 deg at ff_cold; the gate capacitance puts a pole on the summing nodes near the crossover | build/w/a4 |
+| 4 | attempt 2 with the amplifier's gates swapped and its drains swapped at the sources of two cascodes with their gates on VDD, which sit at one voltage | the static loop lost its headroom at ss_cold (replica 2.31), and the running loop ran away at every corner | build/w/c3 |
+
+Lowering the target by the 1% that ff_cold needs would take startup_gain and chop_gain to about 1.567, under their 1.5675. A smaller replica input would compress less and spread less over the corners, but it would enlarge the phase split that the data benches carry. The row chop_stage_gain_3sigma stands in signoff/pending with its best figure.
 
 ## Runs
 - `signoff sim signoff/weyvcseldrive.toml loops --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 3 --samples 0 --out build/g/f2_loops`
