@@ -4,7 +4,7 @@
 
 The five sign-off corners hold the rows in CI. The crossings below are the other combinations of process, supply, temperature and passives that the specification's ranges allow, and each block's shortest bench runs once at each of them, outside CI, with vd_stage4 and vd_out extracted as in the sign-off run:
 
-    make crossings (signoff sim crossings/crossings.toml loops imod ibias ibias_pmos bias_step vcsel vcsel_sequence --corner ss_cold_reslow,tt_cold_reshigh,tt_hot_reshigh,ff_hot_reshigh,ff_hot_lowvdd,ff_hot_lowvdd_reshigh,ss_hot_reshigh --samples 0)
+    make crossings (signoff sim crossings/crossings.toml loops chop imod ibias ibias_pmos bias_step vcsel vcsel_sequence --corner ss_cold_reslow,tt_cold_reshigh,tt_hot_reshigh,ff_hot_reshigh,ff_hot_lowvdd,ff_hot_lowvdd_reshigh,ss_hot_reshigh --samples 0)
 
 loops covers vd_term, the four stages, vd_ocl and vd_gain, imod covers vd_out, ibias, ibias_pmos and bias_step cover vd_bias, and vcsel and vcsel_sequence cover the VCSEL hookup and its power-up. Mismatch is not run here.
 
@@ -20,44 +20,47 @@ loops covers vd_term, the four stages, vd_ocl and vd_gain, imod covers vd_out, i
 
 | Row | Limit | ss_cold_reslow | tt_cold_reshigh | tt_hot_reshigh | ff_hot_reshigh | ff_hot_lowvdd | ff_hot_lowvdd_reshigh | ss_hot_reshigh |
 |---|---|---|---|---|---|---|---|---|
-| imod_high_min | <= 6 mA | 5.46 | 5.457 | 5.507 | 5.545 | 5.53 | 5.5 | 5.497 |
-| imod_high_max | >= 8 mA | 8.529 | 8.556 | 8.554 | 8.625 | 8.513 | 8.535 | 8.522 |
-| imod_low_min | <= 3 mA | 2.746 | 2.741 | 2.772 | 2.79 | 2.791 | 2.765 | 2.761 |
-| imod_low_max | >= 4 mA | 4.323 | 4.323 | 4.359 | 4.388 | 4.372 | 4.344 | 4.34 |
-| bias_error | <= 6 % | 0.3452 | 0.3346 | 0.1044 | 0.124 | 0.1282 | 0.4803 | 0.3981 |
-| ocl_phase_margin | >= 60 deg | 85.66 | 80.33 | 84.31 | 84.15 | 88.19 | 84.58 | 84.37 |
-| gain_phase_margin | >= 60 deg | 86.37 | 73.71 | 81.04 | 80.3 | 86.78 | 81.34 | 82.46 |
+| imod_high_min | <= 6 mA | 5.48 | 5.479 | 5.529 | 5.56 | 5.556 | 5.529 | 5.525 |
+| imod_high_max | >= 8 mA | 8.575 | 8.61 | 8.626 | 8.682 | 8.585 | 8.612 | 8.605 |
+| imod_low_min | <= 3 mA | 2.753 | 2.749 | 2.775 | 2.79 | 2.795 | 2.772 | 2.766 |
+| imod_low_max | >= 4 mA | 4.335 | 4.337 | 4.369 | 4.393 | 4.381 | 4.359 | 4.353 |
+| bias_error | <= 6 % | 0.09799 | 0.1009 | 0.03895 | 0.08358 | 0.08816 | 0.2126 | 0.2355 |
+| ocl_phase_margin | >= 60 deg | 85.84 | 80.87 | 84.82 | 84.79 | 88.45 | 85.08 | 84.78 |
+| gain_phase_margin | >= 60 deg | 85.54 | 73.83 | 81.43 | 80.89 | 86.94 | 81.66 | 82.65 |
 | input_balance_vcsel | >= -2 and <= 2 mV | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 |
-| vcsel_mean | >= -6 and <= 6 % | -0.8846 | -0.5946 | -0.4434 | -0.0585 | -0.885 | -1.016 | -1.046 |
-| vcsel_swing | >= -10 and <= 10 % | -3.477 | -9.445 | -7.685 | -9.957 | -4.297 | -5.984 | -6.542 |
-| vcsel_mean_window (vanode=3.6) | >= -6 and <= 6 % | -0.8443 | -0.5588 | -0.3447 | 0.0266 | -0.8189 | -0.9079 | -0.921 |
-| vcsel_swing_window (vanode=3.6) | >= -10 and <= 10 % | -2.403 | -2.793 | -4.086 | -3.147 | -3.273 | -3.906 | -4.34 |
-| stage_gain | >= 1.5675 and <= 1.7325  | 1.618 | 1.631 | 1.631 | 1.646 | 1.638 | 1.64 | 1.628 |
-| ocl_loop_gain | >= 5  | 43.43 | 84.42 | 53.94 | 55.82 | 29.4 | 52.64 | 52.84 |
-| ocl_corner | <= 1000 kHz | 659.1 | 734.3 | 445.3 | 450.4 | 402 | 425.1 | 445.9 |
-| bias_master_overshoot | <= 5 % | 0.7 | 0.28 | 0.19 | 0.24 | 0.44 | 0.24 | 0.3 |
-| bias_master_settle | <= 300 ns | 48.25 | 52.25 | 69.25 | 66.75 | 62.25 | 69.25 | 72.75 |
-| off_share | <= 1 % | 0.2153 | 0.3005 | 0.9381 | 0.8355 | 0.9373 | 0.8208 | 0.8701 |
-| iref_pin | <= 1 V | 0.8291 | 0.808 | 0.7775 | 0.7579 | 0.7616 | 0.7585 | 0.7977 |
-| bias_error_pmos_source | <= 6 % | 0.6993 | 0.5923 | 0.327 | 0.09504 | 0.5433 | 0.8801 | 0.867 |
+| vcsel_mean | >= -6 and <= 6 % | -0.8554 | -0.4095 | -0.4524 | -0.1287 | -1.035 | -0.8614 | -0.9153 |
+| vcsel_swing | >= -10 and <= 10 % | -2.304 | -6.887 | -5.145 | -6.977 | -2.673 | -3.916 | -4.17 |
+| vcsel_mean_window (vanode=3.6) | >= -6 and <= 6 % | -0.8453 | -0.4834 | -0.4442 | -0.1656 | -1.001 | -0.8216 | -0.8665 |
+| vcsel_swing_window (vanode=3.6) | >= -10 and <= 10 % | -1.474 | -1.558 | -2.342 | -1.658 | -1.908 | -2.225 | -2.341 |
+| stage_gain | >= 1.5675 and <= 1.7325  | 1.625 | 1.64 | 1.641 | 1.657 | 1.645 | 1.649 | 1.637 |
+| ocl_loop_gain | >= 5  | 47.4 | 91.14 | 56.6 | 57.54 | 30.67 | 55.19 | 56.2 |
+| ocl_corner | <= 1000 kHz | 626.1 | 691.8 | 407.6 | 405.3 | 365.1 | 388.9 | 413.7 |
+| chop_frequency | >= 12 and <= 25 MHz | 19.02 | 16.26 | 15.56 | 15.27 | 20.85 | 17.11 | 15.35 |
+| chop_gain | >= 1.5675 and <= 1.7325  | 1.579 | 1.586 | 1.59 | 1.588 | 1.58 | 1.587 | 1.591 |
+| chop_stage_gain | >= 1.5675 and <= 1.7325  | 1.646 | 1.66 | 1.661 | 1.676 | 1.665 | 1.67 | 1.658 |
+| bias_master_overshoot | <= 5 % | 1.27 | 0.39 | 0.15 | 0.38 | 1.13 | 0 | 0 |
+| bias_master_settle | <= 300 ns | 157.8 | 94.17 | 124 | 116.3 | 179.2 | 134.4 | 144 |
+| off_share | <= 1 % | 0.1394 | 0.1983 | 0.7243 | 0.6469 | 0.7706 | 0.6468 | 0.6645 |
+| iref_pin | <= 1 V | 0.8121 | 0.7927 | 0.7524 | 0.7338 | 0.7367 | 0.7346 | 0.7715 |
+| bias_error_pmos_source | <= 6 % | 0.4399 | 0.3499 | 0.3169 | 0.12 | 0.4724 | 0.5891 | 0.679 |
 | sequence_anode_only_laser (vanode=3.3) | <= 15.7 mA | 5.541 | 5.074 | 7.178 | 7.258 | 8.101 | 7.258 | 7.118 |
 | sequence_anode_only_laser (vanode=3.7) | <= 15.7 mA | 8.929 | 8.01 | 10.06 | 10.12 | 11.36 | 10.12 | 10.02 |
 | sequence_anode_only_pair (vanode=3.3) | <= 1.89 V | 1.265 | 1.297 | 1.313 | 1.308 | 1.253 | 1.308 | 1.316 |
 | sequence_anode_only_pair (vanode=3.7) | <= 1.89 V | 1.442 | 1.501 | 1.518 | 1.515 | 1.435 | 1.515 | 1.52 |
 | sequence_anode_only_bias (vanode=3.3) | <= 1.89 V | 1.265 | 1.297 | 1.313 | 1.308 | 1.253 | 1.308 | 1.316 |
 | sequence_anode_only_bias (vanode=3.7) | <= 1.89 V | 1.442 | 1.501 | 1.518 | 1.515 | 1.435 | 1.515 | 1.52 |
-| sequence_supply_ramp_laser (vanode=3.3) | <= 15.7 mA | 11.24 | 11.28 | 11.3 | 11.35 | 11.24 | 11.23 | 11.22 |
-| sequence_supply_ramp_laser (vanode=3.7) | <= 15.7 mA | 11.25 | 11.28 | 11.31 | 11.36 | 11.36 | 11.25 | 11.24 |
-| sequence_supply_ramp_pair (vanode=3.3) | <= 1.89 V | 1.315 | 1.297 | 1.313 | 1.308 | 1.253 | 1.308 | 1.325 |
-| sequence_supply_ramp_pair (vanode=3.7) | <= 1.89 V | 1.532 | 1.514 | 1.52 | 1.515 | 1.469 | 1.515 | 1.531 |
-| sequence_supply_ramp_bias (vanode=3.3) | <= 1.89 V | 1.559 | 1.541 | 1.558 | 1.524 | 1.522 | 1.54 | 1.584 |
-| sequence_supply_ramp_bias (vanode=3.7) | <= 1.89 V | 1.794 | 1.786 | 1.791 | 1.762 | 1.744 | 1.777 | 1.813 |
-| sequence_no_iref_laser (vanode=3.3) | <= 15.7 mA | 0.02837 | 0.03339 | 0.03317 | 0.03241 | 0.04189 | 0.04464 | 0.03354 |
-| sequence_no_iref_laser (vanode=3.7) | <= 15.7 mA | 0.03183 | 0.03747 | 0.2506 | 0.1932 | 0.579 | 0.5544 | 0.3379 |
-| sequence_no_iref_pair (vanode=3.3) | <= 1.89 V | 1.626 | 1.722 | 1.714 | 1.75 | 1.572 | 1.592 | 1.636 |
-| sequence_no_iref_pair (vanode=3.7) | <= 1.89 V | 1.626 | 1.722 | 1.714 | 1.75 | 1.572 | 1.592 | 1.636 |
-| sequence_no_iref_bias (vanode=3.3) | <= 1.89 V | 1.626 | 1.722 | 1.714 | 1.75 | 1.572 | 1.592 | 1.636 |
-| sequence_no_iref_bias (vanode=3.7) | <= 1.89 V | 1.626 | 1.722 | 1.714 | 1.75 | 1.572 | 1.592 | 1.636 |
+| sequence_supply_ramp_laser (vanode=3.3) | <= 15.7 mA | 11.36 | 11.41 | 11.42 | 11.45 | 11.33 | 11.37 | 11.36 |
+| sequence_supply_ramp_laser (vanode=3.7) | <= 15.7 mA | 11.37 | 11.62 | 11.43 | 12.03 | 11.36 | 11.39 | 11.37 |
+| sequence_supply_ramp_pair (vanode=3.3) | <= 1.89 V | 1.316 | 1.297 | 1.313 | 1.308 | 1.253 | 1.308 | 1.318 |
+| sequence_supply_ramp_pair (vanode=3.7) | <= 1.89 V | 1.532 | 1.513 | 1.518 | 1.515 | 1.435 | 1.515 | 1.524 |
+| sequence_supply_ramp_bias (vanode=3.3) | <= 1.89 V | 1.511 | 1.461 | 1.465 | 1.416 | 1.452 | 1.457 | 1.511 |
+| sequence_supply_ramp_bias (vanode=3.7) | <= 1.89 V | 1.74 | 1.695 | 1.699 | 1.652 | 1.675 | 1.694 | 1.742 |
+| sequence_no_iref_laser (vanode=3.3) | <= 15.7 mA | 0.02857 | 0.03358 | 0.03335 | 0.03257 | 0.04191 | 0.04466 | 0.03365 |
+| sequence_no_iref_laser (vanode=3.7) | <= 15.7 mA | 0.03206 | 0.03769 | 0.2506 | 0.1932 | 0.579 | 0.5544 | 0.3379 |
+| sequence_no_iref_pair (vanode=3.3) | <= 1.89 V | 1.622 | 1.718 | 1.709 | 1.746 | 1.568 | 1.588 | 1.632 |
+| sequence_no_iref_pair (vanode=3.7) | <= 1.89 V | 1.622 | 1.718 | 1.709 | 1.746 | 1.568 | 1.588 | 1.632 |
+| sequence_no_iref_bias (vanode=3.3) | <= 1.89 V | 1.622 | 1.718 | 1.71 | 1.746 | 1.568 | 1.588 | 1.632 |
+| sequence_no_iref_bias (vanode=3.7) | <= 1.89 V | 1.622 | 1.718 | 1.71 | 1.746 | 1.568 | 1.588 | 1.632 |
 
 ## Misses
 
