@@ -6,7 +6,7 @@ The five sign-off corners hold the rows in CI. The crossings below are the other
 
     make crossings (signoff sim crossings/crossings.toml loops chop imod ibias ibias_pmos bias_step vcsel vcsel_sequence --corner ss_cold_reslow,tt_cold_reshigh,tt_hot_reshigh,ff_hot_reshigh,ff_hot_lowvdd,ff_hot_lowvdd_reshigh,ss_hot_reshigh --samples 0)
 
-loops covers vd_term, the four stages, vd_ocl and vd_gain, imod covers vd_out, ibias, ibias_pmos and bias_step cover vd_bias, and vcsel and vcsel_sequence cover the VCSEL hookup and its power-up. Mismatch is not run here.
+loops covers vd_term, the four stages, vd_ocl and vd_gain, chop covers vd_chop and the running gain loop, imod covers vd_out, ibias, ibias_pmos and bias_step cover vd_bias, and vcsel and vcsel_sequence cover the VCSEL hookup and its power-up. Mismatch is not run here.
 
 | Corner | Process | VDD | Temperature | res, cap |
 |---|---|---|---|---|
