@@ -13,3 +13,6 @@ The midpoint of a current-starved stage with the stronger source is VDD less the
 - The toggle flip-flop takes a `.nodeset` inside vd_chop as a starting state for the operating-point search. In the whole driver the search can still end in the other state (note "Gain loop: chopped replica"), and either is a clean phase.
 
 At the operating point the buffer output is under 2 uV at all five corners and phase1 and phase2 are at the rails (a scratch deck outside the project, vd_chop alone on an ideal 100 uA NBREF diode, runs build/g/ct6 and build/g/ct8). From that operating point the ring stays at its midpoint for 26 to 69 ns before it grows, and the first phase change came 49 to 64 ns after the start in the same deck.
+
+## The supply bench at ff_cold
+The bench supply builds the driver from its leaves with a source per block. At ff_cold its operating point converges only by source stepping, with the ring at its midpoint (1.276 V on every node) and the phases at the rails, and the transient that follows does not advance: a 0.3 ns run had not finished after 150 s, with the chopper on the gain block's supply or on its own. With the phases on DC sources in place of vd_chop the same 3 ns run takes 40 s. The other benches at ff_cold (pattern16, imod, vcsel, prbs7, loops, startup and chop) run the same circuit to the end. The cause was not found. The supply bench therefore holds rows at tt only, the budget rows, and the supply power at every corner is held by row power_corners on pattern16. Runs: `signoff sim signoff/weyvcseldrive.toml supply --corner ff_cold --samples 0 --out build/w/supfc` (stopped by its 200 s time-out) and scratch copies of the bench in build/w.
