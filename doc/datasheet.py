@@ -240,6 +240,8 @@ LINES = [
     Line("Random jitter, rms", "estimate from .noise at the crossing and the edge slope", "rj"),
     Line("Supply power", "RANGE = 1, MOD = 7, BIAS = 7, terminations included", "power",
          log=("pattern16", "power_mw")),
+    Line("Supply power, project budget", "as above, at typical", "power_typical"),
+    Line("Supply power, every corner", "as above", "power_corners"),
     Line("Offset-loop phase margin", "", "ocl_phase_margin"),
     Line("Gain-loop phase margin", "", "gain_phase_margin"),
     Line("Stage gain, stages 1 to 3", "geometric mean at 100 MHz", "stage_gain", ("stage_gain_mismatch",),

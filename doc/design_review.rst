@@ -7,8 +7,9 @@ rows 13 to 17 from a review of the offset loop's error amplifier and the model f
 them and by short loops runs at the corners, the crossings and over mismatch. Rows 18 and 22 come
 from the review of the drawn cores, the model and the datasheet, and rows 19, 21, 24, 25 and 27
 from that review and the review of the plan for the chip and the board, answered by the VCSEL
-hookup, the supply order and the IREF pin; the other rows of those reviews are answered by later
-work. Each row below gives
+hookup, the supply order and the IREF pin. Row 23 is answered by the fourth attempt on pulse-width distortion, and rows 20
+and 28 have a published budget whose gain-loop part is not met yet; the other rows of those reviews
+are answered by later work. Each row below gives
 the failing case, its severity, what we did about it and what covers it now. Figures are from the
 ``signoff run signoff/weyvcseldrive.toml`` that ``.ci/run`` made in a fresh clone of commit 7dfbbda,
 with vd_stage4 and vd_out extracted and the other blocks as schematics, unless another run is named.
@@ -36,7 +37,7 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
      - With fixed tails the stage gain falls to about 1.3 at ss_hot, the output pair sees about
        140 mV and switches only part of its tail, and the 8.6 mA code misses 8.0 mA.
      - high
-     - vd_gain holds gm * R of a replica of stage-1 units at 1.65 with a resistor-ratio target. The
+     - vd_gain holds gm * R of a replica of twenty stage-1 units at 1.65 with a resistor-ratio target. The
        unit pair had to grow to three 4 um fingers before 1.65 was reachable at ss_hot (note
        stage-gain-ss-hot).
      - Row stage_gain (1.622 to 1.657 over the five corners) and the imod rows at every corner
@@ -79,12 +80,10 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
        2 sigma a 50 mV replica input would set a stage gain of 1.35, and only PWD was judged
        over mismatch.
      - high
-     - The replica is six units in parallel and chopped against its own offset and its load banks,
-       with an input that is a fixed share of the stage swing. The target is compared by a
-       passive resistor sum weighted 2:1, and the single amplifier pair is 64 um by 2 um (notes
-       replica-offset, gain-loop-mismatch, gain-loop-chopper). The replica draws about 3.1 mA.
-     - Row stage_gain_mismatch over 30 samples: 1.615 to 1.671 at tt and 1.625 to 1.712 at ff_cold
-       against 1.5675 to 1.7325 (signoff sim, schematic of vd_gain). Row chop_gain for the running chopper.
+     - The replica is twenty units in parallel, with an input that is a fixed share of the stage swing, the target is compared by a
+       passive resistor sum weighted 2:1, and the single amplifier pair is 64 um by 2 um (note
+       replica-offset, gain-loop-mismatch). The price is about 10 mA of supply current.
+     - Row stage_gain_mismatch over 30 samples at tt: 1.600 to 1.667 against 1.5675 to 1.7325.
        imod over mismatch: row 8.
    * - 7
      - On power-up the gain loop can drive NBPRE to its rail, the tails then run in triode with a
@@ -213,7 +212,8 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
        bar along the top edge. OUTP and OUTN are mirror images, and their planes are the pins.
        Every current path is within the kit's average and RMS limits at 8.7 mA of tail. The wider
        wiring puts each vd_out pad at 276 to 321 fF (side on) and 268 to 308 fF (side off) over
-       the five corners, 76 to 121 fF over the 200 fF budget.
+       the five corners, 76 to 121 fF over the 200 fF budget. Since the OUTP device grew (row 23)
+       OUTP reads 299 to 346 fF on and 268 to 308 fF off.
      - tests/test_wiring.py on the table that ``make layout`` prints. doc/resistance.md
        (``make resistance``, tt, ss_cold, ss_hot): the output tail at the four range ends reads
        0.76 to 1.18% low with resistance on the drawing with VTERM and its clamp, and the stage-4
@@ -235,6 +235,19 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
      - Bench vcsel at every corner: rows vcsel_mean and vcsel_swing on a 3.3 V anode, and the same
        two rows with the anode at 3.6 V. vcsel_swing misses at ff_cold at 3.3 V, where the OUTP
        one level is 0.78 V, and stands in signoff/pending with its three attempts.
+   * - 20
+     - The gain replica draws about 10.4 mA (19 mW, 28% of the 67.1 mW at tt), more than the four
+       data stages together, and supply power reaches 88 mW at ff_hot. The unit-tail comments
+       said 0.7 mA where the stages run near 0.51 mA at tt.
+     - medium-high
+     - Not fixed yet. A current budget per block at tt that sums to 30.5 mA is published (README,
+       section Supply current) and held by a row per block, and the unit-tail comments give
+       0.51 mA at tt. A six-unit replica chopped by an on-chip clock brought vd_gain to 3.71 mA and
+       the driver to 54.2 mW at tt, but in the whole driver at ff_cold the gain loop settled at its
+       limit (110.9 mW in pattern16) and the imod run stopped, so it was taken out (notes
+       gain-loop-chopper, chopper-output-switch, chopper-ring-midpoint).
+     - Rows power_typical, power_corners, budget_gain and budget_total, in signoff/pending; the
+       other budget rows hold.
    * - 21
      - The IREF pin sat at 1.24 V at tt and 1.31 V at ss_cold, on the cascode gate of a
        resistor-biased master. A wide-swing cascoded PMOS reference at 1.71 V then left its own
@@ -262,6 +275,20 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
      - The benches themselves: runs of each at tt before and after the guard gave the same figures, and the largest
        settled drift over the five corners was 0.50 mV (NBOUT, imod, ss_hot). The inter-block
        wire has no cover until the assembled macro's LVS.
+   * - 23
+     - pwd_worst_corner_3sigma read 16.3 ps at ss_hot on the sign-off draw and 14.6 ps on another,
+       so the row passed or failed with the draw. The output stage contributed a systematic
+       11.6 ps at ss_hot.
+     - medium
+     - The tail node dips at each crossover and lags the stage-4 crossing, so the OUTP device
+       carried less than half the tail at the crossing (note pwd-ss-hot-mismatch, attempt 4). The
+       OUTP device of the output pair is now 20% wider than the OUTN device (24 fingers against
+       20), a fixed crossing offset that acts after the offset loop's sense point, so it does not
+       move with the data's transition density. Stage-4 loads of 880 ohm win back the off-side
+       share.
+     - Row pwd_worst_corner_3sigma: 10.2 ps at ss_hot (samples 2.7 to 9.0 ps,
+       ``signoff sim signoff/weyvcseldrive.toml pattern16 --corner ss_hot --samples 30``, cores
+       extracted), with pwd_worst_corner and the locked pwd row in the same kind of run.
    * - 24
      - With the laser anode on its own 3.3 V supply and VDD at 0 V, nothing holds the pads. OUTP,
        OUTN and IBIAS float to 2.18 to 2.36 V with the gates of the output pair and of
@@ -296,3 +323,11 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
        error from the PMOS reference there. With the new master the pin sits highest at
        ss_cold_reslow (0.83 V), and the crossing reads 0.80 V and 0.87%.
      - signoff/iref_crossing.toml (SIGNOFF PASS in CI); doc/crossings.md.
+   * - 28
+     - A 50 mW limit at tt would leave about 0.9 mA for the whole gain loop, a bias without a
+       replica would remove the loop that gain_phase_margin and startup_gain measure, and
+       re-deriving the stage-gain window would move a met row's limit.
+     - medium-high
+     - The power row is 55 mW at tt with a published budget, the gain loop stays, and no row's
+       limit moved. The budget is not met yet (row 20).
+     - Rows power_typical, power_corners and budget_* (four of them in signoff/pending).

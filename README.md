@@ -2,7 +2,7 @@
 
 weyvcseldrive is a 2.5 Gb/s common-anode VCSEL driver macro on SKY130, designed at transistor level. It takes a 100 mV p-p differential NRZ stream, sinks a switched modulation current of 6 to 8 mA (3 to 4 mA in the low range) from the laser cathode, and adds a programmable DC bias current of 4 to 7 mA. It runs from 1.71 to 1.89 V over -40 to 85 C and needs no clock and no digital interface. The laser's anode sits on a supply of its own, and the on-chip back-terminations return through their own pin, VTERM, so the laser carries the whole DC.
 
-The gain is spread over an optimum-gain cascade of four CML stages of gain sqrt(e), for a total of about e^2 (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). Loads halve and pairs double from stage to stage, so every stage sees the same fan-out. A replica loop holds gm * R of every stage at 1.65 over the corners. Its replica is six unit stages, chopped by an on-chip clock of 15 to 19 MHz (vd_chop) so that its offset averages out instead of being paid for in area and current. An offset loop with its own error amplifier holds the stage-4 output average at zero.
+The gain is spread over an optimum-gain cascade of four CML stages of gain sqrt(e), for a total of about e^2 (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). Loads halve and pairs double from stage to stage, so every stage sees the same fan-out. A replica loop holds gm * R of every stage at 1.65 over the corners. An offset loop with its own error amplifier holds the stage-4 output average at zero.
 
 ## Block diagram
 
@@ -12,7 +12,7 @@ The gain is spread over an optimum-gain cascade of four CML stages of gain sqrt(
 INP/INN -> vd_term -> vd_stage1 -> vd_stage2 -> vd_stage3 -> vd_stage4 -> vd_out -> OUTP/OUTN
            50R + VCM    gain 1.65 each, held by vd_gain (NBPRE)              |        50R to VTERM each
                                                                              | tail segments
-IREF -> vd_bias -+- NBREF -> vd_gain (clock vd_chop), vd_ocl                 |  (RANGE, MOD[2:0])
+IREF -> vd_bias -+- NBREF -> vd_gain, vd_ocl                                 |  (RANGE, MOD[2:0])
                  +- NBOUT ---------------------------------------------------+
                  +- bias DAC (BIAS[2:0]) -> IBIAS
 ```
@@ -118,6 +118,26 @@ The table below is written by `doc/results.py` from the `spec/values.csv` of the
 
 <!-- end of results table -->
 
+### Supply current
+
+The budget at tt is 30.5 mA, which is 55 mW at 1.8 V. The bench supply builds the driver from its leaves with a source per block at the pattern16 settings (RANGE = 1, MOD = 7, BIAS = 7), and a row per block holds the budget below. The budget is not met yet: the gain loop still draws about 11 mA with its twenty-unit replica, and the rows power_typical, power_corners, budget_gain and budget_total stand in signoff/pending.
+
+| Block | Budget at tt | Drawn at tt |
+|---|---|---|
+| laser path (modulation tail and bias through the loads) | 15.8 mA | 15.76 mA |
+| vd_term | 0.11 mA | 0.10 mA |
+| vd_stage1 with the offset-loop injection | 1.0 mA | 0.96 mA |
+| vd_stage2 | 1.05 mA | 1.01 mA |
+| vd_stage3 | 2.15 mA | 2.08 mA |
+| vd_stage4 | 4.3 mA | 4.17 mA |
+| vd_ocl | 0.02 mA | 0.018 mA |
+| vd_gain | 3.8 mA | 10.97 mA |
+| vd_out | 0.25 mA | 0.24 mA |
+| vd_bias with IREF | 2.0 mA | 1.98 mA |
+| total | 30.5 mA | 37.30 mA (67.1 mW) |
+
+The drawn figures are from `signoff sim signoff/weyvcseldrive.toml supply --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0` on the circuits before the output-pair and vd_bias changes of this revision, which move none of these currents by more than the last digit shown (vd_bias read 1.984 mA at tt afterwards). A six-unit replica chopped by an on-chip clock brought vd_gain to 3.71 mA and the supply power to 54.2 mW at tt in this bench, but it was taken out again: in the sign-off run of that design the whole driver at ff_cold settled with the gain loop at its limit (110.9 mW in pattern16) and the imod run there stopped with an error (doc/notes/gain-loop-chopper.md).
+
 The crossings of the ranges that the five corners leave out are in [doc/crossings.md](doc/crossings.md), from `make crossings`.
 
 ### The laser and the reference on a board
@@ -133,7 +153,7 @@ The capacitance-only extraction carries every drawn device finger by finger, wit
 Wire resistance is checked outside CI. Every current-carrying wire and via of the two cores is sized against the average and RMS limits of the kit's technology LEF at RANGE = 1, MOD = 7 (8.7 mA of tail, 8.3 mA through one side's back-terminations at res low, 6.5 mA in stage 4, pair drains at half duty), and `make layout` prints each such net's current, its worst wire and cut array, and the IR drop that the drawn path gives, against a budget per net. tests/test_wiring.py fails on any excess. `make resistance` extracts both cores with resistance and compares DC figures of the output tail and of stage 4 against the capacitance-only extraction ([doc/resistance.md](doc/resistance.md)). Before the redraw the output tail at RANGE = 1, MOD = 7 read 37 to 47 % low there. The redrawn cores read the output tail at the four range ends 0.76 to 1.18 % low at tt, ss_cold and ss_hot, and the stage-4 tail 2.7 to 3.2 % low, mostly at the extracted device terminals (doc/notes/resistance-extraction-terminals.md). The figures that miss 1 % stand in signoff/pending.
 
 Figures that the rows do not hold:
-- The pad capacitance of the drawn vd_out at 1 GHz is 277 to 322 fF with its side of the pair on and 269 to 309 fF with it off over the five corners, 77 to 122 fF above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted, with the tail reference fed from vd_bias). Most of it is the back-termination resistors, which must be 90 um wide for their current density, and about 30 fF is the current-sized wiring of the redraw. Rise and fall still meet their rows.
+- The OUTP pad capacitance of the drawn vd_out at 1 GHz is 299 to 346 fF with its side of the pair on and 268 to 308 fF with it off over the five corners, up to 146 fF above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted, with the tail reference fed from vd_bias). Most of it is the back-termination resistors, which must be 90 um wide for their current density, about 30 fF is the current-sized wiring of the redraw and about 24 fF the four extra fingers of the OUTP device. The bench loads OUTP only; OUTN keeps the 20-finger device and read 277 to 322 fF on before the OUTP device grew. Rise and fall still meet their rows.
 - The random-jitter estimate (stretch row rj) reads 1.2 to 2.1 ps, over its 2 ps at ff_cold, against 1.0 to 1.4 ps before the offset loop had its error amplifier. The estimate integrates the output noise of .noise, and the amplifier and the 950 kohm filter resistors add noise below the loop's crossover (0.33 to 0.79 MHz), which a receiver would see as slow wander rather than edge jitter. The row is printed and does not gate.
 - Stage 4 is a limiting stage with its own load ratio, so its small-signal bandwidth (2.7 to 4.2 GHz drawn, `signoff run signoff/vd_stage4.toml`) is under the 4.5 GHz budget of a linear stage. Its row is the off-side share of the output pair that it drives.
 

@@ -1,5 +1,9 @@
 # Gain loop: chopped replica
 
+## State
+This design was taken out of the driver again, and vd_gain keeps its twenty-unit replica. In `signoff run signoff/weyvcseldrive.toml` of the chopped design (by .ci/run in a fresh clone of commit 1eafe34, cores extracted) every row held at tt, ss_cold, ss_hot and ff_hot, but at ff_cold the whole driver settled with the gain loop at its limit: pattern16 drew 110.9 mW against 85, and the imod run at ff_cold stopped with an error, as did the imod run of a planted fault there. The loops bench, which drives the phases from DC sources, read a normal stage gain of 1.668 at ff_cold, so the state comes with vd_chop in the whole driver, like the stalled supply run in note "Chopper clock: ring midpoint against the buffer threshold". The cause was not found. The files of the design are in the history at commit 1eafe34 (circuits/vd_chop.spice, circuits/vd_gain.spice, benches/chop.sp).
+
+
 ## Design
 The replica of the gain loop is six stage-1 units (pair 72 um by 0.15 um in 4 um fingers, six 640 ohm loads a side, six unit tails), against twenty before. It draws about 3.1 mA instead of 10.4 mA, and vd_gain with its clock generator draws 3.71 mA at tt from its own supply (supply bench).
 
