@@ -1,5 +1,7 @@
 # Chopper clock: ring midpoint against the buffer threshold
 
+The chopped replica was taken out of the driver again (note "Gain loop: chopped replica", section State); this note records a step of that design.
+
 ## Symptom
 Every bench except start-up begins from ngspice's operating point, where a ring oscillator sits at its midpoint with all nodes equal. The first ring (three stages, standard PMOS switches, sourcing 10 uA and sinking 5 uA, buffer of 2 um NMOS against a 10 uA PMOS load) sat at 0.83 V at ss_cold, and the buffer output read 0.08 V there instead of a rail. With a weaker load for a lower threshold, the buffer no longer followed the running ring at ff_hot, because the three-stage ring does not swing below about 0.3 V there and the pull-up was too slow for the short low phase.
 
