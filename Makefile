@@ -47,7 +47,7 @@ signoff: setup
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md.
 CROSSINGS := ss_cold_reslow,tt_cold_reshigh,tt_hot_reshigh,ff_hot_reshigh,ff_hot_lowvdd,ff_hot_lowvdd_reshigh,ss_hot_reshigh
-CROSSING_BENCHES := loops imod ibias ibias_pmos bias_step vcsel vcsel_sequence
+CROSSING_BENCHES := loops chop imod ibias ibias_pmos bias_step vcsel vcsel_sequence
 JOBS ?= $(shell nproc)
 crossings: layout
 	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \

@@ -19,7 +19,7 @@ vibias ibias 0 {vpad}
 
 * NBOUT LOAD
 * vd_out takes NBOUT into its reference diode as in the driver, RANGE = 1 and MOD = 7. Its inputs sit at
-* the stage-4 rest level of the whole driver at tt. nbref drives only gates in vd_gain and vd_ocl, so it
+* the stage-4 rest level of the whole driver at tt. nbref drives only gates in vd_gain, vd_chop and vd_ocl, so it
 * carries no load here.
 vnbout nbout_bias nbout 0
 vrest rest 0 {vdd - 0.232}

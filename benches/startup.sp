@@ -48,8 +48,12 @@ end
 * Averages come from vector sums, so a failed measurement cannot leave a stale value behind.
 let settled = (time ge 1.9e-6) * (time lt 2e-6)
 let early = (time ge 1.8e-6) * (time lt 1.9e-6)
-let gain = (v(xdut.xgain.rp) - v(xdut.xgain.rn)) / (v(xdut.xgain.a) - v(xdut.xgain.c))
-let start_gain = mean(gain * settled) / mean(settled)
+* The replica output changes sign with the chopper phase, so its magnitude is averaged over time.
+* A plain mean of the samples would weigh the swaps, where the steps are short, too much.
+let gain = abs(v(xdut.xgain.rp) - v(xdut.xgain.rn)) / (v(xdut.xgain.a) - v(xdut.xgain.c))
+let gain_area = integ(gain * settled)
+let settled_area = integ(settled)
+let start_gain = gain_area[length(time) - 1] / settled_area[length(time) - 1]
 let start_supply_ma = -1e3 * mean(i(vdd) * settled) / mean(settled)
 let ibias_ma = 1e3 * mean(i(vibias) * settled) / mean(settled)
 let ibias_early_ma = 1e3 * mean(i(vibias) * early) / mean(early)

@@ -23,7 +23,8 @@ xs2 s1p s1n s2p s2n nbpre vdd_stage2 0 vd_stage2
 xs3 s2p s2n s3p s3n nbpre vdd_stage3 0 vd_stage3
 xs4 s3p s3n s4p s4n nbpre vdd_stage4 0 vd_stage4
 xocl s4p s4n oclp ocln oclp ocln s1p s1n nbref vdd_ocl 0 vd_ocl
-xgain nbpre gctl gctl nbref vdd_gain 0 vd_gain
+xgain nbpre gctl gctl nbref phase1 phase2 vdd_gain 0 vd_gain
+xchop phase1 phase2 nbref vdd_gain 0 vd_chop
 xout s4p s4n outp outn vdd nbout range mod2 mod1 mod0 vdd_out 0 vd_out
 xbias iref nbref nbout outp bias2 bias1 bias0 vdd_bias 0 vd_bias
 

@@ -1,11 +1,12 @@
-.subckt vd_gain nbpre ctlo ctli nbref vdd vss
+.subckt vd_gain nbpre ctlo ctli nbref phase1 phase2 vdd vss
 
 * REFERENCE STRING
 * The string current is half a unit tail, so the replica input (a to c) is 9/32 of the stage swing
 * and sits near the stages' common mode at every corner, and the replica compresses by about the
-* same share everywhere. The target (c to e) is 28.5/9 of the input. The weighted sum below halves
-* it, so the replica is held at 1.583, under 1.65 by that compression. The replica gain must stay
-* above 1.5675 for the start-up check, which bounds the input and so the share of replica offset.
+* same share everywhere. The target (c to e) is 28 1/3 units over 9 of the input. The weighted sum
+* below halves it, so the replica is held at 1.574, under 1.65 by that compression. The replica gain
+* must stay above 1.5675 for the start-up check, which bounds the input and so the share of replica
+* offset; a target of 28.25 units would leave the replica near 1.568 at ss_hot, so a third it is.
 xs1 vdd t1 vss sky130_fd_pr__res_high_po w=32 l=2.64  ; 40 ohm units, wide and long so the heads add little mismatch
 xs2 t1 t2 vss sky130_fd_pr__res_high_po w=32 l=2.64
 xs3 t2 t3 vss sky130_fd_pr__res_high_po w=32 l=2.64
@@ -51,67 +52,63 @@ xs42 r24 r25 vss sky130_fd_pr__res_high_po w=32 l=2.64
 xs43 r25 r26 vss sky130_fd_pr__res_high_po w=32 l=2.64
 xs44 r26 r27 vss sky130_fd_pr__res_high_po w=32 l=2.64
 xs45 r27 r28 vss sky130_fd_pr__res_high_po w=32 l=2.64
-xs46 r28 e vss sky130_fd_pr__res_high_po w=32 l=2.64  ; two in parallel make the last half unit
+xs46 r28 e vss sky130_fd_pr__res_high_po w=32 l=2.64  ; three in parallel make the last third of a unit
 xs47 r28 e vss sky130_fd_pr__res_high_po w=32 l=2.64
+xs48 r28 e vss sky130_fd_pr__res_high_po w=32 l=2.64
 xsink e nbpre vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16  ; two tail fingers, half the unit current
 
 * REPLICA
-* Its offset against the input sets most of the stage-gain spread over mismatch. Twenty stage-1
-* units bring it to 1.1 mV, 1.5% of the 72 mV input at ff_cold.
-xr1 rn a rt vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=69.6 as=69.6 pd=274.8 ps=282.8  ; same 4 um fingers as the stages
-xr2 rp c rt vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=69.6 as=69.6 pd=274.8 ps=282.8
+* Six stage-1 units. The pair offset is chopped rather than paid for in area, and the drains sit
+* on their load banks as in the stages, with no switch between them.
+xr1 rn g1 rt vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=18 ad=20.88 as=20.88 pd=82.44 ps=90.44  ; same 4 um fingers as the stages
+xr2 rp g2 rt vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=18 ad=20.88 as=20.88 pd=82.44 ps=90.44
 xlp1 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
 xlp2 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
 xlp3 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
 xlp4 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
 xlp5 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
 xlp6 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
-xlp7 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
-xlp8 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
-xlp9 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
-xlp10 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
-xlp11 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
-xlp12 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
-xlp13 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
-xlp14 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
-xlp15 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
-xlp16 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
-xlp17 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
-xlp18 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
-xlp19 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
-xlp20 vdd rp vss sky130_fd_pr__res_high_po w=9 l=16.46
 xln1 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
 xln2 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
 xln3 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
 xln4 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
 xln5 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
 xln6 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xln7 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xln8 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xln9 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xln10 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xln11 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xln12 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xln13 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xln14 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xln15 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xln16 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xln17 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xln18 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xln19 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xln20 vdd rn vss sky130_fd_pr__res_high_po w=9 l=16.46
-xrt rt nbpre vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.25 nf=80 ad=232 as=232 pd=846.4 ps=866.4  ; twenty unit tails
+xrt rt nbpre vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.25 nf=24 ad=69.6 as=69.6 pd=253.92 ps=273.92  ; six unit tails
+
+* INPUT CHOPPER
+* PMOS switches, because the taps sit 0.1 to 0.2 V under VDD. At 16 um the gates swap in about
+* 0.2 ns. The swaps still cost about 0.7% of stage gain against the two static phases.
+xia1 g1 phase1 a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
+xic1 g2 phase1 c vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
+xic2 g1 phase2 c vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
+xia2 g2 phase2 a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
+
+* OUTPUT CHOPPER
+* The bank heads swap onto the replica arms of the error sum, so hp - hn keeps the sign of the
+* gain while the pair offset and the bank mismatch alternate. A switch between a drain and its
+* bank would lower that drain by its drop and cost about 7% of replica gain through the short
+* pair's output resistance, so these switches only carry the arm current (about 14 uA).
+xop1 hp phase1 rp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=45.8 ps=53.8
+xon1 hn phase1 rn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=45.8 ps=53.8
+xop2 hp phase2 rn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=45.8 ps=53.8
+xon2 hn phase2 rp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=45.8 ps=53.8
 
 * ERROR SUM
 * Each summing node takes the replica side through one arm unit and the string side through two,
 * so the replica output carries two thirds of the weight and the amplifier offset counts 1.5 times
 * instead of twice. The comparison rests on unit ratios alone. The arms are 10 kohm units, so the
 * summing nodes stay fast against the larger amplifier pair.
-xep1 rp ep vss sky130_fd_pr__res_high_po w=4 l=121.99  ; 4 um wide for 0.1% matching
-xep2 ep em vss sky130_fd_pr__res_high_po w=4 l=121.99
+* The always-on PMOS in each string arm balances the chopper switch in the replica arm. It is
+* half as wide as the switch, but it sits lower, so it adds a little more than twice the switch's
+* resistance, and the excess makes up for the arm current's drop in the 107 ohm banks.
+xep1 hp ep vss sky130_fd_pr__res_high_po w=4 l=121.99  ; 4 um wide for 0.1% matching
+xdp ep vss sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=22.9 ps=26.9
+xep2 sp em vss sky130_fd_pr__res_high_po w=4 l=121.99
 xep3 em e vss sky130_fd_pr__res_high_po w=4 l=121.99
-xen1 rn en vss sky130_fd_pr__res_high_po w=4 l=121.99
-xen2 en cm vss sky130_fd_pr__res_high_po w=4 l=121.99
+xen1 hn en vss sky130_fd_pr__res_high_po w=4 l=121.99
+xdn en vss sn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=22.9 ps=26.9
+xen2 sn cm vss sky130_fd_pr__res_high_po w=4 l=121.99
 xen3 cm c vss sky130_fd_pr__res_high_po w=4 l=121.99
 
 * AMPLIFIER

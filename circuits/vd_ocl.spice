@@ -3,8 +3,8 @@
 * LOW-PASS
 * 1.09 Mohm per side into 7.2 pF across the pair puts the filter near 10 kHz, so the loop crosses
 * over under 1 MHz at ff_cold over mismatch too, with the error amplifier's gain of about 5.4.
-* The filter carries 15 % more resistance than 1 MHz needs, which keeps the crossover under it when
-* the stage gains move with the gain loop's offsets.
+* The loops bench judges the worse phase of the gain-loop chopper, whose stage gains differ by the
+* replica offset, so the filter carries 15 % more resistance than the chopped mean would need.
 xrp sensep filtp vss sky130_fd_pr__res_high_po w=0.5 l=1725
 xrn sensen filtn vss sky130_fd_pr__res_high_po w=0.5 l=1725
 xc1 filtp filtn sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -9,7 +9,8 @@ xs4 s3p s3n s4p s4n nbpre vdd vss vd_stage4
 
 * LOOPS
 xocl s4p s4n oclp ocln oclp ocln s1p s1n nbref vdd vss vd_ocl
-xgain nbpre gctl gctl nbref vdd vss vd_gain
+xgain nbpre gctl gctl nbref phase1 phase2 vdd vss vd_gain
+xchop phase1 phase2 nbref vdd vss vd_chop
 
 * OUTPUT AND BIAS
 xout s4p s4n outp outn vterm nbout range mod2 mod1 mod0 vdd vss vd_out

@@ -73,7 +73,7 @@ def report(values_path, corners_path, command, log_path):
         "",
         f"    {command}",
         "",
-        "loops covers vd_term, the four stages, vd_ocl and vd_gain, imod covers vd_out, ibias, ibias_pmos and "
+        "loops covers vd_term, the four stages, vd_ocl and vd_gain, chop covers vd_chop and the running gain loop, imod covers vd_out, ibias, ibias_pmos and "
         "bias_step cover vd_bias, and vcsel and vcsel_sequence cover the VCSEL hookup and its power-up. "
         "Mismatch is not run here.",
         "",

@@ -7,9 +7,9 @@ rows 13 to 17 from a review of the offset loop's error amplifier and the model f
 them and by short loops runs at the corners, the crossings and over mismatch. Rows 18 and 22 come
 from the review of the drawn cores, the model and the datasheet, and rows 19, 21, 24, 25 and 27
 from that review and the review of the plan for the chip and the board, answered by the VCSEL
-hookup, the supply order and the IREF pin. Row 23 is answered by the fourth attempt on pulse-width distortion, and rows 20
-and 28 have a published budget whose gain-loop part is not met yet; the other rows of those reviews
-are answered by later work. Each row below gives
+hookup, the supply order and the IREF pin. Row 23 is answered by the fourth attempt on
+pulse-width distortion, and rows 20 and 28 by a published budget per block and the chopped
+six-unit replica; the other rows of those reviews are answered by later work. Each row below gives
 the failing case, its severity, what we did about it and what covers it now. Figures are from the
 ``signoff run signoff/weyvcseldrive.toml`` that ``.ci/run`` made in a fresh clone of commit 7dfbbda,
 with vd_stage4 and vd_out extracted and the other blocks as schematics, unless another run is named.
@@ -37,7 +37,7 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
      - With fixed tails the stage gain falls to about 1.3 at ss_hot, the output pair sees about
        140 mV and switches only part of its tail, and the 8.6 mA code misses 8.0 mA.
      - high
-     - vd_gain holds gm * R of a replica of twenty stage-1 units at 1.65 with a resistor-ratio target. The
+     - vd_gain holds gm * R of a replica of stage-1 units at 1.65 with a resistor-ratio target. The
        unit pair had to grow to three 4 um fingers before 1.65 was reachable at ss_hot (note
        stage-gain-ss-hot).
      - Row stage_gain (1.622 to 1.657 over the five corners) and the imod rows at every corner
@@ -80,11 +80,15 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
        2 sigma a 50 mV replica input would set a stage gain of 1.35, and only PWD was judged
        over mismatch.
      - high
-     - The replica is twenty units in parallel, with an input that is a fixed share of the stage swing, the target is compared by a
-       passive resistor sum weighted 2:1, and the single amplifier pair is 64 um by 2 um (note
-       replica-offset, gain-loop-mismatch). The price is about 10 mA of supply current.
-     - Row stage_gain_mismatch over 30 samples at tt: 1.600 to 1.667 against 1.5675 to 1.7325.
-       imod over mismatch: row 8.
+     - The replica is six units in parallel, chopped by an on-chip clock against its own offset
+       and its load banks, with an input that is a fixed share of the stage swing. The target is
+       compared by a passive resistor sum weighted 2:1, and the single amplifier pair is 64 um by
+       2 um (notes replica-offset, gain-loop-mismatch, gain-loop-chopper). The replica draws
+       about 3.1 mA.
+     - Row stage_gain_mismatch over 30 samples at tt: 1.611 to 1.654 against 1.5675 to 1.7325
+       (``signoff sim signoff/weyvcseldrive.toml loops --corner tt --samples 30``, schematic of
+       vd_gain). Rows chop_stage_gain and chop_stage_gain_3sigma for the running chopped loop
+       at ff_cold and ss_cold. imod over mismatch: row 8.
    * - 7
      - On power-up the gain loop can drive NBPRE to its rail, the tails then run in triode with a
        gain below 1.65, and the loop stays stuck at about 60 mA.
@@ -240,14 +244,16 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
        data stages together, and supply power reaches 88 mW at ff_hot. The unit-tail comments
        said 0.7 mA where the stages run near 0.51 mA at tt.
      - medium-high
-     - Not fixed yet. A current budget per block at tt that sums to 30.5 mA is published (README,
-       section Supply current) and held by a row per block, and the unit-tail comments give
-       0.51 mA at tt. A six-unit replica chopped by an on-chip clock brought vd_gain to 3.71 mA and
-       the driver to 54.2 mW at tt, but in the whole driver at ff_cold the gain loop settled at its
-       limit (110.9 mW in pattern16) and the imod run stopped, so it was taken out (notes
-       gain-loop-chopper, chopper-output-switch, chopper-ring-midpoint).
-     - Rows power_typical, power_corners, budget_gain and budget_total, in signoff/pending; the
-       other budget rows hold.
+     - A current budget per block at tt that sums to 30.5 mA is published (README, section Supply
+       current) and held by a row per block, and the unit-tail comments give 0.51 mA at tt. The
+       replica is six unit stages chopped by an on-chip clock (vd_chop) instead of twenty, and
+       vd_gain with its clock draws 3.66 mA at tt. A first sign-off run of that design (commit
+       1eafe34) failed the whole driver at ff_cold: the toggle flip-flop of the clock settled
+       balanced at the operating point and both switch sets conducted. Both phases now come from
+       one latch output through an inverter with a low threshold (notes gain-loop-chopper,
+       chopper-flop-balance, chopper-output-switch, chopper-ring-midpoint).
+     - Rows budget_* in the supply bench at tt (29.99 mA, 53.98 mW), power_typical (54.0 mW at
+       tt) and power_corners (67.6 mW at most, ff_hot) on pattern16.
    * - 21
      - The IREF pin sat at 1.24 V at tt and 1.31 V at ss_cold, on the cascode gate of a
        resistor-biased master. A wide-swing cascoded PMOS reference at 1.71 V then left its own
@@ -286,9 +292,10 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
        20), a fixed crossing offset that acts after the offset loop's sense point, so it does not
        move with the data's transition density. Stage-4 loads of 880 ohm win back the off-side
        share.
-     - Row pwd_worst_corner_3sigma: 10.2 ps at ss_hot (samples 2.7 to 9.0 ps,
-       ``signoff sim signoff/weyvcseldrive.toml pattern16 --corner ss_hot --samples 30``, cores
-       extracted), with pwd_worst_corner and the locked pwd row in the same kind of run.
+     - Row pwd_worst_corner_3sigma: 12.2 ps at ss_hot with the chopped replica of row 20
+       (samples 1.6 to 10.8 ps, ``signoff sim signoff/weyvcseldrive.toml pattern16 --corner ss_hot
+       --samples 30``, cores extracted), 10.2 ps with the twenty-unit replica before it, with
+       pwd_worst_corner and the locked pwd row in the same kind of run.
    * - 24
      - With the laser anode on its own 3.3 V supply and VDD at 0 V, nothing holds the pads. OUTP,
        OUTN and IBIAS float to 2.18 to 2.36 V with the gates of the output pair and of
@@ -329,5 +336,6 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
        re-deriving the stage-gain window would move a met row's limit.
      - medium-high
      - The power row is 55 mW at tt with a published budget, the gain loop stays, and no row's
-       limit moved. The budget is not met yet (row 20).
-     - Rows power_typical, power_corners and budget_* (four of them in signoff/pending).
+       limit moved. The budget is met (row 20).
+     - Rows power_typical, power_corners and budget_*; gain_phase_margin and startup_gain for
+       the gain loop.

@@ -2,7 +2,7 @@
 
 weyvcseldrive is a 2.5 Gb/s common-anode VCSEL driver macro on SKY130, designed at transistor level. It takes a 100 mV p-p differential NRZ stream, sinks a switched modulation current of 6 to 8 mA (3 to 4 mA in the low range) from the laser cathode, and adds a programmable DC bias current of 4 to 7 mA. It runs from 1.71 to 1.89 V over -40 to 85 C and needs no clock and no digital interface. The laser's anode sits on a supply of its own, and the on-chip back-terminations return through their own pin, VTERM, so the laser carries the whole DC.
 
-The gain is spread over an optimum-gain cascade of four CML stages of gain sqrt(e), for a total of about e^2 (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). Loads halve and pairs double from stage to stage, so every stage sees the same fan-out. A replica loop holds gm * R of every stage at 1.65 over the corners. An offset loop with its own error amplifier holds the stage-4 output average at zero.
+The gain is spread over an optimum-gain cascade of four CML stages of gain sqrt(e), for a total of about e^2 (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). Loads halve and pairs double from stage to stage, so every stage sees the same fan-out. A replica loop holds gm * R of every stage at 1.65 over the corners. Its replica is six unit stages, chopped by an on-chip clock of 15 to 19 MHz (vd_chop) so that its offset averages out instead of being paid for in area and current. An offset loop with its own error amplifier holds the stage-4 output average at zero.
 
 ## Block diagram
 
@@ -12,7 +12,7 @@ The gain is spread over an optimum-gain cascade of four CML stages of gain sqrt(
 INP/INN -> vd_term -> vd_stage1 -> vd_stage2 -> vd_stage3 -> vd_stage4 -> vd_out -> OUTP/OUTN
            50R + VCM    gain 1.65 each, held by vd_gain (NBPRE)              |        50R to VTERM each
                                                                              | tail segments
-IREF -> vd_bias -+- NBREF -> vd_gain, vd_ocl                                 |  (RANGE, MOD[2:0])
+IREF -> vd_bias -+- NBREF -> vd_gain (clock vd_chop), vd_ocl                 |  (RANGE, MOD[2:0])
                  +- NBOUT ---------------------------------------------------+
                  +- bias DAC (BIAS[2:0]) -> IBIAS
 ```
@@ -120,23 +120,23 @@ The table below is written by `doc/results.py` from the `spec/values.csv` of the
 
 ### Supply current
 
-The budget at tt is 30.5 mA, which is 55 mW at 1.8 V. The bench supply builds the driver from its leaves with a source per block at the pattern16 settings (RANGE = 1, MOD = 7, BIAS = 7), and a row per block holds the budget below. The budget is not met yet: the gain loop still draws about 11 mA with its twenty-unit replica, and the rows power_typical, power_corners, budget_gain and budget_total stand in signoff/pending.
+The budget at tt is 30.5 mA, which is 55 mW at 1.8 V. The bench supply builds the driver from its leaves with a source per block at the pattern16 settings (RANGE = 1, MOD = 7, BIAS = 7), and a row per block holds the budget below at tt. The row power_typical holds 55 mW at tt and power_corners 85 mW at every corner, both on the mean VDD power of pattern16.
 
 | Block | Budget at tt | Drawn at tt |
 |---|---|---|
-| laser path (modulation tail and bias through the loads) | 15.8 mA | 15.76 mA |
+| laser path (modulation tail and bias through the loads) | 15.8 mA | 15.75 mA |
 | vd_term | 0.11 mA | 0.10 mA |
 | vd_stage1 with the offset-loop injection | 1.0 mA | 0.96 mA |
 | vd_stage2 | 1.05 mA | 1.01 mA |
 | vd_stage3 | 2.15 mA | 2.08 mA |
 | vd_stage4 | 4.3 mA | 4.17 mA |
 | vd_ocl | 0.02 mA | 0.018 mA |
-| vd_gain | 3.8 mA | 10.97 mA |
+| vd_gain with vd_chop | 3.8 mA | 3.66 mA |
 | vd_out | 0.25 mA | 0.24 mA |
 | vd_bias with IREF | 2.0 mA | 1.98 mA |
-| total | 30.5 mA | 37.30 mA (67.1 mW) |
+| total | 30.5 mA | 29.99 mA (53.98 mW) |
 
-The drawn figures are from `signoff sim signoff/weyvcseldrive.toml supply --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0` on the circuits before the output-pair and vd_bias changes of this revision, which move none of these currents by more than the last digit shown (vd_bias read 1.984 mA at tt afterwards). A six-unit replica chopped by an on-chip clock brought vd_gain to 3.71 mA and the supply power to 54.2 mW at tt in this bench, but it was taken out again: in the sign-off run of that design the whole driver at ff_cold settled with the gain loop at its limit (110.9 mW in pattern16) and the imod run there stopped with an error (doc/notes/gain-loop-chopper.md).
+The drawn figures are from `signoff sim signoff/weyvcseldrive.toml supply --corner tt --samples 0` on the circuits of this revision (cores extracted). The gain loop gives the most: its replica is six unit stages chopped by vd_chop instead of twenty unchopped ones, which drew 10.97 mA (doc/notes/gain-loop-chopper.md). The risk of that saving sits in the rows stage_gain_mismatch and chop_stage_gain_3sigma, which hold the spread of the stage gain, and in startup_gain. The stages run near 0.51 mA a unit tail at tt and keep their budgets. pattern16 draws 54.0 mW at tt and 45.5 to 67.6 mW over the five corners (`signoff sim signoff/weyvcseldrive.toml pattern16 imod --corner tt,ff_cold,ff_hot,ss_cold,ss_hot --samples 0`).
 
 The crossings of the ranges that the five corners leave out are in [doc/crossings.md](doc/crossings.md), from `make crossings`.
 

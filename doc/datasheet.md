@@ -1,8 +1,8 @@
 # weyvcseldrive: 2.5 Gb/s common-anode VCSEL driver
 
-weyvcseldrive is a VCSEL driver macro for SKY130 short-reach optical links. It receives a 100 mV p-p differential NRZ stream and sinks a switched modulation current from the cathode of a common-anode laser, whose anode sits on its own supply. A programmable DC bias current is sunk through the same cathode. The macro is built at transistor level from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. It needs no clock and has no digital interface.
+weyvcseldrive is a VCSEL driver macro for SKY130 short-reach optical links. It receives a 100 mV p-p differential NRZ stream and sinks a switched modulation current from the cathode of a common-anode laser, whose anode sits on its own supply. A programmable DC bias current is sunk through the same cathode. The macro is built at transistor level from nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_high_po and cap_mim_m3_1. It needs no clock and has no digital interface.
 
-The gain is spread over four CML stages of gain sqrt(e) each, for a total of about e^2, which gives the widest bandwidth for a fixed gain-bandwidth per stage (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). A replica loop holds gm * R of every stage at 1.65 over process, supply and temperature and an offset loop holds the average of the last stage at zero. The output stage is a CML pair whose tail is split into segments that RANGE and MOD select.
+The gain is spread over four CML stages of gain sqrt(e) each, for a total of about e^2, which gives the widest bandwidth for a fixed gain-bandwidth per stage (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). A replica loop holds gm * R of every stage at 1.65 over process, supply and temperature, with its six-stage replica chopped by an internal clock of 15 to 19 MHz, and an offset loop holds the average of the last stage at zero. The output stage is a CML pair whose tail is split into segments that RANGE and MOD select.
 
 ## Features
 
@@ -133,7 +133,6 @@ The current rises with every code at every corner.
 
 - The laser swing of the VCSEL hookup with a 3.3 V anode at ff_cold. There the OUTP one level falls to about 0.78 V, the conducting side of the output pair enters triode and pulls the tail node down, and the off side carries part of the tail. The swing is 27% under its share against the row's 10%, while the other corners are within about 6%. Three size changes were tried (doc/notes/vcsel-hookup.md), and the one that met the row broke the pulse-width distortion at ss_hot, so none was kept. From an anode of 3.55 V, inside the window of the application section, the row holds at every corner (rows vcsel_mean_window and vcsel_swing_window).
 
-- The specification sets the 85 mW of supply power at typical only, where it holds. The project's budget of 55 mW at tt and 85 mW at every corner is not met yet (the two supply power lines): the gain loop still draws about 11 mA.
 - The random-jitter estimate, a stretch row, reaches 2.1 ps at ff_cold against 2 ps. The error amplifier of the offset loop and its 1.09 Mohm filter resistors add noise below the loop's crossover (under 1 MHz), which the estimate counts in full.
 
 ## Typical characteristics

@@ -1,7 +1,5 @@
 # Gain-loop chopper: output switches in the drain path
 
-The chopped replica was taken out of the driver again (note "Gain loop: chopped replica", section State); this note records a step of that design.
-
 ## Symptom
 With the replica at six units and the output chopper placed between the pair drains and the load banks (error sum still reading the bank heads), the loops bench at tt read unit_stage_gain = 1.757 against 1.633 before the change, while the replica itself was held at its target of 1.582 (schematic, switches of 100 um). With 40 um switches, and with 300 um and 1000 um, the operating point of the loops bench settled in the state where the amplifier drives NBPRE to its limit (1.00 V) and the replica reads 0.06 to 1.33.
 
