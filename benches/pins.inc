@@ -23,5 +23,11 @@ vbias0 pbias0 0 {(bias - 2 * floor(bias / 2)) * vdd}
 * DATA SOURCE
 rsrcp srcp cplp 50
 rsrcn srcn cpln 50
-ccplp cplp inp 100n
-ccpln cpln inn 100n
+* The coupling capacitors carry a small series inductance, below a real part's. An ideal 100 nF
+* turns the voltage error that Newton leaves at the pins into large current spikes once the step
+* gets short, and some mismatch samples then ran in 0.1 ps steps (490 s against 28 s); the
+* 0.1 nH is 0.8 ohm at 1.25 GHz and moved no pattern16 figure by more than 0.01 ps.
+ccplp cplp cplpl 100n
+lcplp cplpl inp 0.1n
+ccpln cpln cplnl 100n
+lcpln cplnl inn 0.1n

@@ -19,8 +19,11 @@ rbias0 bias0 vdd 1k
 * At its midpoint until 2 us, then the pattern with 30 ps edges.
 rsrcp srcp cplp 50
 rsrcn srcn cpln 50
-ccplp cplp inp 100n
-ccpln cpln inn 100n
+* The coupling capacitors carry 0.1 nH in series for the simulator, as in benches/pins.inc.
+ccplp cplp cplpl 100n
+lcplp cplpl inp 0.1n
+ccpln cpln cplnl 100n
+lcpln cplnl inn 0.1n
 
 * LASER AND PACKAGE
 * vibias only reads the bias current on its way to the OUTP pad.

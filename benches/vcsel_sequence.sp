@@ -33,8 +33,11 @@ vsrcp srcp 0 pulse({0.9 - swing} {0.9 + swing} 0 0.5n 0.5n 4.5n {period})
 vsrcn srcn 0 pulse({0.9 + swing} {0.9 - swing} 0 0.5n 0.5n 4.5n {period})
 rsrcp srcp cplp 50
 rsrcn srcn cpln 50
-ccplp cplp inp 100n
-ccpln cpln inn 100n
+* The coupling capacitors carry 0.1 nH in series for the simulator, as in benches/pins.inc.
+ccplp cplp cplpl 100n
+lcplp cplpl inp 0.1n
+ccpln cpln cplnl 100n
+lcpln cplnl inn 0.1n
 
 * LASER AND PACKAGE
 .include benches/vcsel_board.inc

@@ -59,10 +59,15 @@ xns2q d q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218
 xpt4 d clk s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnt4 d clkb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* The operating point gives the latches no state of their own, so the search is started from one.
-* Within the driver the search can still end in the other state, or with both latches balanced
-* (source stepping at ff_cold); the phase drivers below give clean phases in every case.
-.nodeset v(s)=0 v(q)={vdd}
+* The operating point gives the latches no state of their own. At the operating point the clock
+* is high and the master latch closed, so m alone sets the state: it is held at 0 V while a
+* transient's operating point is solved and released at the start. Without it the search could end
+* with the master balanced (source stepping at ff_cold), which a transient then resolves in hundreds
+* of tiny steps (519 s against 7 s at the other corners for out_block). With uic, every node starts
+* at 0 V anyway. A .op or .ac analysis only starts its search from the nodeset; the phase drivers
+* below give clean phases even from a balanced latch.
+.nodeset v(m)=0
+.ic v(m)=0
 
 * PHASE DRIVERS
 * Both phases come from q alone, through an input inverter whose threshold sits low (0.45 to 0.6 V)

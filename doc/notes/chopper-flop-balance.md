@@ -14,5 +14,7 @@ A balanced point exists in every latch of equal inverters. Source stepping ramps
 
 With the fix, the latch resolves at ff_cold in the whole driver (q at VDD, phases within 0.6 mV of the rails, scratch copy of the pattern16 run below that measures them, build/w/ph), and pattern16 at ff_cold reads no bit error, 48.8 mW and PWD 0.5 ps, and imod at ff_cold completes (high 5.50 to 8.63 mA, low 2.76 to 4.35 mA). At the five corners pattern16 draws 45.5 to 67.6 mW with no bit error (`signoff sim signoff/weyvcseldrive.toml pattern16 imod --corner tt,ff_cold,ff_hot,ss_cold,ss_hot --samples 0 -j 4 --out build/w/p`, cores extracted).
 
+The phase drivers keep the figures right from a balanced latch, but a transient that starts from one resolves it slowly: out_block at ff_cold in the vd_out sign-off took 519 s. vd_chop therefore also holds m at 0 V while a transient's operating point is solved (`.ic v(m)=0`), which sets the flip-flop's state there (note "Sign-off time: a balanced clock latch and the ideal coupling capacitors").
+
 ## Lesson
 A clock or latch that a bench starts from the operating point needs an output that is clean even at the latch's balanced point, because a nodeset is only a start for the search, and source stepping can discard it.

@@ -26,7 +26,7 @@ The drains stay on their banks as in the stages, because a switch in the drain p
 The clock is a five-stage current-starved ring (10 uA source, 5 uA sink, 2 by 2 um MIM per node, about 35 MHz), a buffer, a toggle flip-flop and two phase drivers, both fed from the flip-flop's output q through an inverter with a low threshold (note "Chopper clock: flip-flop balanced at the operating point"). The divide-by-two sets the duty to 50%, since the residual offset is (2D - 1) * Vos. The chopper draws 19 to 31 uA averaged over a period (chop bench).
 
 ## Operating point
-Every bench other than start-up and chop begins at ngspice's operating point, where the ring sits at its midpoint. If the phases sat at mid-rail there, both switch sets would conduct, the replica would read zero and NBPRE would start far off. The ring is therefore built so that its midpoint sits well above the buffer threshold (note "Chopper clock: ring midpoint against the buffer threshold"), and the flip-flop takes a `.nodeset`. The operating point can still leave the flip-flop balanced, which broke the whole driver at ff_cold in the first sign-off run, so both phases come from the flip-flop's output through an inverter with a low threshold, and the master latch is not symmetric (note "Chopper clock: flip-flop balanced at the operating point"). In pattern16 copies that also saved the phases (tt, ss_hot, ff_cold, run build/w/ph), both phases sat within 0.6 mV of a rail for the whole run. The nodeset does not fix which phase that is in the whole driver: phase1 was high at tt and ss_hot and low at ff_cold. Over mismatch samples the phase state was not checked.
+Every bench other than start-up and chop begins at ngspice's operating point, where the ring sits at its midpoint. If the phases sat at mid-rail there, both switch sets would conduct, the replica would read zero and NBPRE would start far off. The ring is therefore built so that its midpoint sits well above the buffer threshold (note "Chopper clock: ring midpoint against the buffer threshold"), and the flip-flop takes a `.nodeset`. The operating point can still leave the flip-flop balanced, which broke the whole driver at ff_cold in the first sign-off run, so both phases come from the flip-flop's output through an inverter with a low threshold, the master latch is not symmetric, and a transient's operating point is solved with the master node m held at 0 V (notes "Chopper clock: flip-flop balanced at the operating point" and "Sign-off time: a balanced clock latch and the ideal coupling capacitors"). In pattern16 copies that also saved the phases (tt, ss_hot, ff_cold, run build/w/ph), both phases sat within 0.6 mV of a rail for the whole run. Before m was held for the operating point, the nodeset did not fix which phase that was in the whole driver: phase1 was high at tt and ss_hot and low at ff_cold. With it, q is at 0 V and phase1 high in the pattern16, rj, bias_step and out_block runs at ff_cold and out_block at tt (`signoff sim signoff/weyvcseldrive.toml pattern16 startup vcsel_sequence chop rj bias_step --corner ff_cold --samples 0 --out build/w2/fc` and `signoff sim signoff/vd_out.toml out_block --corner ff_cold,tt --out build/w2/ob`). In the sign-off run of commit d3efdb8, before m was held, the first operating point of each pattern16 and imod mismatch sample had q at 0 V in 149 of 150 and at VDD in one (imod ss_cold sample 4), none balanced.
 
 Note that the data benches (pattern16, prbs7 and the rest, 14.8 ns long) therefore run in one phase, with the replica offset uncancelled and the loop holding the stages at that phase's gain. This is the conservative side. In a quiet deck the ring leaves its midpoint 26 to 69 ns after the start. In the pattern16 copies its first node moved by 2.4 mV at most within the 14.8 ns, so no data bench sees a swap.
 
