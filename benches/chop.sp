@@ -100,9 +100,9 @@ let chop_stage2_gain = step_s2 / step_s1
 let chop_stage3_gain = step_s3 / step_s2
 let chop_stage_gain = (chop_stage1_gain * chop_stage2_gain * chop_stage3_gain)^(1 / 3)
 
+* chop_gain and nbpre_v are printed by their measures; an echo would print them a second time,
+* rounded, and the rows would read two values.
 echo "chop_mhz = $&chop_mhz"
-echo "chop_gain = $&chop_gain"
-echo "nbpre_v = $&nbpre_v"
 echo "nbpre_ripple_mv = $&nbpre_ripple_mv"
 echo "chop_ua = $&chop_ua"
 echo "chop_stage1_gain = $&chop_stage1_gain"

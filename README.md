@@ -33,7 +33,7 @@ IREF -> vd_bias -+- NBREF -> vd_gain (clock vd_chop), vd_ocl                 |  
 
 The datasheet for integrating the macro is [doc/datasheet.md](doc/datasheet.md), and the PRBS15 eyes of the model are in [doc/prbs15.md](doc/prbs15.md).
 
-The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` that `.ci/run` made in a fresh clone of commit b80e89f, with VTERM, its decoupling and its clamp drawn in vd_out and the new IREF master in vd_bias. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other seven blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The two model rows judge the model, fitted from those netlists, against the same transistors. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
+The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` that `.ci/run` made in a fresh clone of commit 84775cb (28 min 12 s on 8 cores), with the chopped six-unit gain replica. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other eight blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The two model rows judge the model, fitted from those netlists, against the same transistors. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
 
 | Corner | Process | VDD | Temperature | res, cap |
 |---|---|---|---|---|
@@ -43,78 +43,95 @@ The table below is written by `doc/results.py` from the `spec/values.csv` of the
 | ff_hot | ff | 1.89 V | 85 C | low |
 | ff_cold | ff | 1.89 V | -40 C | high |
 
-<!-- results table: written by doc/results.py from build/signoff/weyvcseldrive/spec/values.csv of `signoff run signoff/weyvcseldrive.toml`; do not edit by hand -->
+<!-- results table: written by doc/results.py from ../ci-clone/build/signoff/weyvcseldrive/spec/values.csv of `signoff run signoff/weyvcseldrive.toml`; do not edit by hand -->
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | 30 mismatch samples | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | = 0 bits | 0 |  |  |  |  |  | cores extracted | met |
 | function | = 0 bits | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
-| imod_high_min | <= 6 mA | 5.508 | 5.422 | 5.527 | 5.58 | 5.478 |  | cores extracted | met |
-| imod_high_max | >= 8 mA | 8.589 | 8.485 | 8.523 | 8.63 | 8.57 |  | cores extracted | met |
-| imod_low_min | <= 3 mA | 2.77 | 2.725 | 2.786 | 2.814 | 2.754 |  | cores extracted | met |
-| imod_low_max | >= 4 mA | 4.36 | 4.296 | 4.37 | 4.414 | 4.342 |  | cores extracted | met |
-| rise | <= 160 ps | 86.08 | 95.09 | 86.66 | 76.43 | 90.89 |  | cores extracted | met |
-| fall | <= 160 ps | 105.3 | 112.1 | 109 | 96.36 | 104.7 |  | cores extracted | met |
-| dj | <= 70 ps | 8.914 | 10.72 | 12.15 | 7.943 | 8.612 |  | cores extracted | met |
-| eye | >= 70 % | 98.39 | 98.29 | 98.03 | 98.67 | 98.27 |  | cores extracted | met |
-| pwd | <= 15 ps |  |  |  |  |  | tt: 6.561 to 10.53, sigma 1.107 | cores extracted | met |
-| bias_error | <= 6 % | 0.05639 | 0.5554 | 0.3041 | 0.343 | 0.1535 |  | cores extracted | met |
-| power | <= 85 mW | 67.19 |  |  |  |  |  | cores extracted | met |
-| model_rise | <= 15 % | 6.854 |  |  |  |  |  | model, against cores extracted | met |
-| ocl_phase_margin | >= 60 deg | 84.89 | 81.14 | 88.14 | 87.85 | 79.38 |  | cores extracted | met |
-| gain_phase_margin | >= 60 deg | 81.04 | 75.45 | 89.01 | 85.89 | 72.25 |  | cores extracted | met |
+| imod_high_min | <= 6 mA | 5.52 | 5.449 | 5.542 | 5.584 | 5.498 |  | cores extracted | met |
+| imod_high_max | >= 8 mA | 8.628 | 8.548 | 8.576 | 8.662 | 8.627 |  | cores extracted | met |
+| imod_low_min | <= 3 mA | 2.772 | 2.736 | 2.787 | 2.809 | 2.761 |  | cores extracted | met |
+| imod_low_max | >= 4 mA | 4.365 | 4.314 | 4.374 | 4.41 | 4.354 |  | cores extracted | met |
+| rise | <= 160 ps | 81.89 | 91.42 | 81.93 | 72.56 | 88.14 |  | cores extracted | met |
+| fall | <= 160 ps | 110.1 | 117.6 | 114.4 | 100.8 | 110.2 |  | cores extracted | met |
+| dj | <= 70 ps | 1.923 | 3.284 | 5.637 | 1.799 | 1.613 |  | cores extracted | met |
+| eye | >= 70 % | 97.68 | 97.41 | 97.21 | 98.1 | 97.82 |  | cores extracted | met |
+| pwd | <= 15 ps |  |  |  |  |  | tt: 0.051 to 4.414, sigma 1.233 | cores extracted | met |
+| bias_error | <= 6 % | 0.03571 | 0.1724 | 0.09056 | 0.1802 | 0.07107 |  | cores extracted | met |
+| power | <= 85 mW | 54.02 |  |  |  |  |  | cores extracted | met |
+| model_rise | <= 15 % | 12.97 |  |  |  |  |  | model, against cores extracted | met |
+| ocl_phase_margin | >= 60 deg | 85.4 | 81.68 | 88.42 | 88.31 | 80.31 |  | cores extracted | met |
+| gain_phase_margin | >= 60 deg | 81.3 | 75.33 | 88.99 | 86.25 | 72.9 |  | cores extracted | met |
 | startup | = 0 bits | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
-| startup_bias | <= 6 % | 0.001459 | 0.5521 | 0.06409 | 0.3414 | 0.1524 |  | cores extracted | met |
-| eye_3g2 | >= 0 % |  | 95.47 | 96.83 |  |  |  | cores extracted | stretch, met |
-| rj | <= 2 ps | 1.565 | 1.937 | 1.314 | 1.245 | 2.148 |  | cores extracted | stretch, missed |
+| startup_bias | <= 6 % | 0.001193 | 0.1706 | 0.08345 | 0.1418 | 0.07043 |  | cores extracted | met |
+| eye_3g2 | >= 0 % |  | 95.15 | 95.35 |  |  |  | cores extracted | stretch, met |
+| rj | <= 2 ps | 1.728 | 2.183 | 1.446 | 1.353 | 2.395 |  | cores extracted | stretch, missed |
 | input_balance_pattern16 | >= -2 and <= 2 mV | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 |  | cores extracted | met |
 | input_balance_prbs7 | >= -2 and <= 2 mV | 0.3978 | 0.4194 | 0.3719 | 0.3723 | 0.4197 |  | cores extracted | met |
 | input_balance_vcsel | >= -2 and <= 2 mV | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 |  | cores extracted | met |
-| vcsel_mean | >= -6 and <= 6 % | -0.3721 | -1.053 | -0.8179 | 0.1295 | -0.0742 |  | cores extracted | met |
-| vcsel_swing | >= -10 and <= 10 % | -6.089 | -6.28 | -4.239 | -5.642 | -28.16 |  | cores extracted | missed |
-| vcsel_mean_window (vanode=3.6) | >= -6 and <= 6 % | -0.3093 | -1.001 | -0.7376 | 0.2104 | -0.1643 |  | cores extracted | met |
-| vcsel_swing_window (vanode=3.6) | >= -10 and <= 10 % | -2.381 | -3.729 | -3.082 | -2.14 | -3.789 |  | cores extracted | met |
-| stage_gain | >= 1.5675 and <= 1.7325  | 1.633 | 1.622 | 1.624 | 1.646 | 1.657 |  | cores extracted | met |
-| stage_gain_mismatch | >= 1.5675 and <= 1.7325  |  |  |  |  |  | tt: 1.601 to 1.668, sigma 0.02033 | cores extracted | met |
-| ocl_loop_gain | >= 5  | 49.55 | 76.87 | 29.38 | 31.24 | 93.57 |  | cores extracted | met |
-| ocl_corner | <= 1000 kHz | 539 | 685 | 331.5 | 427.1 | 793.3 |  | cores extracted | met |
-| ocl_corner_mismatch | <= 1000 kHz |  |  |  |  |  | ff_cold: 689.8 to 885, sigma 53.8 | cores extracted | met |
-| startup_gain | >= 1.5675 and <= 1.7325  | 1.585 | 1.584 | 1.586 | 1.581 | 1.585 |  | cores extracted | met |
-| bias_master_overshoot | <= 5 % | 0.32 | 0.21 | 0.61 | 0.57 | 0.29 |  | cores extracted | met |
-| bias_master_settle | <= 300 ns | 59.25 | 54.25 | 66.75 | 59.75 | 51.25 |  | cores extracted | met |
-| input_balance_startup | >= -2 and <= 2 mV | -0.0036 | -0.0022 | -0.0021 | -0.0016 | -0.0022 |  | cores extracted | met |
-| imod_high_min_mismatch | <= 6 mA |  |  |  |  |  | tt: 5.415 to 5.621, sigma 0.04827; ff_hot: 5.495 to 5.684, sigma 0.04555 | cores extracted | met |
-| imod_high_max_mismatch | >= 8 mA |  |  |  |  |  | tt: 8.435 to 8.749, sigma 0.07959; ss_cold: 8.313 to 8.657, sigma 0.08708 | cores extracted | met |
-| imod_low_min_mismatch | <= 3 mA |  |  |  |  |  | tt: 2.724 to 2.826, sigma 0.02365; ff_hot: 2.772 to 2.865, sigma 0.02202 | cores extracted | met |
-| imod_low_max_mismatch | >= 4 mA |  |  |  |  |  | tt: 4.29 to 4.443, sigma 0.03666; ss_cold: 4.217 to 4.387, sigma 0.04105 | cores extracted | met |
-| imod_high_max_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.00944 | cores extracted | met |
-| imod_low_min_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.008704 | cores extracted | met |
-| off_share | <= 1 % | 0.5051 | 0.3898 | 0.8691 | 0.9144 | 0.486 |  | cores extracted | met |
-| pwd_worst_corner | <= 15 ps |  |  |  |  |  | ss_hot: 9.761 to 14.44, sigma 1.435 | cores extracted | met |
-| model_imod_high_max | >= 8 mA | 8.589 |  |  |  |  |  | model, against cores extracted | met |
-| pwd_worst_corner_3sigma | <= 15 ps |  |  |  |  |  | ss_hot, 3sigma of 30 samples: 7.824; ss_hot, 3sigma of 30 samples: 16.58 | cores extracted | missed |
-| bias_error_mismatch | <= 6 % |  |  |  |  |  | tt: 0.08932 to 2.03, sigma 0.491; ff_cold: 0.0639 to 2.575, sigma 0.6177 | cores extracted | met |
-| iref_pin | <= 1 V | 0.7913 | 0.8267 | 0.8011 | 0.7609 | 0.7897 |  | cores extracted | met |
-| bias_error_pmos_source | <= 6 % | 0.3116 | 0.9038 | 0.4406 | 0.1393 | 0.3343 |  | cores extracted | met |
+| vcsel_mean | >= -6 and <= 6 % | -0.4476 | -0.7521 | -1.014 | -0.203 | 0.2229 |  | cores extracted | met |
+| vcsel_swing | >= -10 and <= 10 % | -4.455 | -4.689 | -2.753 | -4.129 | -24.02 |  | cores extracted | missed |
+| vcsel_mean_window (vanode=3.6) | >= -6 and <= 6 % | -0.4648 | -0.7635 | -0.9755 | -0.1889 | -0.1428 |  | cores extracted | met |
+| vcsel_swing_window (vanode=3.6) | >= -10 and <= 10 % | -1.423 | -2.49 | -1.879 | -1.303 | -2.542 |  | cores extracted | met |
+| stage_gain | >= 1.5675 and <= 1.7325  | 1.632 | 1.621 | 1.622 | 1.645 | 1.657 |  | cores extracted | met |
+| stage_gain_mismatch | >= 1.5675 and <= 1.7325  |  |  |  |  |  | tt: 1.611 to 1.654, sigma 0.01143 | cores extracted | met |
+| ocl_loop_gain | >= 5  | 51.69 | 82.7 | 30.56 | 31.58 | 97.74 |  | cores extracted | met |
+| ocl_corner | <= 1000 kHz | 490 | 642.9 | 300.2 | 375.8 | 724.3 |  | cores extracted | met |
+| ocl_corner_mismatch | <= 1000 kHz |  |  |  |  |  | ff_cold: 680.7 to 880.2, sigma 51.99 | cores extracted | met |
+| chop_frequency | >= 12 and <= 25 MHz | 17.8 | 15 | 15.35 | 18.6 | 16.54 |  | cores extracted | met |
+| chop_gain | >= 1.5675 and <= 1.7325  | 1.578 | 1.577 | 1.574 | 1.574 | 1.579 |  | cores extracted | met |
+| chop_stage_gain | >= 1.5675 and <= 1.7325  | 1.647 | 1.635 | 1.636 | 1.659 | 1.671 |  | cores extracted | met |
+| chop_stage_gain_3sigma | >= 1.5675 and <= 1.7325  |  |  |  |  |  | ff_cold, 3sigma of 30 samples: 1.618; ff_cold, 3sigma of 30 samples: 1.726; ss_cold, 3sigma of 30 samples: 1.588; ss_cold, 3sigma of 30 samples: 1.683 | cores extracted | met |
+| startup_gain | >= 1.5675 and <= 1.7325  | 1.58 | 1.577 | 1.575 | 1.574 | 1.579 |  | cores extracted | met |
+| bias_master_overshoot | <= 5 % | 0.59 | 0.17 | 1.34 | 1.24 | 0.43 |  | cores extracted | met |
+| bias_master_settle | <= 300 ns | 101.2 | 99.65 | 210.7 | 185.6 | 92.55 |  | cores extracted | met |
+| input_balance_startup | >= -2 and <= 2 mV | -0.0022 | -0.0023 | -0.0021 | -0.0022 | -0.0022 |  | cores extracted | met |
+| imod_high_min_mismatch | <= 6 mA |  |  |  |  |  | tt: 5.455 to 5.613, sigma 0.03531; ff_hot: 5.519 to 5.676, sigma 0.03443 | cores extracted | met |
+| imod_high_max_mismatch | >= 8 mA |  |  |  |  |  | tt: 8.492 to 8.805, sigma 0.06683; ss_cold: 8.414 to 8.739, sigma 0.0726 | cores extracted | met |
+| imod_low_min_mismatch | <= 3 mA |  |  |  |  |  | tt: 2.742 to 2.814, sigma 0.01678; ff_hot: 2.781 to 2.847, sigma 0.01494 | cores extracted | met |
+| imod_low_max_mismatch | >= 4 mA |  |  |  |  |  | tt: 4.313 to 4.433, sigma 0.02688; ss_cold: 4.253 to 4.392, sigma 0.03115 | cores extracted | met |
+| imod_high_max_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.00789 | cores extracted | met |
+| imod_low_min_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.006162 | cores extracted | met |
+| off_share | <= 1 % | 0.429 | 0.3125 | 0.8014 | 0.853 | 0.3933 |  | cores extracted | met |
+| pwd_worst_corner | <= 15 ps |  |  |  |  |  | ss_hot: 1.584 to 10.81, sigma 2.168 | cores extracted | met |
+| model_imod_high_max | >= 8 mA | 8.628 |  |  |  |  |  | model, against cores extracted | met |
+| pwd_worst_corner_3sigma | <= 15 ps |  |  |  |  |  | ss_hot, 3sigma of 30 samples: -1.003; ss_hot, 3sigma of 30 samples: 12.23 | cores extracted | met |
+| power_typical | <= 55 mW | 54.02 |  |  |  |  |  | cores extracted | met |
+| power_corners | <= 85 mW | 54.02 | 45.46 | 60.24 | 67.59 | 48.8 |  | cores extracted | met |
+| budget_laser_path | <= 15.8 mA | 15.75 |  |  |  |  |  | cores extracted | met |
+| budget_term | <= 0.11 mA | 0.1001 |  |  |  |  |  | cores extracted | met |
+| budget_stage1 | <= 1 mA | 0.9608 |  |  |  |  |  | cores extracted | met |
+| budget_stage2 | <= 1.05 mA | 1.012 |  |  |  |  |  | cores extracted | met |
+| budget_stage3 | <= 2.15 mA | 2.084 |  |  |  |  |  | cores extracted | met |
+| budget_stage4 | <= 4.3 mA | 4.172 |  |  |  |  |  | cores extracted | met |
+| budget_ocl | <= 0.02 mA | 0.01765 |  |  |  |  |  | cores extracted | met |
+| budget_gain | <= 3.8 mA | 3.665 |  |  |  |  |  | cores extracted | met |
+| budget_out | <= 0.25 mA | 0.2388 |  |  |  |  |  | cores extracted | met |
+| budget_bias | <= 2 mA | 1.984 |  |  |  |  |  | cores extracted | met |
+| budget_total | <= 30.5 mA | 29.99 |  |  |  |  |  | cores extracted | met |
+| bias_error_mismatch | <= 6 % |  |  |  |  |  | tt: 0.01709 to 1.382, sigma 0.3568; ff_cold: 0.0229 to 1.677, sigma 0.439 | cores extracted | met |
+| iref_pin | <= 1 V | 0.7703 | 0.8105 | 0.7739 | 0.7359 | 0.7752 |  | cores extracted | met |
+| bias_error_pmos_source | <= 6 % | 0.2925 | 0.5106 | 0.5471 | 0.03966 | 0.2443 |  | cores extracted | met |
 | sequence_anode_only_laser (vanode=3.3) | <= 15.7 mA | 6.431 | 4.981 | 7.96 | 8.101 | 5.22 |  | cores extracted | met |
 | sequence_anode_only_laser (vanode=3.7) | <= 15.7 mA | 9.524 | 7.962 | 11.27 | 11.36 | 8.082 |  | cores extracted | met |
 | sequence_anode_only_pair (vanode=3.3) | <= 1.89 V | 1.278 | 1.302 | 1.26 | 1.253 | 1.29 |  | cores extracted | met |
 | sequence_anode_only_pair (vanode=3.7) | <= 1.89 V | 1.471 | 1.503 | 1.44 | 1.435 | 1.497 |  | cores extracted | met |
 | sequence_anode_only_bias (vanode=3.3) | <= 1.89 V | 1.278 | 1.302 | 1.26 | 1.253 | 1.29 |  | cores extracted | met |
 | sequence_anode_only_bias (vanode=3.7) | <= 1.89 V | 1.471 | 1.503 | 1.44 | 1.435 | 1.497 |  | cores extracted | met |
-| sequence_supply_ramp_laser (vanode=3.3) | <= 15.7 mA | 11.3 | 11.22 | 11.24 | 11.36 | 11.32 |  | cores extracted | met |
-| sequence_supply_ramp_laser (vanode=3.7) | <= 15.7 mA | 11.31 | 11.23 | 11.27 | 11.37 | 11.33 |  | cores extracted | met |
-| sequence_supply_ramp_pair (vanode=3.3) | <= 1.89 V | 1.281 | 1.323 | 1.297 | 1.253 | 1.29 |  | cores extracted | met |
-| sequence_supply_ramp_pair (vanode=3.7) | <= 1.89 V | 1.496 | 1.552 | 1.484 | 1.46 | 1.497 |  | cores extracted | met |
-| sequence_supply_ramp_bias (vanode=3.3) | <= 1.89 V | 1.538 | 1.563 | 1.568 | 1.512 | 1.511 |  | cores extracted | met |
-| sequence_supply_ramp_bias (vanode=3.7) | <= 1.89 V | 1.772 | 1.81 | 1.78 | 1.734 | 1.754 |  | cores extracted | met |
-| sequence_no_iref_laser (vanode=3.3) | <= 15.7 mA | 0.03065 | 0.03359 | 0.03357 | 0.02719 | 0.03317 |  | cores extracted | met |
-| sequence_no_iref_laser (vanode=3.7) | <= 15.7 mA | 0.0513 | 0.03769 | 0.349 | 0.1967 | 0.03723 |  | cores extracted | met |
-| sequence_no_iref_pair (vanode=3.3) | <= 1.89 V | 1.714 | 1.638 | 1.636 | 1.727 | 1.805 |  | cores extracted | met |
-| sequence_no_iref_pair (vanode=3.7) | <= 1.89 V | 1.714 | 1.638 | 1.636 | 1.727 | 1.805 |  | cores extracted | met |
-| sequence_no_iref_bias (vanode=3.3) | <= 1.89 V | 1.714 | 1.638 | 1.636 | 1.727 | 1.805 |  | cores extracted | met |
-| sequence_no_iref_bias (vanode=3.7) | <= 1.89 V | 1.714 | 1.638 | 1.636 | 1.727 | 1.805 |  | cores extracted | met |
-| vterm_clamp_leakage | >= -0.01 and <= 40 uA | 0.001447 | 3.121e-05 | 0.008616 | 0.7812 | 0.0001005 |  | cores extracted | met |
+| sequence_supply_ramp_laser (vanode=3.3) | <= 15.7 mA | 11.41 | 11.38 | 11.32 | 11.43 | 11.52 |  | cores extracted | met |
+| sequence_supply_ramp_laser (vanode=3.7) | <= 15.7 mA | 11.42 | 11.39 | 11.34 | 11.44 | 12.07 |  | cores extracted | met |
+| sequence_supply_ramp_pair (vanode=3.3) | <= 1.89 V | 1.278 | 1.323 | 1.291 | 1.253 | 1.29 |  | cores extracted | met |
+| sequence_supply_ramp_pair (vanode=3.7) | <= 1.89 V | 1.49 | 1.55 | 1.479 | 1.435 | 1.497 |  | cores extracted | met |
+| sequence_supply_ramp_bias (vanode=3.3) | <= 1.89 V | 1.457 | 1.504 | 1.505 | 1.414 | 1.415 |  | cores extracted | met |
+| sequence_supply_ramp_bias (vanode=3.7) | <= 1.89 V | 1.685 | 1.742 | 1.722 | 1.637 | 1.646 |  | cores extracted | met |
+| sequence_no_iref_laser (vanode=3.3) | <= 15.7 mA | 0.03084 | 0.03379 | 0.03365 | 0.02736 | 0.03336 |  | cores extracted | met |
+| sequence_no_iref_laser (vanode=3.7) | <= 15.7 mA | 0.05132 | 0.03791 | 0.349 | 0.1967 | 0.03742 |  | cores extracted | met |
+| sequence_no_iref_pair (vanode=3.3) | <= 1.89 V | 1.709 | 1.635 | 1.632 | 1.722 | 1.801 |  | cores extracted | met |
+| sequence_no_iref_pair (vanode=3.7) | <= 1.89 V | 1.709 | 1.635 | 1.632 | 1.722 | 1.801 |  | cores extracted | met |
+| sequence_no_iref_bias (vanode=3.3) | <= 1.89 V | 1.709 | 1.635 | 1.632 | 1.723 | 1.801 |  | cores extracted | met |
+| sequence_no_iref_bias (vanode=3.7) | <= 1.89 V | 1.709 | 1.635 | 1.632 | 1.723 | 1.801 |  | cores extracted | met |
+| vterm_clamp_leakage | >= -0.01 and <= 40 uA | 0.001447 | 3.121e-05 | 0.008616 | 0.7812 | 5.3e-05 |  | cores extracted | met |
 
 <!-- end of results table -->
 
@@ -136,7 +153,7 @@ The budget at tt is 30.5 mA, which is 55 mW at 1.8 V. The bench supply builds th
 | vd_bias with IREF | 2.0 mA | 1.98 mA |
 | total | 30.5 mA | 29.99 mA (53.98 mW) |
 
-The drawn figures are from `signoff sim signoff/weyvcseldrive.toml supply --corner tt --samples 0` on the circuits of this revision (cores extracted). The gain loop gives the most: its replica is six unit stages chopped by vd_chop instead of twenty unchopped ones, which drew 10.97 mA (doc/notes/gain-loop-chopper.md). The risk of that saving sits in the rows stage_gain_mismatch and chop_stage_gain_3sigma, which hold the spread of the stage gain, and in startup_gain. The stages run near 0.51 mA a unit tail at tt and keep their budgets. pattern16 draws 54.0 mW at tt and 45.5 to 67.6 mW over the five corners (`signoff sim signoff/weyvcseldrive.toml pattern16 imod --corner tt,ff_cold,ff_hot,ss_cold,ss_hot --samples 0`).
+The drawn figures are from the supply bench of the sign-off run of the results table (commit 84775cb, cores extracted). The gain loop gives the most: its replica is six unit stages chopped by vd_chop instead of twenty unchopped ones, which drew 10.97 mA (doc/notes/gain-loop-chopper.md). The risk of that saving sits in the rows stage_gain_mismatch and chop_stage_gain_3sigma, which hold the spread of the stage gain, and in startup_gain. The stages run near 0.51 mA a unit tail at tt and keep their budgets. pattern16 draws 54.0 mW at tt and 45.5 to 67.6 mW over the five corners in the same run (rows power_typical and power_corners).
 
 The crossings of the ranges that the five corners leave out are in [doc/crossings.md](doc/crossings.md), from `make crossings`.
 
@@ -148,13 +165,13 @@ At a 3.3 V anode the laser pulls the OUTP one level down to 0.78 V at ff_cold, w
 
 ### What the extracted figures include
 
-The capacitance-only extraction carries every drawn device finger by finger, with its junction areas, and the capacitance of every wire to the substrate and to its neighbours. It leaves out the resistance of wires, vias and contacts, and inductance. The other seven blocks and the wires that will join the blocks are schematics with estimated loads.
+The capacitance-only extraction carries every drawn device finger by finger, with its junction areas, and the capacitance of every wire to the substrate and to its neighbours. It leaves out the resistance of wires, vias and contacts, and inductance. The other eight blocks and the wires that will join the blocks are schematics with estimated loads.
 
 Wire resistance is checked outside CI. Every current-carrying wire and via of the two cores is sized against the average and RMS limits of the kit's technology LEF at RANGE = 1, MOD = 7 (8.7 mA of tail, 8.3 mA through one side's back-terminations at res low, 6.5 mA in stage 4, pair drains at half duty), and `make layout` prints each such net's current, its worst wire and cut array, and the IR drop that the drawn path gives, against a budget per net. tests/test_wiring.py fails on any excess. `make resistance` extracts both cores with resistance and compares DC figures of the output tail and of stage 4 against the capacitance-only extraction ([doc/resistance.md](doc/resistance.md)). Before the redraw the output tail at RANGE = 1, MOD = 7 read 37 to 47 % low there. The redrawn cores read the output tail at the four range ends 0.76 to 1.18 % low at tt, ss_cold and ss_hot, and the stage-4 tail 2.7 to 3.2 % low, mostly at the extracted device terminals (doc/notes/resistance-extraction-terminals.md). The figures that miss 1 % stand in signoff/pending.
 
 Figures that the rows do not hold:
 - The OUTP pad capacitance of the drawn vd_out at 1 GHz is 299 to 346 fF with its side of the pair on and 268 to 308 fF with it off over the five corners, up to 146 fF above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted, with the tail reference fed from vd_bias). Most of it is the back-termination resistors, which must be 90 um wide for their current density, about 30 fF is the current-sized wiring of the redraw and about 24 fF the four extra fingers of the OUTP device. The bench loads OUTP only; OUTN keeps the 20-finger device and read 277 to 322 fF on before the OUTP device grew. Rise and fall still meet their rows.
-- The random-jitter estimate (stretch row rj) reads 1.2 to 2.1 ps, over its 2 ps at ff_cold, against 1.0 to 1.4 ps before the offset loop had its error amplifier. The estimate integrates the output noise of .noise, and the amplifier and the 950 kohm filter resistors add noise below the loop's crossover (0.33 to 0.79 MHz), which a receiver would see as slow wander rather than edge jitter. The row is printed and does not gate.
+- The random-jitter estimate (stretch row rj) reads 1.35 to 2.40 ps in the run of the table, over its 2 ps at ss_cold and ff_cold, against 1.2 to 2.1 ps with the unchopped twenty-unit replica and 1.0 to 1.4 ps before the offset loop had its error amplifier; what the chopped replica adds was not traced to a device. The estimate integrates the output noise of .noise, and the amplifier and the 1.09 Mohm filter resistors add noise below the loop's crossover (under 1 MHz), which a receiver would see as slow wander rather than edge jitter. The row is printed and does not gate.
 - Stage 4 is a limiting stage with its own load ratio, so its small-signal bandwidth (2.7 to 4.2 GHz drawn, `signoff run signoff/vd_stage4.toml`) is under the 4.5 GHz budget of a linear stage. Its row is the off-side share of the output pair that it drives.
 
 The drawn cores are signed off in their own configurations, signoff/vd_stage4.toml and signoff/vd_out.toml (kind analog: Magic and KLayout DRC, netgen LVS and one row on the block alone, with the planted missing contact caught by LVS). vd_out holds the VTERM bar, its 12.8 pF of MIM decoupling and the VTERM clamp.

@@ -131,9 +131,9 @@ The current rises with every code at every corner.
 
 ### Figures not met
 
-- The laser swing of the VCSEL hookup with a 3.3 V anode at ff_cold. There the OUTP one level falls to about 0.78 V, the conducting side of the output pair enters triode and pulls the tail node down, and the off side carries part of the tail. The swing is 27% under its share against the row's 10%, while the other corners are within about 6%. Three size changes were tried (doc/notes/vcsel-hookup.md), and the one that met the row broke the pulse-width distortion at ss_hot, so none was kept. From an anode of 3.55 V, inside the window of the application section, the row holds at every corner (rows vcsel_mean_window and vcsel_swing_window).
+- The laser swing of the VCSEL hookup with a 3.3 V anode at ff_cold. There the OUTP one level falls to about 0.78 V, the conducting side of the output pair enters triode and pulls the tail node down, and the off side carries part of the tail. The swing is 24% under its share against the row's 10%, while the other corners are within about 6%. Three size changes were tried (doc/notes/vcsel-hookup.md), and the one that met the row broke the pulse-width distortion at ss_hot, so none was kept. From an anode of 3.55 V, inside the window of the application section, the row holds at every corner (rows vcsel_mean_window and vcsel_swing_window).
 
-- The random-jitter estimate, a stretch row, reaches 2.1 ps at ff_cold against 2 ps. The error amplifier of the offset loop and its 1.09 Mohm filter resistors add noise below the loop's crossover (under 1 MHz), which the estimate counts in full.
+- The random-jitter estimate, a stretch row, reaches 2.40 ps at ff_cold and 2.18 ps at ss_cold against 2 ps (2.1 ps at most with the unchopped replica; what the chopped replica adds was not traced to a device). The error amplifier of the offset loop and its 1.09 Mohm filter resistors add noise below the loop's crossover (under 1 MHz), which the estimate counts in full.
 
 ## Typical characteristics
 
@@ -195,7 +195,7 @@ The laser's cathode goes to OUTP and IBIAS, and its anode to a supply of its own
 
 - The back-termination still shunts the laser at the data rate, so the laser receives the share Rback / (Rback + Zlaser) of the modulation current, where Zlaser is the laser's series resistance plus n Vt / I at its mean current. With 60 ohm of series resistance and 50 ohm of back-termination the share is about 0.44, so at RANGE = 1 and MOD = 7 the laser swings about 3.6 mA, not 8.7 mA. Its zero level lies (1 - share) * IMOD / 2 above BIAS, about 9.5 mA with 7 mA of bias. BIAS should therefore be chosen for the zero level that the laser needs.
 - OUTN needs a load whose mean level matches that of OUTP, because the two back-terminations share VTERM. A difference dV between the mean pad levels drives dV / 100 ohm of DC from one side to the other, which the laser loses or gains. A dummy laser from the same anode, with a resistor rx bypassed by 10 nF, tracks the laser over temperature and gives both pads the same AC load. It is sized as rx = (Rs * IBIAS + n Vt ln(Ip / In)) / (IMOD / 2), with Ip = IBIAS + IMOD / 2 and In = IMOD / 2, which is 108 ohm at BIAS = 7, RANGE = 1, MOD = 7 for the laser below. At BIAS = 3 without resizing rx, the laser's mean is 3.1% above BIAS + IMOD / 2.
-- The anode must keep the OUTP one level at 1.0 V or more, where the output pair still switches fully, and every pad and device voltage at 1.89 V or less at the zero level and while VDD ramps. For a laser of 1.55 V at 1 mA with 60 ohm in series, at the codes above and over -40 to 85 C, this is an anode of 3.55 to 3.7 V. For another laser the window moves with its forward voltage at its one and zero levels. At 3.3 V the one level of OUTP falls to 0.78 V at ff_cold, where the laser swing is 27% under its share (row vcsel_swing, below).
+- The anode must keep the OUTP one level at 1.0 V or more, where the output pair still switches fully, and every pad and device voltage at 1.89 V or less at the zero level and while VDD ramps. For a laser of 1.55 V at 1 mA with 60 ohm in series, at the codes above and over -40 to 85 C, this is an anode of 3.55 to 3.7 V. For another laser the window moves with its forward voltage at its one and zero levels. At 3.3 V the one level of OUTP falls to 0.78 V at ff_cold, where the laser swing is 24% under its share (row vcsel_swing, below).
 - After a BIAS change the laser takes about 80% of the new step within tens of nanoseconds and settles to 1% within 2 us, while the 10 nF across rx recharges (hookup/bias_follow.sp, BIAS 3 to 7 at rest).
 - IREF takes 100 uA from a current source at VDD. The pin sits at one NMOS gate-source voltage, 0.76 to 0.83 V over the corners and crossings, so the source needs about 0.9 V of compliance. A wide-swing cascoded PMOS mirror of 20 um by 1 um devices at 1.71 V delivers 99.5 to 99.8 uA into it (row bias_error_pmos_source).
 
