@@ -87,7 +87,7 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
        about 3.1 mA.
      - Row stage_gain_mismatch over 30 samples at tt: 1.611 to 1.654 against 1.5675 to 1.7325,
        and chop_stage_gain_3sigma for the running chopped loop: 1.726 at ff_cold and 1.588 at
-       ss_cold (sign-off run of commit 84775cb, schematic of vd_gain). imod over mismatch: row 8.
+       ss_cold (sign-off run of commit bbc9f04, schematic of vd_gain). imod over mismatch: row 8.
    * - 7
      - On power-up the gain loop can drive NBPRE to its rail, the tails then run in triode with a
        gain below 1.65, and the loop stays stuck at about 60 mA.
@@ -254,7 +254,7 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
      - Rows budget_* in the supply bench at tt (29.99 mA, 53.98 mW), power_typical (54.0 mW at
        tt) and power_corners (45.5 to 67.6 mW, highest at ff_hot) on pattern16, in the
        ``signoff run signoff/weyvcseldrive.toml`` that ``.ci/run`` made in a fresh clone of commit
-       84775cb.
+       bbc9f04.
    * - 21
      - The IREF pin sat at 1.24 V at tt and 1.31 V at ss_cold, on the cascode gate of a
        resistor-biased master. A wide-swing cascoded PMOS reference at 1.71 V then left its own
@@ -294,7 +294,7 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
        move with the data's transition density. Stage-4 loads of 880 ohm win back the off-side
        share.
      - Row pwd_worst_corner_3sigma: 12.2 ps at ss_hot with the chopped replica of row 20
-       (samples 1.6 to 10.8 ps, sigma 2.17 ps, in the sign-off run of commit 84775cb, cores
+       (samples 1.6 to 10.8 ps, sigma 2.17 ps, in the sign-off run of commit bbc9f04, cores
        extracted), 10.2 ps with the twenty-unit replica before it, with pwd_worst_corner and the
        locked pwd row in the same run.
    * - 24

@@ -33,7 +33,7 @@ IREF -> vd_bias -+- NBREF -> vd_gain (clock vd_chop), vd_ocl                 |  
 
 The datasheet for integrating the macro is [doc/datasheet.md](doc/datasheet.md), and the PRBS15 eyes of the model are in [doc/prbs15.md](doc/prbs15.md).
 
-The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` that `.ci/run` made in a fresh clone of commit 84775cb (28 min 12 s on 8 cores), with the chopped six-unit gain replica. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other eight blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The two model rows judge the model, fitted from those netlists, against the same transistors. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
+The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` that `.ci/run` made in a fresh clone of commit bbc9f04 (27 min 17 s on 8 cores), with the chopped six-unit gain replica. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other eight blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The two model rows judge the model, fitted from those netlists, against the same transistors. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
 
 | Corner | Process | VDD | Temperature | res, cap |
 |---|---|---|---|---|
@@ -153,7 +153,7 @@ The budget at tt is 30.5 mA, which is 55 mW at 1.8 V. The bench supply builds th
 | vd_bias with IREF | 2.0 mA | 1.98 mA |
 | total | 30.5 mA | 29.99 mA (53.98 mW) |
 
-The drawn figures are from the supply bench of the sign-off run of the results table (commit 84775cb, cores extracted). The gain loop gives the most: its replica is six unit stages chopped by vd_chop instead of twenty unchopped ones, which drew 10.97 mA (doc/notes/gain-loop-chopper.md). The risk of that saving sits in the rows stage_gain_mismatch and chop_stage_gain_3sigma, which hold the spread of the stage gain, and in startup_gain. The stages run near 0.51 mA a unit tail at tt and keep their budgets. pattern16 draws 54.0 mW at tt and 45.5 to 67.6 mW over the five corners in the same run (rows power_typical and power_corners).
+The drawn figures are from the supply bench of the sign-off run of the results table (commit bbc9f04, cores extracted). The gain loop gives the most: its replica is six unit stages chopped by vd_chop instead of twenty unchopped ones, which drew 10.97 mA (doc/notes/gain-loop-chopper.md). The risk of that saving sits in the rows stage_gain_mismatch and chop_stage_gain_3sigma, which hold the spread of the stage gain, and in startup_gain. The stages run near 0.51 mA a unit tail at tt and keep their budgets. pattern16 draws 54.0 mW at tt and 45.5 to 67.6 mW over the five corners in the same run (rows power_typical and power_corners).
 
 The crossings of the ranges that the five corners leave out are in [doc/crossings.md](doc/crossings.md), from `make crossings`.
 

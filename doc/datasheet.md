@@ -75,55 +75,57 @@ Unless a line says otherwise, RANGE = 1, MOD = 7 and BIAS = 7, and the macro sit
 
 The mismatch column gives the 30 fixed-seed samples at the corners that each row names. Limits are the specification's, apart from the rows that the project adds on top of them: the off-side share, bias settling and overshoot, the stage gain, the mismatch runs of the modulation and bias currents, the pulse-width distortion at ss_hot, the IREF pin voltage, the bias error from a PMOS reference, and the VCSEL lines.
 
-<!-- electrical characteristics: written by doc/datasheet.py from build/signoff/weyvcseldrive/spec and the MOD sweep; do not edit by hand -->
+<!-- electrical characteristics: written by doc/datasheet.py from ../ci-clone/build/signoff/weyvcseldrive/spec and the MOD sweep; do not edit by hand -->
 
-Run: `signoff run signoff/weyvcseldrive.toml`, made by .ci/run in a fresh clone of commit b80e89f, the run of the README's results table. vd_stage4 and vd_out are simulated from their extraction and the other blocks as schematics (extracted cores) in every transistor line. Min and Max are taken over the corners tt, ss_cold, ss_hot, ff_hot, ff_cold, and Typ is the tt value. – marks a place that the line's run does not cover. The laser current swing, the bias current, the pulse-width distortion at the corners and the supply power away from tt are read from the bench logs of the same run. No row holds them, so they are not judged.
+Run: `signoff run signoff/weyvcseldrive.toml`, made by .ci/run in a fresh clone of commit bbc9f04, the run of the README results table. vd_stage4 and vd_out are simulated from their extraction and the other blocks as schematics (extracted cores) in every transistor line. Min and Max are taken over the corners tt, ss_cold, ss_hot, ff_hot, ff_cold, and Typ is the tt value. – marks a place that the line's run does not cover. The laser current swing, the bias current, the pulse-width distortion at the corners and the supply power away from tt are read from the bench logs of the same run. No row holds them, so they are not judged.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | 30 mismatch samples | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
 | Bit errors | 16-bit pattern, 2.5 Gb/s, 100 mV p-p input | 0 | 0 | 0 | bits | – | = 0 bits | met |
 | Bit errors after power-up | 1 us supply and IREF ramp from 0 V, then the 16-bit pattern | 0 | 0 | 0 | bits | – | = 0 bits | met |
-| Modulation current | RANGE = 1, MOD = 0 | 5.422 | 5.508 | 5.58 | mA | tt: 5.415 to 5.621, sigma 0.0491; ff_hot: 5.495 to 5.684, sigma 0.04633 | <= 6 mA | met |
-| Modulation current | RANGE = 1, MOD = 7 | 8.485 | 8.589 | 8.63 | mA | tt: 8.435 to 8.749, sigma 0.08095; ss_cold: 8.313 to 8.657, sigma 0.08857; tt, sigma/mean of 30 samples: 0.00944 | >= 8 mA | met |
-| Modulation current | RANGE = 0, MOD = 0 | 2.725 | 2.77 | 2.814 | mA | tt: 2.724 to 2.826, sigma 0.02405; ff_hot: 2.772 to 2.865, sigma 0.0224; tt, sigma/mean of 30 samples: 0.008704 | <= 3 mA | met |
-| Modulation current | RANGE = 0, MOD = 7 | 4.296 | 4.36 | 4.414 | mA | tt: 4.29 to 4.443, sigma 0.03729; ss_cold: 4.217 to 4.387, sigma 0.04175 | >= 4 mA | met |
-| Tail share left in the off side of the output pair | RANGE = 1, MOD = 7 | 0.3898 | 0.5051 | 0.9144 | % | – | <= 1 % | met |
-| Laser current swing, one minus zero | 16-bit pattern, RANGE = 1, MOD = 7, BIAS = 7 | 3.96 | 4.268 | 4.454 | mA | – | none | no row |
-| Bias current | BIAS = 0 | 3.979 | 4.002 | 4.013 | mA | – | none | no row |
-| Bias current | BIAS = 7 | 6.961 | 7 | 7.024 | mA | – | none | no row |
-| Bias current error, worst of the eight codes | untrimmed, against 4.0 + k * 3/7 mA | 0.05639 | 0.05639 | 0.5554 | % | tt: 0.08932 to 2.03, sigma 0.4994; ff_cold: 0.0639 to 2.575, sigma 0.6283 | <= 6 % | met |
-| Bias current error, IREF from a cascoded PMOS mirror | wide-swing mirror of 20 um by 1 um devices at VDD | 0.1393 | 0.3116 | 0.9038 | % | – | <= 6 % | met |
-| IREF pin voltage | highest of the eight codes, 100 uA | 0.7609 | 0.7913 | 0.8267 | V | – | <= 1 V | met |
-| VCSEL mean current error | VCSEL hookup, anode 3.3 V, against BIAS + IMOD / 2 | -1.053 | -0.3721 | 0.1295 | % | – | >= -6 and <= 6 % | met |
-| VCSEL swing error | VCSEL hookup, anode 3.3 V, against IMOD * Rback / (Rback + Zlaser) | -28.16 | -6.089 | -4.239 | % | – | >= -10 and <= 10 % | missed (vcsel_swing) |
-| Bias current error after power-up | after the supply and IREF ramp | 0.001459 | 0.001459 | 0.5521 | % | – | <= 6 % | met |
-| Bias settling to 1% | 10% step of IREF | 51.25 | 59.25 | 66.75 | ns | – | <= 300 ns | met |
-| Bias overshoot | 10% step of IREF, share of the step | 0.21 | 0.32 | 0.61 | % | – | <= 5 % | met |
-| Laser current rise time, 20 to 80% | 16-bit pattern, RANGE = 1, MOD = 7 | 76.43 | 86.08 | 95.09 | ps | – | <= 160 ps | met |
-| Laser current fall time, 80 to 20% | 16-bit pattern, RANGE = 1, MOD = 7 | 96.36 | 105.3 | 112.1 | ps | – | <= 160 ps | met |
-| Pulse-width distortion | 16-bit pattern, RANGE = 1, MOD = 7 | 7.676 | 8.406 | 11.71 | ps | tt: 6.561 to 10.53, sigma 1.126; ss_hot: 9.761 to 14.44, sigma 1.459; ss_hot, 3sigma of 30 samples: 7.824 to 16.58 | <= 15 ps | missed (pwd_worst_corner_3sigma) |
-| Deterministic jitter, p-p | PRBS7, 2.5 Gb/s, 100 mV p-p input | 7.943 | 8.914 | 12.15 | ps | – | <= 70 ps | met |
-| Vertical eye opening | PRBS7, 2.5 Gb/s, share of the one-zero difference | 98.03 | 98.39 | 98.67 | % | – | >= 70 % | met |
-| Vertical eye opening | PRBS7, 3.2 Gb/s | 95.47 | – | 96.83 | % | – | >= 0 % at ss_cold, ss_hot | stretch, met |
-| Random jitter, rms | estimate from .noise at the crossing and the edge slope | 1.245 | 1.565 | 2.148 | ps | – | <= 2 ps | stretch, missed (rj) |
-| Supply power | RANGE = 1, MOD = 7, BIAS = 7, terminations included | 54.25 | 67.19 | 88.42 | mW | – | <= 85 mW at tt | met |
-| Offset-loop phase margin | – | 79.38 | 84.89 | 88.14 | deg | – | >= 60 deg | met |
-| Gain-loop phase margin | – | 72.25 | 81.04 | 89.01 | deg | – | >= 60 deg | met |
-| Stage gain, stages 1 to 3 | geometric mean at 100 MHz | 1.622 | 1.633 | 1.657 | V/V | tt: 1.601 to 1.668, sigma 0.02067 | >= 1.5675 and <= 1.7325 V/V | met |
-| Model rise-time error | 16-bit pattern, model against the extracted cores | – | 6.854 | – | % | – | <= 15 % at tt | met |
-| Model fall-time error | 16-bit pattern, model against the extracted cores | – | 12.68 | – | % | – | none | no row |
-| Model amplitude error | 16-bit pattern, model against the extracted cores | – | 4.088 | – | % | – | none | no row |
+| Modulation current | RANGE = 1, MOD = 0 | 5.449 | 5.52 | 5.584 | mA | tt: 5.455 to 5.613, sigma 0.03591; ff_hot: 5.519 to 5.676, sigma 0.03502 | <= 6 mA | met |
+| Modulation current | RANGE = 1, MOD = 7 | 8.548 | 8.628 | 8.662 | mA | tt: 8.492 to 8.805, sigma 0.06798; ss_cold: 8.414 to 8.739, sigma 0.07384; tt, sigma/mean of 30 samples: 0.00789 | >= 8 mA | met |
+| Modulation current | RANGE = 0, MOD = 0 | 2.736 | 2.772 | 2.809 | mA | tt: 2.742 to 2.814, sigma 0.01706; ff_hot: 2.781 to 2.847, sigma 0.0152; tt, sigma/mean of 30 samples: 0.006162 | <= 3 mA | met |
+| Modulation current | RANGE = 0, MOD = 7 | 4.314 | 4.365 | 4.41 | mA | tt: 4.313 to 4.433, sigma 0.02734; ss_cold: 4.253 to 4.392, sigma 0.03168 | >= 4 mA | met |
+| Tail share left in the off side of the output pair | RANGE = 1, MOD = 7 | 0.3125 | 0.429 | 0.853 | % | – | <= 1 % | met |
+| Laser current swing, one minus zero | 16-bit pattern, RANGE = 1, MOD = 7, BIAS = 7 | 4.004 | 4.305 | 4.503 | mA | – | none | no row |
+| Bias current | BIAS = 0 | 3.995 | 4.001 | 4.007 | mA | – | none | no row |
+| Bias current | BIAS = 7 | 6.988 | 7 | 7.01 | mA | – | none | no row |
+| Bias current error, worst of the eight codes | untrimmed, against 4.0 + k * 3/7 mA | 0.03571 | 0.03571 | 0.1802 | % | tt: 0.01709 to 1.382, sigma 0.3629; ff_cold: 0.0229 to 1.677, sigma 0.4465 | <= 6 % | met |
+| Bias current error, IREF from a cascoded PMOS mirror | wide-swing mirror of 20 um by 1 um devices at VDD | 0.03966 | 0.2925 | 0.5471 | % | – | <= 6 % | met |
+| IREF pin voltage | highest of the eight codes, 100 uA | 0.7359 | 0.7703 | 0.8105 | V | – | <= 1 V | met |
+| VCSEL mean current error | VCSEL hookup, anode 3.3 V, against BIAS + IMOD / 2 | -1.014 | -0.4476 | 0.2229 | % | – | >= -6 and <= 6 % | met |
+| VCSEL swing error | VCSEL hookup, anode 3.3 V, against IMOD * Rback / (Rback + Zlaser) | -24.02 | -4.455 | -2.753 | % | – | >= -10 and <= 10 % | missed (vcsel_swing) |
+| Bias current error after power-up | after the supply and IREF ramp | 0.001193 | 0.001193 | 0.1706 | % | – | <= 6 % | met |
+| Bias settling to 1% | 10% step of IREF | 92.55 | 101.2 | 210.7 | ns | – | <= 300 ns | met |
+| Bias overshoot | 10% step of IREF, share of the step | 0.17 | 0.59 | 1.34 | % | – | <= 5 % | met |
+| Laser current rise time, 20 to 80% | 16-bit pattern, RANGE = 1, MOD = 7 | 72.56 | 81.89 | 91.42 | ps | – | <= 160 ps | met |
+| Laser current fall time, 80 to 20% | 16-bit pattern, RANGE = 1, MOD = 7 | 100.8 | 110.1 | 117.6 | ps | – | <= 160 ps | met |
+| Pulse-width distortion | 16-bit pattern, RANGE = 1, MOD = 7 | 0.5241 | 1.327 | 5.155 | ps | tt: 0.051 to 4.414, sigma 1.254; ss_hot: 1.584 to 10.81, sigma 2.205; ss_hot, 3sigma of 30 samples: -1.003 to 12.23 | <= 15 ps | met |
+| Deterministic jitter, p-p | PRBS7, 2.5 Gb/s, 100 mV p-p input | 1.613 | 1.923 | 5.637 | ps | – | <= 70 ps | met |
+| Vertical eye opening | PRBS7, 2.5 Gb/s, share of the one-zero difference | 97.21 | 97.68 | 98.1 | % | – | >= 70 % | met |
+| Vertical eye opening | PRBS7, 3.2 Gb/s | 95.15 | – | 95.35 | % | – | >= 0 % at ss_cold, ss_hot | stretch, met |
+| Random jitter, rms | estimate from .noise at the crossing and the edge slope | 1.353 | 1.728 | 2.395 | ps | – | <= 2 ps | stretch, missed (rj) |
+| Supply power | RANGE = 1, MOD = 7, BIAS = 7, terminations included | 45.46 | 54.02 | 67.59 | mW | – | <= 85 mW at tt | met |
+| Supply power, project budget | as above, at typical | – | 54.02 | – | mW | – | <= 55 mW at tt | met |
+| Supply power, every corner | as above | 45.46 | 54.02 | 67.59 | mW | – | <= 85 mW | met |
+| Offset-loop phase margin | – | 80.31 | 85.4 | 88.42 | deg | – | >= 60 deg | met |
+| Gain-loop phase margin | – | 72.9 | 81.3 | 88.99 | deg | – | >= 60 deg | met |
+| Stage gain, stages 1 to 3 | geometric mean at 100 MHz | 1.621 | 1.632 | 1.657 | V/V | tt: 1.611 to 1.654, sigma 0.01162 | >= 1.5675 and <= 1.7325 V/V | met |
+| Model rise-time error | 16-bit pattern, model against the extracted cores | – | 12.97 | – | % | – | <= 15 % at tt | met |
+| Model fall-time error | 16-bit pattern, model against the extracted cores | – | 15.99 | – | % | – | none | no row |
+| Model amplitude error | 16-bit pattern, model against the extracted cores | – | 4.343 | – | % | – | none | no row |
 
 The smallest PRBS7 eye of the run is at ss_hot.
 
-Missed in this run: pwd_worst_corner_3sigma, rj, vcsel_swing.
+Missed in this run: rj, vcsel_swing.
 
 MOD sweep: `signoff sim datasheet/datasheet.toml imod_codes --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 --out build/datasheet`, extracted cores, nominal devices only. Min and Max are the smallest and largest single step over the corners, and Typ the mean step at tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Modulation current step, one MOD code | RANGE = 1 | 0.4124 | 0.4401 | 0.4483 | mA |
-| Modulation current step, one MOD code | RANGE = 0 | 0.2236 | 0.2271 | 0.2305 | mA |
+| Modulation current step, one MOD code | RANGE = 1 | 0.4204 | 0.444 | 0.4517 | mA |
+| Modulation current step, one MOD code | RANGE = 0 | 0.2248 | 0.2275 | 0.2304 | mA |
 
 The current rises with every code at every corner.
 

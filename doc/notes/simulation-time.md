@@ -20,7 +20,9 @@ Two, both numerical, with the circuit's figures unchanged.
 - vd_chop holds m at 0 V while a transient's operating point is solved (`.ic v(m)=0`) and keeps the nodeset on m for the other analyses. At the operating point the clock is high and the master latch closed, so m sets the whole flip-flop. The benches that start with uic begin with every node at 0 V, so the line changes nothing there. out_block at ff_cold took 34 s with the fix alone and read high_max_ma 8.62034 mA against 8.62035 mA.
 - The coupling capacitors of the benches (benches/pins.inc, startup and vcsel_sequence) carry 0.1 nH in series, below a real part's inductance, which makes their current a state of its own. 0.1 nH is 0.8 ohm at 1.25 GHz against the 50 ohm source. With it, 300 ps windows of pattern16 tt samples 4, 17, 16 and 11 took 159 points each (3 s), the whole of sample 4 took 28 s, rj at ff_cold 20 s and bias_step at ff_cold 67 s. pattern16 at tt and sample 4 read rise, fall and PWD within 0.007 ps of the sign-off run, and power, pin mean and amplitude to the last digit.
 
-Runs: copies of the run folders of that sign-off run with the two changes made by hand (scratch folders outside the project), then the whole CI in a fresh clone (README, Results).
+Runs: copies of the run folders of that sign-off run with the two changes made by hand (scratch folders outside the project), then the whole CI in a fresh clone.
+
+After the fixes, `.ci/run` in a fresh clone of commit 84775cb took 28 min 12 s, and of commit bbc9f04 (the same circuits and benches, with the chop bench printing chop_gain once) 27 min 17 s on 8 cores. In the second, the configurations took: iref_crossing 12 s in its rows; vd_out 17 s in its rows (525 s before) and 48 s in all its checks; vd_stage4 16 s; weyvcseldrive 1412 s in its rows (1706 s before) and 112 s in its planted faults. The rest is the venv, the tests with the gm/ID sweep, the model and the layout.
 
 ## Lesson
 An ideal large capacitor on a node that Newton only converges to RELTOL is a trap for the step control. Give such a part the series inductance that it has anyway, and give every latch a state for the operating point that a transient starts from.
