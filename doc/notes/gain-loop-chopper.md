@@ -33,7 +33,7 @@ Note that the data benches (pattern16, prbs7 and the rest, 14.8 ns long) therefo
 ## The two-phase model in the loops bench
 The loops bench drives phase1 and phase2 from DC sources, and it runs the operating point and both AC analyses once in each phase. It prints the stage gains and replica_gain as the mean of the two phases, and the margins, loop gains and crossovers as the worse of the two. The mean assumes that the chopped loop settles where the average of the two static phases would, that is, that the stage gain is linear in the offset over the split between phases, and that the swaps themselves add nothing.
 
-The chop bench checks this. It builds the stages, the offset loop, vd_gain and vd_chop from their leaves in the order of the loops bench (so a mismatch sample draws alike in both), ramps the supply and the reference in 0.5 us so that the ring starts, and averages ten whole chop periods after 1.5 us. It prints chop_mhz, chop_gain (the magnitude of the replica output over its input, averaged), nbpre_v, nbpre_ripple_mv and chop_ua. A run takes about 20 s.
+The chop bench checks this. It builds the stages, the offset loop, vd_gain and vd_chop from their leaves in the order of the loops bench (so a mismatch sample draws alike in both), ramps the supply and the reference in 0.5 us so that the ring starts, and averages ten whole chop periods after 1.5 us. It prints chop_mhz, chop_gain (the magnitude of the replica output over its input, averaged), nbpre_v, nbpre_ripple_mv and chop_ua. chop_gain and nbpre_v come from their measures alone: an echo of them as well printed each a second time, rounded, so the row chop_gain read two values at some corners and doc/datasheet.py stopped on the duplicate (sign-off run of commit 84775cb); the echoes were removed. A run takes about 20 s.
 
 Two effects separate the chopped loop from the model:
 
