@@ -47,7 +47,7 @@ xdut inp inn outp outn vterm ibias iref range mod2 mod1 mod0 bias2 bias1 bias0 v
 .control
 set num_threads=1
 save i(vlaser) i(vdd) v(vdd) v(outp) v(outn) v(ibias) v(vterm) v(iref) v(xdut.s4p) v(xdut.s4n)
-save v(xdut.xout.tail) v(xdut.xbias.cascode) v(xdut.xbias.vcas)
+save v(xdut.xout.tail_low) v(xdut.xout.tail_high) v(xdut.xbias.cascode) v(xdut.xbias.vcas)
 save v(xdut.xbias.drain_base) v(xdut.xbias.drain_bias0) v(xdut.xbias.drain_bias1) v(xdut.xbias.drain_bias2)
 let index = 1
 foreach sequence anode_only supply_ramp no_iref
@@ -72,9 +72,13 @@ foreach sequence anode_only supply_ramp no_iref
   let vterm_max_v = vecmax(v(vterm))
   * The supply current goes negative where the clamp returns laser current into a VDD held at 0 V.
   let vdd_supply_ma = -1e3 * i(vdd)[length(time) - 1]
-  let pair_vds_v = vecmax(abs(v(outp) - v(xdut.xout.tail)))
-  let other = vecmax(abs(v(outn) - v(xdut.xout.tail)))
-  let pair_vds_v = (pair_vds_v + other + abs(pair_vds_v - other)) / 2
+  let pair_vds_v = 0
+  foreach tail tail_low tail_high
+    let other = vecmax(abs(v(outp) - v(xdut.xout.$tail)))
+    let pair_vds_v = (pair_vds_v + other + abs(pair_vds_v - other)) / 2
+    let other = vecmax(abs(v(outn) - v(xdut.xout.$tail)))
+    let pair_vds_v = (pair_vds_v + other + abs(pair_vds_v - other)) / 2
+  end
   let pair_vgd_v = vecmax(abs(v(xdut.s4p) - v(outp)))
   let other = vecmax(abs(v(xdut.s4n) - v(outn)))
   let pair_vgd_v = (pair_vgd_v + other + abs(pair_vgd_v - other)) / 2

@@ -133,8 +133,10 @@ class Values:
         if "," in where:
             # a statistic over the samples, such as "tt, sigma/mean of 30 samples"
             self.statistics.setdefault(row, []).append((where, value))
-        elif len(parts) == 3 and parts[1] == "sample" and parts[2].isdigit():
-            runs = self.samples.setdefault(row, {}).setdefault(parts[0], {})
+        elif len(parts) >= 3 and parts[-2] == "sample" and parts[-1].isdigit() and \
+                all("=" in part for part in parts[1:-2]):
+            # "tt sample 3", or "tt mod=1.0 range=0.0 sample 3" for a row with an at key
+            runs = self.samples.setdefault(row, {}).setdefault(" ".join(parts[:-2]), {})
             if int(parts[2]) in runs:
                 raise DatasheetError(f"{where_text}: {row} at {where} appears twice")
             runs[int(parts[2])] = value
@@ -205,6 +207,7 @@ class Line:
     log: tuple | None = None  # (bench, figure) read at every corner
     unit: str = ""
     model: bool = False
+    at: str = ""  # the setting of rows with an at key, as values.csv writes it ("mod=1.0 range=0.0")
 
 
 LINES = [
@@ -234,6 +237,8 @@ LINES = [
     Line("Laser current fall time, 80 to 20%", "16-bit pattern, RANGE = 1, MOD = 7", "fall"),
     Line("Pulse-width distortion", "16-bit pattern, RANGE = 1, MOD = 7", None,
          ("pwd", "pwd_worst_corner", "pwd_worst_corner_3sigma"), log=("pattern16", "pwd_ps"), unit="ps"),
+    Line("Pulse-width distortion", "16-bit pattern, RANGE = 0, MOD = 1 (3.0 mA)", "pwd_low_range_corners",
+         ("pwd_low_range", "pwd_low_range_3sigma"), at="mod=1.0 range=0.0"),
     Line("Deterministic jitter, p-p", "PRBS7, 2.5 Gb/s, 100 mV p-p input", "dj"),
     Line("Vertical eye opening", "PRBS7, 2.5 Gb/s, share of the one-zero difference", "eye"),
     Line("Vertical eye opening", "PRBS7, 3.2 Gb/s", "eye_3g2"),
@@ -294,21 +299,22 @@ class Table:
             return False
         raise DatasheetError(f"{self.values.path} has no row {name}, and {PENDING_FILE} does not list it")
 
-    def corner_values(self, name):
+    def corner_values(self, name, at=""):
         spec = self.spec(name)
         found = {}
         for corner in row_corners(spec, self.corners):
-            if (name, corner) not in self.values.corner:
-                raise DatasheetError(f"{self.values.path} has no {name} at {corner}")
-            found[corner] = self.values.corner[(name, corner)]
+            where = f"{corner} {at}".strip()
+            if (name, where) not in self.values.corner:
+                raise DatasheetError(f"{self.values.path} has no {name} at {where}")
+            found[corner] = self.values.corner[(name, where)]
         return found
 
-    def sample_values(self, name):
+    def sample_values(self, name, at=""):
         spec = self.spec(name)
         count = spec["samples"]
         found = {}
         for corner in row_corners(spec, self.corners):
-            runs = self.values.samples.get(name, {}).get(corner, {})
+            runs = self.values.samples.get(name, {}).get(f"{corner} {at}".strip(), {})
             if sorted(runs) != list(range(1, count + 1)):
                 raise DatasheetError(f"{self.values.path} has {len(runs)} of the {count} samples of {name} "
                                      f"at {corner}")
@@ -339,7 +345,7 @@ class Table:
         # CORNERS
         at_corners = self.log_values(*line.log) if line.log else {}
         if line.row and self.present(line.row, optional=line.model):
-            held = self.corner_values(line.row)
+            held = self.corner_values(line.row, line.at)
             for corner, value in held.items():
                 logged = at_corners.get(corner)
                 if logged is not None and abs(logged - value) > AGREE * max(abs(value), 1e-12):
@@ -366,10 +372,11 @@ class Table:
                     raise DatasheetError(f"{self.values.path} has {len(grouped)} statistics of {name}")
                 for where, results in grouped.items():
                     shown = " to ".join(number(value) for value in sorted(results))
+                    where = where.replace(f" {line.at},", ",") if line.at else where
                     spread.append(f"{where}: {shown}")
                     verdicts.append((name, self.judge(name, results)))
                 continue
-            for corner, runs in self.sample_values(name).items():
+            for corner, runs in self.sample_values(name, line.at).items():
                 spread.append(f"{corner}: {number(min(runs))} to {number(max(runs))}, "
                               f"sigma {number(statistics.stdev(runs))}")
                 verdicts.append((name, self.judge(name, runs)))

@@ -22,7 +22,8 @@ STAGE4 = {
 }
 
 OUT = {
-    "pair": {"w": 240, "l": 0.18, "nf": 24, "nf_b": 20},  # xpairp (inp, outp) 24 fingers, xpairn (inn, outn) 20
+    # One pair and one cascode for each range copy: xpairp_low (inp, outp) 16 fingers, xpairn_low 12
+    "pair": {"w": 133.36, "l": 0.18, "nf": 16, "nf_b": 12},
     # Segment: mirror on nbout over its own mod switch, range switch in its drain, mod gate
     "segments": {
         "base": ({"w": 576, "l": 1, "nf": 24}, {"w": 288, "l": 0.15, "nf": 24}, {"w": 96, "l": 0.15, "nf": 12}, "vdd"),
@@ -36,7 +37,7 @@ OUT = {
     "ref_switch": {"w": 96, "l": 0.15, "nf": 8},
     "ref_range": {"w": 32, "l": 0.15, "nf": 4},
     "ref_cascode": {"w": 32, "l": 0.15, "nf": 4},
-    "cascode": {"w": 300, "l": 0.15, "nf": 30},
+    "cascode": {"w": 150, "l": 0.15, "nf": 15},    # xcascode_low, xcascode_high
     "cas_sink": {"w": 24, "l": 1, "nf": 1},
     "cas_pfet": {"w": 10, "l": 0.25, "nf": 2},     # xcas_pdiode, xcas_psource
     "cas_replica": {"w": 5, "l": 0.15, "nf": 1},
@@ -49,13 +50,13 @@ OUT = {
     "term_rows": 2,
     "row_width": 150,
     "reference_ma": 0.9143,                        # from vd_bias into nbout
-    "tail_ma": 8.7,                                # output tail at RANGE = 1, MOD = 7
+    "tail_ma": 8.7,                                # output tail at RANGE = 1, MOD = 7, half in each copy
     "term_ma": 8.3,                                # one side's back-terminations at res low with 7 mA of bias
 }
 
 # BUS HEIGHTS
 # Strip buses that carry a segment's whole current, in um of met2.
-BUS = {"vss": 1.0, "stack": 2.0, "tail": 2.0, "outp": 2.0, "outn": 2.0, "nbout": 0.8, "drain_base_low": 1.0,
+BUS = {"vss": 1.0, "stack_low": 2.0, "stack_high": 2.0, "tail_low": 2.0, "tail_high": 2.0, "outp": 2.0, "outn": 2.0, "nbout": 0.8, "drain_base_low": 1.0,
        "drain_base_high": 1.0, "drain_bit2_low": 0.8, "drain_bit2_high": 0.8, "drain_bit1_low": 0.8,
        "drain_bit1_high": 0.8, "drain_bit0_low": 0.8, "drain_bit0_high": 0.8, "ref_drain": 0.8, "ref_stack": 0.8}
 
@@ -63,6 +64,7 @@ RING = 0.41
 MARGIN = 1.5
 UNIT_GAP = 0.4
 TRUNK_PITCH = 1.2
+COPY_GAP = 3.0         # between the low-range and high-range cascodes and pairs
 LATCH_REACH = 14.0     # LU.2 allows 15 um from n-diffusion to a p-tap
 GATE_TAP_ROOM = 1.0    # rows of wider fingers get a second tap beyond their gates
 
@@ -397,13 +399,13 @@ def row_centres(probes):
     return centres
 
 
-def rising_plane(sheet, net, channel, half, top, peak, strip_peak):
-    """met3 plane centred on x = 0 from the bus of net in channel up to top, via2 along the bus."""
+def rising_plane(sheet, net, channel, x0, x1, top, peak, strip_peak):
+    """met3 plane from x0 to x1 and from the bus of net in channel up to top, via2 along the bus."""
     centre, height = channel.buses[net]
     with sheet.carry(net, "plane", peak, along="y"):
-        sheet.rect("met3", -half, centre - height / 2, half, top)
+        sheet.rect("met3", x0, centre - height / 2, x1, top)
     with sheet.carry(net, "bus to plane", peak):
-        channel.via2(sheet, net)
+        channel.via2(sheet, net, x0, x1)
     sheet.log(net, "bus", "met2", height, 1.0, strip_peak)
 
 
@@ -490,18 +492,20 @@ def output_stage(size=OUT):
 
     # TAIL SEGMENTS
     # A column is a mirror unit over its own mod switch unit. The reference columns and the reference
-    # range and cascode units go in the middle, because they set the ratio.
-    columns, ranges = [], []
+    # range and cascode units go in the middle, because they set the ratio. The range switches of the
+    # low copy sit left of them and those of the high copy right, under their own stack planes.
+    copies = list(size["range_gates"])
+    columns, ranges = [], {copy: [] for copy in copies}
     for copy, range_gate in size["range_gates"].items():
         for name, (mirror, switch, series, mod_gate) in size["segments"].items():
             source, drain = f"source_{name}_{copy}", f"drain_{name}_{copy}"
             columns.append((name, column_units(mirror, switch, source, drain, mod_gate)))
-            ranges.append((name, finger_units(series, "stack", drain, range_gate)))
+            ranges[copy].append((name, finger_units(series, f"stack_{copy}", drain, range_gate)))
     reference = column_units(size["ref_mirror"], size["ref_switch"], "ref_source", "ref_drain", "vdd")
     reference_ranges = (finger_units(size["ref_range"], "ref_stack", "ref_drain", "vdd")
                         + finger_units(size["ref_cascode"], "nbout", "ref_stack", "vcas"))
     columns = middle(spread(columns), reference)
-    ranges = middle(spread(ranges), reference_ranges)
+    ranges = spread(ranges["low"]) + reference_ranges + spread(ranges["high"])
     finger_ma = size["reference_ma"] / size["ref_mirror"]["nf"]
 
     def unit_factory(unit, strip_ma=None, stacks=()):
@@ -531,31 +535,39 @@ def output_stage(size=OUT):
                                                           2 * finger_ma, {"vss"}, centres, space=0.5)
     _, mirror_strips, _ = tail_row([mirror for mirror, _ in row], lambda net: "source" in net, 2 * finger_ma,
                                    centres=centres)
-    _, range_strips, range_islands = tail_row(range_rows[0], lambda net: net != "stack", 4 * finger_ma)
+    _, range_strips, range_islands = tail_row(range_rows[0], lambda net: not net.startswith("stack_"), 4 * finger_ma)
 
-    # CASCODE
+    # CASCODES AND OUTPUT PAIRS
+    # Each range copy has its own cascode, tail node and pair, the low copy left of the centre line and
+    # the high copy right of it, each cascode straight under its pair.
+    copy_ma = size["tail_ma"] / len(copies)
     cascode = size["cascode"]
-    cascode_strip = 2 * size["tail_ma"] / cascode["nf"]
-
-    def cascode_island(x0, y0):
-        nf = cascode["nf"]
-        strips = ["stack"] + ["tail", "stack"] * (nf // 2)
-        return Island(x0, y0, -1, snap(cascode["w"] / nf), cascode["l"], strips, ["vcas"] * nf, stacks={"stack"},
-                      deep=True, flows={"stack": (cascode_strip, 1), "tail": (cascode_strip, 1)})
-
-    _, cascode_strips, cascode_islands = stack.row([cascode_island], [("vcas", 0.5)], [("tail", BUS["tail"])])
-
-    # OUTPUT PAIR
+    cascode_strip = 2 * copy_ma / cascode["nf"]
     pair_size = size["pair"]
-    pair_strip_ma = 2 * size["tail_ma"] / (min(pair_size["nf"], pair_size["nf_b"]) // 2)
+    pair_strip_ma = 2 * copy_ma / (min(pair_size["nf"], pair_size["nf_b"]) // 2)
 
-    def pair(x0, y0):
-        return pair_island(x0, y0, -1, pair_size, "inp", "inn", "outp", "outn", "tail", stacks={"tail"}, deep=True,
-                           strap=0.34, flows={"outp": (pair_strip_ma, 0.5), "outn": (pair_strip_ma, 0.5),
-                                              "tail": (pair_strip_ma, 0.5)})
+    def cascode_island(copy):
+        nf = cascode["nf"]
+        strips = [f"stack_{copy}", f"tail_{copy}"] * ((nf + 1) // 2) + [f"stack_{copy}"] * (1 - nf % 2)
+        return lambda x0, y0: Island(x0, y0, -1, snap(cascode["w"] / nf), cascode["l"], strips, ["vcas"] * nf,
+                                     stacks={f"stack_{copy}"}, deep=True,
+                                     flows={f"stack_{copy}": (cascode_strip, 1), f"tail_{copy}": (cascode_strip, 1)})
 
-    pair_gate, pair_strip, pair_islands = stack.row([pair], [("inp", 0.5), ("inn", 0.5)],
-                                                    [("outp", BUS["outp"]), ("outn", BUS["outn"])])
+    def pair(copy):
+        tail = f"tail_{copy}"
+        return lambda x0, y0: pair_island(x0, y0, -1, pair_size, "inp", "inn", "outp", "outn", tail, stacks={tail},
+                                          deep=True, strap=0.34,
+                                          flows={"outp": (pair_strip_ma, 0.5), "outn": (pair_strip_ma, 0.5),
+                                                 tail: (pair_strip_ma, 0.5)})
+
+    pair_half = pair("low")(0, 0).x1
+    copy_centres = [-(pair_half / 2 + COPY_GAP / 2), pair_half / 2 + COPY_GAP / 2]
+    _, cascode_strips, cascode_islands = stack.row(
+        [cascode_island(copy) for copy in copies], [("vcas", 0.5)],
+        [(f"tail_{copy}", BUS[f"tail_{copy}"]) for copy in copies], centres=copy_centres)
+    pair_gate, pair_strip, pair_islands = stack.row([pair(copy) for copy in copies], [("inp", 0.5), ("inn", 0.5)],
+                                                    [("outp", BUS["outp"]), ("outn", BUS["outn"])],
+                                                    centres=copy_centres)
 
     # BACK-TERMINATIONS
     rows = size["term_rows"]
@@ -566,7 +578,8 @@ def output_stage(size=OUT):
     draw_head_buses(sheet, buses)
 
     # RING
-    local = {"vss", "outp", "outn", "tail", "stack", "ref_stack", "ref_source", "ref_drain"}
+    local = {"vss", "outp", "outn", "ref_stack", "ref_source", "ref_drain",
+             *(f"{net}_{copy}" for net in ("tail", "stack") for copy in copies)}
     nets = sorted({net for channel in stack.channels for net in channel.buses
                    if net not in local and not net.startswith(("source_", "drain_"))})
     half_rows = max(max(island.x1 for island in islands) for islands, *_ in stack.islands)
@@ -659,21 +672,24 @@ def output_stage(size=OUT):
                   mirror_units * 2 * finger_ma / 2, collected=True)
 
     # STACK AND TAIL PLANES
-    range_low = min(island.x0 for island in range_islands)
-    range_high = max(island.x1 for island in range_islands)
-    cascode_row = cascode_islands[0]
-    pair_row = pair_islands[0]
-    rising_plane(sheet, "stack", range_strips, max(range_high, -range_low, cascode_row.x1) + 0.3,
-                 cascode_row.y0 + 0.3, size["tail_ma"], 4 * finger_ma)
-    rising_plane(sheet, "tail", cascode_strips, max(cascode_row.x1, pair_row.x1) + 0.3, pair_row.y0 + 0.3,
-                 size["tail_ma"], cascode_strip)
+    # One plane of each net for each copy, split on the centre line.
+    range_half = max(max(island.x1 for island in range_islands), -min(island.x0 for island in range_islands))
+    cascode_top = cascode_islands[0].y0 + 0.3
+    pair_top = pair_islands[0].y0 + 0.3
+    outer = max(island.x1 for island in cascode_islands + pair_islands) + 0.3
+    inner = COPY_GAP / 2 - 0.4
+    for side, copy in zip((-1, 1), copies):
+        stack_span = sorted((side * inner, side * (max(range_half, outer) + 0.3)))
+        rising_plane(sheet, f"stack_{copy}", range_strips, *stack_span, cascode_top, copy_ma, 4 * finger_ma)
+        tail_span = sorted((side * inner, side * outer))
+        rising_plane(sheet, f"tail_{copy}", cascode_strips, *tail_span, pair_top, copy_ma, cascode_strip)
 
     # OUTPUT PLANES AND VDD BAR
     out_low = pair_strip.y("outp") - pair_strip.buses["outp"][1] / 2
     out_peak = max(size["tail_ma"], size["term_ma"])
     planes, bar = wire_banks(sheet, size["term"], rows, gap, buses, ("outp", "outn"), out_low, bar_top,
                              {"outp": (out_peak, 1), "outn": (out_peak, 1)}, 2 * size["term_ma"], top_net="vterm")
-    pair_half = pair_row.x1
+    pair_half = pair_islands[-1].x1
     for side, net in ((-1, "outp"), (1, "outn")):
         x0, x1 = sorted((side * 0.4, side * pair_half))
         sheet.log(net, "pair bus", "met2", pair_strip.buses[net][1], pair_half, size["tail_ma"], 0.5, collected=True)
@@ -767,7 +783,8 @@ class _Padded:
 # through the clamp while VDD is held down, where a drop only moves the clamp's level.
 BUDGET = {
     "vd_stage4": {"vss": 1.0, "tail": 5.0, "outp": 10.0, "outn": 10.0, "vdd": 5.0},
-    "vd_out": {"vss": 1.0, "tail": 10.0, "stack": 10.0, "outp": 15.0, "outn": 15.0, "vterm": 10.0, "vdd": 50.0, "nbout": 15.0,
+    "vd_out": {"vss": 1.0, **{f"{net}_{copy}": 10.0 for net in ("tail", "stack") for copy in OUT["range_gates"]},
+               "outp": 15.0, "outn": 15.0, "vterm": 10.0, "vdd": 50.0, "nbout": 15.0,
                **{f"source_{name}_{copy}": 6.0 for name in OUT["segments"] for copy in OUT["range_gates"]},
                **{f"drain_{name}_{copy}": 15.0 for name in OUT["segments"] for copy in OUT["range_gates"]},
                "ref_source": 6.0, "ref_drain": 15.0, "ref_stack": 10.0},

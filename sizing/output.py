@@ -32,12 +32,14 @@ RANGE_SHARE = 2  # mirror fingers per range-switch finger
 LIMITS = {"high": (6.0e-3, 8.0e-3), "low": (3.0e-3, 4.0e-3)}
 
 # OUTPUT PAIR
-PAIR_WIDTH = 200.0
+# Each range copy of the tail has its own pair and cascode, so the low range runs at the density of the high.
+COPIES = 2
+PAIR_WIDTH = 100.0  # OUTN device of one copy; OUTP has a third more
 PAIR_LENGTH = 0.18  # the table is at 0.15; at ss_hot the two lengths need the same swing within 5 mV
 SWING_MIN = 0.37  # stage-4 swing at ss_hot, the least over the corners
 
 # TAIL CASCODE AND ITS BIAS
-CASCODE_WIDTH = 300.0
+CASCODE_WIDTH = 150.0  # one copy
 REPLICA_WIDTH = 5.0
 CASCODE_BIAS = 126e-6  # cas_sink, one tail finger with its source on VSS, from the tt operating point
 MIRROR_DRAIN = 0.33  # V at tt; 0.05 V under the master drain buys the cascode headroom at ss_hot
@@ -83,13 +85,15 @@ def range_ends():
 def report():
     ends = range_ends()
     current_max = ends["high"][1]
-    density = current_max / PAIR_WIDTH
+    copy_max = current_max / COPIES
+    density = copy_max / PAIR_WIDTH
     fraction, v_on = off_fraction(density, SWING_MIN)
     swings = np.linspace(0.2, 0.6, 401)
     swing_99 = swings[np.argmax([off_fraction(density, s)[0] < 0.01 for s in swings])]
     pair = table("nfet", 0.15)
     gate = pair.rows[np.argmin(abs(pair.rows[:, 0] - v_on)), 5] * PAIR_WIDTH
-    print(f"pair: {PAIR_WIDTH:.0f} um per side, L = {PAIR_LENGTH:g}, {density * 1e6:.0f} uA/um at {current_max * 1e3:.2f} mA")
+    print(f"pair: {PAIR_WIDTH:.0f} um per side in each of {COPIES} range copies, L = {PAIR_LENGTH:g}, "
+          f"{density * 1e6:.0f} uA/um at {copy_max * 1e3:.2f} mA a copy")
     print(f"  VGS on {v_on:.2f} V, off side {fraction * 100:.2f} % at {SWING_MIN:.2f} V, 99 % at {swing_99:.2f} V "
           f"(VSB = 0, tt; the driver needs 0.35 V at ss_hot), gate {gate * 1e15:.0f} fF")
 
@@ -138,10 +142,10 @@ def report():
               f"window centre {window:.3f}, +-{margin * 100:.1f} % to the limits, "
               f"sigma {sigma[0] * 100:.2f} and {sigma[1] * 100:.2f} %")
 
-    cascode_density = current_max / CASCODE_WIDTH
+    cascode_density = copy_max / CASCODE_WIDTH
     replica_density = CASCODE_BIAS / REPLICA_WIDTH
     stack = MIRROR_DRAIN + RANGE_DROP
-    print(f"tail cascode: {CASCODE_WIDTH:.0f} um at L = 0.15, {cascode_density * 1e6:.0f} uA/um; "
+    print(f"tail cascode: {CASCODE_WIDTH:.0f} um at L = 0.15 in each copy, {cascode_density * 1e6:.0f} uA/um; "
           f"replica {REPLICA_WIDTH:g} um at {replica_density * 1e6:.0f} uA/um")
     print(f"  stack at {stack:.2f} V puts the mirror drains at {MIRROR_DRAIN:.2f} V: "
           f"{(stack - STACK_OFFSET) / CASCODE_BIAS / 1e3:.2f} kohm under the replica")
@@ -154,7 +158,7 @@ def report():
           f"{low:.1f} ohm res low, {current / width * 1e6:.0f} uA/um at res low")
 
     resistor = 0.5 * POLY_CAP * width * (UNIT_LENGTH + 2.08)
-    drain = (OVERLAP_PER_UM + JUNCTION_PER_UM) * PAIR_WIDTH
+    drain = (OVERLAP_PER_UM + JUNCTION_PER_UM) * PAIR_WIDTH * COPIES
     print(f"pad: {resistor * 1e15:.0f} fF resistor + {drain * 1e15:.0f} fF pair drain = "
           f"{(resistor + drain) * 1e15:.0f} fF")
 

@@ -32,7 +32,8 @@ def test_every_current_path_within_density_and_budget(drawn, limits, cell):
 
 @pytest.mark.parametrize("cell, nets", [
     ("vd_stage4", {"vss", "vdd", "tail", "outp", "outn"}),
-    ("vd_out", {"vss", "vterm", "tail", "stack", "outp", "outn", "nbout", "drain_base_high", "source_base_high"}),
+    ("vd_out", {"vss", "vterm", "tail_low", "tail_high", "stack_low", "stack_high", "outp", "outn", "nbout",
+                "drain_base_high", "source_base_high"}),
 ])
 def test_main_current_paths_are_logged(drawn, limits, cell, nets):
     rows = current.net_table(drawn[cell].wires, cores.BUDGET[cell], limits)
