@@ -340,3 +340,8 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
        limit moved. The budget is met (row 20).
      - Rows power_typical, power_corners and budget_*; gain_phase_margin and startup_gain for
        the gain loop.
+   * - 29
+     - At RANGE = 0, MOD = 1 the pair sized for 8.7 mA gave 23 ps of PWD at tt (commit aac3899).
+     - high
+     - One pair and cascode per range copy, OUTP 1.33 times OUTN (note pwd-low-range).
+     - Rows pwd_low_range, pwd_low_range_corners and pwd_low_range_3sigma.

@@ -56,9 +56,10 @@ OUT = {
 
 # BUS HEIGHTS
 # Strip buses that carry a segment's whole current, in um of met2.
-BUS = {"vss": 1.0, "stack_low": 2.0, "stack_high": 2.0, "tail_low": 2.0, "tail_high": 2.0, "outp": 2.0, "outn": 2.0, "nbout": 0.8, "drain_base_low": 1.0,
-       "drain_base_high": 1.0, "drain_bit2_low": 0.8, "drain_bit2_high": 0.8, "drain_bit1_low": 0.8,
-       "drain_bit1_high": 0.8, "drain_bit0_low": 0.8, "drain_bit0_high": 0.8, "ref_drain": 0.8, "ref_stack": 0.8}
+BUS = {"vss": 1.0, "stack_low": 2.0, "stack_high": 2.0, "tail_low": 2.0, "tail_high": 2.0, "outp": 2.0, "outn": 2.0,
+       "nbout": 0.8, "drain_base_low": 1.0, "drain_base_high": 1.0, "drain_bit2_low": 0.8, "drain_bit2_high": 0.8,
+       "drain_bit1_low": 0.8, "drain_bit1_high": 0.8, "drain_bit0_low": 0.8, "drain_bit0_high": 0.8,
+       "ref_drain": 0.8, "ref_stack": 0.8}
 
 RING = 0.41
 MARGIN = 1.5

@@ -295,8 +295,8 @@ def lowpass(time, target, pole):
     return output
 
 
-def transition_time(time, wave, where):
-    """Mean 20-80% time of the rising edge after STEP_RISE and the falling edge after STEP_FALL."""
+def edge_times(time, wave, where):
+    """20-80% times of the rising edge after STEP_RISE and the falling edge after STEP_FALL."""
     low = wave[(time > STEP_RISE - 0.2e-9) & (time < STEP_RISE)].mean()
     high = wave[(time > STEP_FALL - 0.2e-9) & (time < STEP_FALL)].mean()
     if not high > low:
@@ -310,15 +310,19 @@ def transition_time(time, wave, where):
         if len(after_20) == 0 or len(after_80) == 0:
             raise FitError(f"{where}: the {'rising' if rising else 'falling'} edge does not pass 20% and 80%")
         durations.append(time[inside][after_80[0]] - time[inside][after_20[0]])
-    return float(np.mean(durations))
+    return float(durations[0]), float(durations[1])
 
 
 def output_pole(time, stage4, sink, vswitch):
-    """Pole behind which the tanh pair gives the 20-80% time of the transistor pair current."""
-    target = transition_time(time, sink, "output pair current")
+    """Pole behind which the tanh pair gives the 20-80% rise of the transistor pair current.
+
+    The model's edges are symmetric and the transistors' are not, so the pole follows the rising edge,
+    the figure on which the model is held to the transistors.
+    """
+    target = edge_times(time, sink, "output pair current")[0]
 
     def model_time(pole):
-        return transition_time(time, np.tanh(lowpass(time, stage4, pole) / vswitch), "model pair")
+        return edge_times(time, np.tanh(lowpass(time, stage4, pole) / vswitch), "model pair")[0]
 
     low, high = 1e9, 0.2 / (2 * math.pi * (time[1] - time[0]))
     if model_time(high) >= target:
@@ -417,7 +421,7 @@ def fit(runner):
 
     # OUTPUT STAGE
     # The small-signal transconductance of the pair stays flat past 40 GHz, but its large-signal
-    # current edge does not, so the pole comes from one edge each way with the pads forced.
+    # current edge does not, so the pole comes from an edge run with the pads forced.
     parameters["vswitch"] = switching_voltage(pair, amplitude)
     time = np.arange(0, STEP_END + 0.2e-9, STEP_GRID)
     difference = step_input(time)

@@ -114,20 +114,20 @@ def test_lowpass_reaches_63_percent_after_one_time_constant():
     assert np.interp(1e-9 + tau, time, output) == pytest.approx(1 - math.exp(-1), abs=0.01)
 
 
-def test_transition_time_of_linear_edges():
+@pytest.mark.parametrize("rise, fall", [(100e-12, 50e-12), (50e-12, 100e-12)])
+def test_edge_times_of_linear_edges(rise, fall):
     time = grid()
-    rise, fall = 100e-12, 50e-12
     wave = np.clip((time - fit.STEP_RISE) / rise, 0, 1) - np.clip((time - fit.STEP_FALL) / fall, 0, 1)
-    assert fit.transition_time(time, wave, "test") == pytest.approx(0.6 * (rise + fall) / 2, rel=0.02)
+    assert fit.edge_times(time, wave, "test") == pytest.approx((0.6 * rise, 0.6 * fall), rel=0.02)
 
 
-def test_transition_time_fails_on_an_inverted_or_flat_wave():
+def test_edge_times_fail_on_an_inverted_or_flat_wave():
     time = grid()
     wave = np.clip((time - fit.STEP_RISE) / 100e-12, 0, 1) - np.clip((time - fit.STEP_FALL) / 100e-12, 0, 1)
     with pytest.raises(fit.FitError):
-        fit.transition_time(time, -wave, "inverted")
+        fit.edge_times(time, -wave, "inverted")
     with pytest.raises(fit.FitError):
-        fit.transition_time(time, np.zeros_like(time), "flat")
+        fit.edge_times(time, np.zeros_like(time), "flat")
 
 
 @pytest.mark.parametrize("pole", [2e9, 8e9])
@@ -136,3 +136,13 @@ def test_output_pole_recovers_the_pole_of_a_tanh_pair(pole):
     stage4 = fit.lowpass(time, 0.35 * np.tanh(3 * fit.step_input(time) / 0.35), 3e9)
     sink = 2e-3 + 4e-3 * np.tanh(fit.lowpass(time, stage4, pole) / 0.13)
     assert fit.output_pole(time, stage4, sink, 0.13) == pytest.approx(pole, rel=0.05)
+
+
+def test_output_pole_follows_the_rising_edge():
+    time = grid()
+    stage4 = fit.lowpass(time, 0.35 * np.tanh(3 * fit.step_input(time) / 0.35), 3e9)
+    rising = fit.lowpass(time, stage4, 3e9)
+    turn = np.argmax(time >= fit.STEP_FALL)
+    falling = fit.lowpass(time[turn:], np.r_[rising[turn], stage4[turn + 1:]], 1.5e9)
+    sink = 2e-3 + 4e-3 * np.tanh(np.r_[rising[:turn], falling] / 0.13)
+    assert fit.output_pole(time, stage4, sink, 0.13) == pytest.approx(3e9, rel=0.05)

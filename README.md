@@ -167,14 +167,14 @@ At a 3.3 V anode the laser pulls the OUTP one level down to 0.78 V at ff_cold, w
 
 The capacitance-only extraction carries every drawn device finger by finger, with its junction areas, and the capacitance of every wire to the substrate and to its neighbours. It leaves out the resistance of wires, vias and contacts, and inductance. The other eight blocks and the wires that will join the blocks are schematics with estimated loads.
 
-Wire resistance is checked outside CI. Every current-carrying wire and via of the two cores is sized against the average and RMS limits of the kit's technology LEF at RANGE = 1, MOD = 7 (8.7 mA of tail, 8.3 mA through one side's back-terminations at res low, 6.5 mA in stage 4, pair drains at half duty), and `make layout` prints each such net's current, its worst wire and cut array, and the IR drop that the drawn path gives, against a budget per net. tests/test_wiring.py fails on any excess. `make resistance` extracts both cores with resistance and compares DC figures of the output tail and of stage 4 against the capacitance-only extraction ([doc/resistance.md](doc/resistance.md)). Before the redraw the output tail at RANGE = 1, MOD = 7 read 37 to 47 % low there. The redrawn cores read the output tail at the four range ends 0.76 to 1.18 % low at tt, ss_cold and ss_hot, and the stage-4 tail 2.7 to 3.2 % low, mostly at the extracted device terminals (doc/notes/resistance-extraction-terminals.md). The figures that miss 1 % stand in signoff/pending.
+Wire resistance is checked outside CI. Every current-carrying wire and via of the two cores is sized against the average and RMS limits of the kit's technology LEF at RANGE = 1, MOD = 7 (8.7 mA of tail, 8.3 mA through one side's back-terminations at res low, 6.5 mA in stage 4, pair drains at half duty), and `make layout` prints each such net's current, its worst wire and cut array, and the IR drop that the drawn path gives, against a budget per net. tests/test_wiring.py fails on any excess. `make resistance` extracts both cores with resistance and compares DC figures of the output tail and of stage 4 against the capacitance-only extraction ([doc/resistance.md](doc/resistance.md)). Before the redraw the output tail at RANGE = 1, MOD = 7 read 37 to 47 % low there. The redrawn cores read the output tail at the four range ends 0.77 to 1.16 % low at tt, ss_cold and ss_hot, and the stage-4 tail 2.7 to 3.2 % low, mostly at the extracted device terminals (doc/notes/resistance-extraction-terminals.md). The figures that miss 1 % stand in signoff/pending.
 
 Figures that the rows do not hold:
-- The OUTP pad capacitance of the drawn vd_out at 1 GHz is 299 to 346 fF with its side of the pair on and 268 to 308 fF with it off over the five corners, up to 146 fF above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted, with the tail reference fed from vd_bias). Most of it is the back-termination resistors, which must be 90 um wide for their current density, about 30 fF is the current-sized wiring of the redraw and about 24 fF the four extra fingers of the OUTP device. The bench loads OUTP only; OUTN keeps the 20-finger device and read 277 to 322 fF on before the OUTP device grew. Rise and fall still meet their rows.
+- The OUTP pad capacitance of the drawn vd_out at 1 GHz is 319 to 368 fF with its side of the pair on and 273 to 313 fF with it off over the five corners, up to 168 fF above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted, with the tail reference fed from vd_bias). Most of it is the back-termination resistors, which must be 90 um wide for their current density, and the rest the current-sized wiring and the drains of the OUTP devices, 267 um over the two range copies against 200 um on OUTN. The bench loads OUTP only. Rise and fall still meet their rows.
 - The random-jitter estimate (stretch row rj) reads 1.35 to 2.40 ps in the run of the table, over its 2 ps at ss_cold and ff_cold, against 1.2 to 2.1 ps with the unchopped twenty-unit replica and 1.0 to 1.4 ps before the offset loop had its error amplifier; what the chopped replica adds was not traced to a device. The estimate integrates the output noise of .noise, and the amplifier and the 1.09 Mohm filter resistors add noise below the loop's crossover (under 1 MHz), which a receiver would see as slow wander rather than edge jitter. The row is printed and does not gate.
-- Stage 4 is a limiting stage with its own load ratio, so its small-signal bandwidth (2.7 to 4.2 GHz drawn, `signoff run signoff/vd_stage4.toml`) is under the 4.5 GHz budget of a linear stage. Its row is the off-side share of the output pair that it drives.
+- Stage 4 is a limiting stage with its own load ratio, so its small-signal bandwidth (2.07 to 3.29 GHz drawn, `signoff sim signoff/vd_stage4.toml stage4_block --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`) is under the 4.5 GHz budget of a linear stage. Its row is the off-side share of the output pair that it drives.
 
-The drawn cores are signed off in their own configurations, signoff/vd_stage4.toml and signoff/vd_out.toml (kind analog: Magic and KLayout DRC, netgen LVS and one row on the block alone, with the planted missing contact caught by LVS). vd_out holds the VTERM bar, its 12.8 pF of MIM decoupling and the VTERM clamp.
+The drawn cores are signed off in their own configurations, signoff/vd_stage4.toml and signoff/vd_out.toml (kind analog: Magic and KLayout DRC, netgen LVS and one row on the block alone, with the planted missing contact caught by LVS). vd_out holds the VTERM bar, its 12.8 pF of MIM decoupling and the VTERM clamp. It has one output pair, cascode and tail node for each range copy of the tail, so the pair runs at the same current density in both ranges (doc/notes/pwd-low-range.md).
 
 ![vd_out layout](doc/layout_vd_out.png) ![vd_stage4 layout](doc/layout_vd_stage4.png)
 
@@ -190,7 +190,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy, whose 
 |---|---|---|---|
 | range_base_imod, range_base_model | the range switch of the high-range base segment gated by VSS, in the schematic and the layout alike | rows imod_high_max and model_imod_high_max | imod_high_max 5.86 to 6.00 mA over the corners, the fitted model current 5.94 mA at tt |
 | bias2_half_width | the BIAS2 segment mirror at half width | row bias_error | 13.8 to 14.6% |
-| output_contact (signoff/vd_out.toml) | one licon column of an OUTP drain strip of the output pair left out | LVS | no match |
+| output_contact (signoff/vd_out.toml) | one licon column of an OUTP drain strip of the low-range output pair left out | LVS | no match |
 
 ## Behavioural model
 
@@ -208,7 +208,7 @@ The bench `model` (`python3 -m model.fit`, a command bench of the main configura
 | gain1 to gain4, pole1 to pole4 | AC of the whole driver on its board: each stage's output over its input at 100 MHz, and the single pole where that ratio falls by 3 dB |
 | level1 to level4 | DC sweep of each stage alone, biased from the driver's operating point and loaded by the next stage; the level makes the tanh give the sweep's output at the amplitude that reaches the stage in the pattern |
 | vswitch | DC sweep of vd_out with vd_bias, pads forced: the tanh steers the same share of the tail as the pair at the stage-4 amplitude |
-| pole_out | one edge each way through the transistor stage 4 into vd_out with the pads forced, driven by the stage-3 edges of the fitted stages 1 to 3: the pole that gives the tanh pair the mean 20-80% time of the pair current. The pair's small-signal transconductance stays flat past 40 GHz, so the AC run cannot give it |
+| pole_out | one edge each way through the transistor stage 4 into vd_out with the pads forced, driven by the stage-3 edges of the fitted stages 1 to 3: the pole that gives the tanh pair the 20-80% rise of the pair current. The pair's small-signal transconductance stays flat past 40 GHz, so the AC run cannot give it |
 | rback, cpad | AC current into OUTP: the pad's own admittance at 1 GHz, less the far-end load and the package |
 | imod ends, ibias_min, ibias_max | the imod and ibias decks run on the same netlist; the bias line is a least-squares fit over the eight codes |
 | iquiet, vcm_ratio | the driver's operating point |
@@ -223,7 +223,7 @@ The bench then runs the 16-bit pattern on the model and on the transistors and p
 | DJ | 8.8 ps | 1.9 ps | -6.9 ps |
 | PWD | 8.4 ps | 0.0 ps | |
 
-The row model_imod_high_max holds the fitted high-range current at MOD = 7 (8.58 mA) to the specification's 8 mA, so that the planted RANGE fault, which takes the base segment out of the high range, is caught in the model as well as in imod. The model has no offset or gain loop, no noise and no mismatch, and its edges are symmetric, so its rise and fall both sit between those of the transistors, and it shows almost none of their PWD, which is most of their DJ. It is for the records that are too long for the transistors, such as the PRBS15 eyes.
+The row model_imod_high_max holds the fitted high-range current at MOD = 7 (8.58 mA) to the specification's 8 mA, so that the planted RANGE fault, which takes the base segment out of the high range, is caught in the model as well as in imod. The model has no offset or gain loop, no noise and no mismatch, and its edges are symmetric. Its output pole follows the rising edge of the transistors, so its fall is as fast as its rise and about 30% faster than theirs (doc/notes/model-output-pole.md), and it shows almost none of their PWD, which is most of their DJ. It is for the records that are too long for the transistors, such as the PRBS15 eyes.
 
 ## Using it
 

@@ -2,7 +2,7 @@
 
 weyvcseldrive is a VCSEL driver macro for SKY130 short-reach optical links. It receives a 100 mV p-p differential NRZ stream and sinks a switched modulation current from the cathode of a common-anode laser, whose anode sits on its own supply. A programmable DC bias current is sunk through the same cathode. The macro is built at transistor level from nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_high_po and cap_mim_m3_1. It needs no clock and has no digital interface.
 
-The gain is spread over four CML stages of gain sqrt(e) each, for a total of about e^2, which gives the widest bandwidth for a fixed gain-bandwidth per stage (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). A replica loop holds gm * R of every stage at 1.65 over process, supply and temperature, with its six-stage replica chopped by an internal clock of 15 to 19 MHz, and an offset loop holds the average of the last stage at zero. The output stage is a CML pair whose tail is split into segments that RANGE and MOD select.
+The gain is spread over four CML stages of gain sqrt(e) each, for a total of about e^2, which gives the widest bandwidth for a fixed gain-bandwidth per stage (Design of VCSEL Driver Based on 0.13 um SOI CMOS Process, section 3.2). A replica loop holds gm * R of every stage at 1.65 over process, supply and temperature, with its six-stage replica chopped by an internal clock of 15 to 19 MHz, and an offset loop holds the average of the last stage at zero. The output stage is a CML stage whose tail is split into segments that RANGE and MOD select, with one pair for each range copy of the tail, so the pair runs at the same current density in both ranges.
 
 ## Features
 
@@ -57,7 +57,7 @@ Only the typical input swing, source and load above, and the VCSEL hookup of the
 | ff_hot | ff | 1.89 V | 85 C | low, low |
 | ff_cold | ff | 1.89 V | -40 C | high, high |
 
-With the specification's load, while OUTP sinks the modulation current, its pad sits at VDD - 25 ohm * (IMOD + IBIAS), because the laser and the back-termination are in parallel. That is 1.32 V at 1.71 V with 8.6 mA of modulation and 7 mA of bias. With a VCSEL the anode supply and the laser set the pad level instead (Application). The drawn output stage loads OUTP with 299 to 346 fF while its side of the pair is on and 268 to 308 fF while it is off, at 1 GHz over the five corners (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted vd_out with its reference from vd_bias). That is up to 146 fF above the 200 fF that the output-stage budget allows (weyvcseldrive architecture, section Blocks), about 30 fF of it from wiring sized for the output current and about 24 fF from the four extra fingers of the OUTP device, and the rise and fall rows still hold with it. The bench loads OUTP only. OUTN has the 20-finger device, and it read 277 to 322 fF on and 269 to 309 fF off before the OUTP device grew.
+With the specification's load, while OUTP sinks the modulation current, its pad sits at VDD - 25 ohm * (IMOD + IBIAS), because the laser and the back-termination are in parallel. That is 1.32 V at 1.71 V with 8.6 mA of modulation and 7 mA of bias. With a VCSEL the anode supply and the laser set the pad level instead (Application). The drawn output stage loads OUTP with 319 to 368 fF while its side of the pair is on and 273 to 313 fF while it is off, at 1 GHz over the five corners (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted vd_out with its reference from vd_bias). That is up to 168 fF above the 200 fF that the output-stage budget allows (weyvcseldrive architecture, section Blocks). Most of it is the back-termination resistors, which must be 90 um wide for their current density, and the rest is wiring sized for the output current and the drains of the OUTP devices, 267 um over the two range copies against 200 um on OUTN. The rise and fall rows still hold with it. The bench loads OUTP only.
 
 ## Electrical characteristics
 
@@ -73,7 +73,7 @@ Unless a line says otherwise, RANGE = 1, MOD = 7 and BIAS = 7, and the macro sit
 - Supply power is the mean VDD power over the 16-bit pattern, terminations included.
 - Random jitter is an estimate from .noise at the crossing point divided by the edge slope, because the devices are silent in a transient run.
 
-The mismatch column gives the 30 fixed-seed samples at the corners that each row names. Limits are the specification's, apart from the rows that the project adds on top of them: the off-side share, bias settling and overshoot, the stage gain, the mismatch runs of the modulation and bias currents, the pulse-width distortion at ss_hot, the IREF pin voltage, the bias error from a PMOS reference, and the VCSEL lines.
+The mismatch column gives the 30 fixed-seed samples at the corners that each row names. Limits are the specification's, apart from the rows that the project adds on top of them: the off-side share, bias settling and overshoot, the stage gain, the mismatch runs of the modulation and bias currents, the pulse-width distortion at ss_hot and at the bottom of the low range over the corners, the IREF pin voltage, the bias error from a PMOS reference, and the VCSEL lines.
 
 <!-- electrical characteristics: written by doc/datasheet.py from ../ci-clone/build/signoff/weyvcseldrive/spec and the MOD sweep; do not edit by hand -->
 
@@ -82,7 +82,7 @@ Run: `signoff run signoff/weyvcseldrive.toml`, made by .ci/run in a fresh clone 
 | Parameter | Conditions | Min | Typ | Max | Unit | 30 mismatch samples | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
 | Bit errors | 16-bit pattern, 2.5 Gb/s, 100 mV p-p input | 0 | 0 | 0 | bits | – | = 0 bits | met |
-| Bit errors after power-up | 1 us supply and IREF ramp from 0 V, then the 16-bit pattern | 0 | 0 | 0 | bits | – | = 0 bits | met |
+| Bit errors after power-up | 1 us supply and IREF ramp from 0 V, source resting at 0.9 V, then the 16-bit pattern | 0 | 0 | 0 | bits | – | = 0 bits | met |
 | Modulation current | RANGE = 1, MOD = 0 | 5.449 | 5.52 | 5.584 | mA | tt: 5.455 to 5.613, sigma 0.03591; ff_hot: 5.519 to 5.676, sigma 0.03502 | <= 6 mA | met |
 | Modulation current | RANGE = 1, MOD = 7 | 8.548 | 8.628 | 8.662 | mA | tt: 8.492 to 8.805, sigma 0.06798; ss_cold: 8.414 to 8.739, sigma 0.07384; tt, sigma/mean of 30 samples: 0.00789 | >= 8 mA | met |
 | Modulation current | RANGE = 0, MOD = 0 | 2.736 | 2.772 | 2.809 | mA | tt: 2.742 to 2.814, sigma 0.01706; ff_hot: 2.781 to 2.847, sigma 0.0152; tt, sigma/mean of 30 samples: 0.006162 | <= 3 mA | met |
@@ -161,15 +161,15 @@ PRBS15 eye at tt and 2.5 Gb/s from the Verilog-A model (model, not transistors).
 
 ## Layout
 
-vd_stage4 and vd_out are drawn by layout/cores.py (`make layout`), clean in Magic DRC and matched by netgen LVS in their own sign-off configurations, and every transistor line above simulates their Magic extraction. The pairs are common-centroid with dummies, the tail segments are interdigitated and each core sits in its own substrate guard ring. The other blocks are schematics with estimated wire loads.
+vd_stage4 and vd_out are drawn by layout/cores.py (`make layout`), clean in Magic DRC and matched by netgen LVS in their own sign-off configurations, and every transistor line above simulates their Magic extraction. The pairs are common-centroid with dummies, the tail segments are interdigitated and each core sits in its own substrate guard ring. vd_out has one output pair, cascode and tail node for each range copy of the tail, the low copy left of the centre line and the high copy right of it. The other blocks are schematics with estimated wire loads.
 
-Every current-carrying wire and via is sized for the kit's average and RMS current limits at 8.7 mA of output tail and 8.3 mA through one side's back-terminations, and `make layout` prints the current, density and IR drop of each path. VSS of each core is a plane over its tail (met3 in vd_stage4, met4 in vd_out), VTERM of vd_out and VDD of vd_stage4 a met3 bar along the top edge, and OUTP and OUTN of vd_out are met3 planes at the two sides of the block, mirror images of each other, to which the pad route connects. The transistor lines use the capacitance-only extraction. With wire resistance extracted as well (doc/resistance.md), the output tail reads 0.76 to 1.18 % lower and the stage-4 tail 2.7 to 3.2 % lower, mostly at the device terminals (doc/notes/resistance-extraction-terminals.md).
+Every current-carrying wire and via is sized for the kit's average and RMS current limits at 8.7 mA of output tail and 8.3 mA through one side's back-terminations, and `make layout` prints the current, density and IR drop of each path. VSS of each core is a plane over its tail (met3 in vd_stage4, met4 in vd_out), VTERM of vd_out and VDD of vd_stage4 a met3 bar along the top edge, and OUTP and OUTN of vd_out are met3 planes at the two sides of the block, mirror images of each other, to which the pad route connects. The transistor lines use the capacitance-only extraction. With wire resistance extracted as well (doc/resistance.md), the output tail reads 0.77 to 1.16 % lower and the stage-4 tail 2.7 to 3.2 % lower, mostly at the device terminals (doc/notes/resistance-extraction-terminals.md).
 
 ![vd_out layout](layout_vd_out.png) ![vd_stage4 layout](layout_vd_stage4.png)
 
 ## Behavioural model
 
-model/weyvcseldrive.va has the same pins as the macro and is compiled with OpenVAF (`make model`). Its card is fitted at each corner from block runs by the bench `model` of the sign-off configuration, as the README describes. It holds the four stages with their gains, limits and poles, the output pair behind its own pole, the pads, and the modulation and bias currents against RANGE, MOD, BIAS and IREF. It has no offset or gain loop, no noise, no mismatch and no difference between rise and fall, so it shows almost none of the pulse-width distortion of the transistors. The model lines of the table compare it with the transistors on the 16-bit pattern at tt.
+model/weyvcseldrive.va has the same pins as the macro and is compiled with OpenVAF (`make model`). Its card is fitted at each corner from block runs by the bench `model` of the sign-off configuration, as the README describes. It holds the four stages with their gains, limits and poles, the output pair behind its own pole, the pads, and the modulation and bias currents against RANGE, MOD, BIAS and IREF. It has no offset or gain loop, no noise, no mismatch and no difference between rise and fall, so it shows almost none of the pulse-width distortion of the transistors. Its output pole is fitted to the rising edge, so its fall is about 30% faster than that of the transistors. The model lines of the table compare it with the transistors on the 16-bit pattern at tt.
 
 ## Application
 
@@ -208,20 +208,20 @@ The rows of the vcsel bench hold this hookup at every corner, and the sequence r
 | vcsel_mean | 16-bit pattern, anode 3.3 V, laser mean against BIAS + IMOD / 2 | within 6% |
 | vcsel_swing | same, laser one minus zero against IMOD * Rback / (Rback + Zlaser), Rback of the corner | within 10% |
 | vcsel_mean_window, vcsel_swing_window | the same with the anode at 3.6 V | within 6% and 10% |
-| sequence_* | anode up with VDD and IREF at 0, VDD and IREF ramped with the anode up, IREF absent; anode 3.3 and 3.7 V | laser peak 15.7 mA or less, every output-pair and IBIAS device voltage 1.89 V or less |
+| sequence_* | anode up with VDD and IREF at 0, VDD and IREF ramped in 1 us with the anode up, IREF absent; anode 3.3 and 3.7 V | laser peak 15.7 mA or less, every output-pair and IBIAS device voltage 1.89 V or less |
 | vterm_clamp_leakage | VTERM and both pads at 0.93 V | 40 uA or less |
 
 ### Power-up
 
-- VDD and IREF come up before the anode, or with it. The driver then holds the pads from the start, and the laser stays dark until its currents are set.
+- VDD and IREF come up before the anode, or with it, in a 1 us ramp. The driver then holds the pads from the start, and the laser stays dark until its currents are set. Only the 1 us ramp is held by the rows. A 20 ns ramp of VDD and IREF with the anode up fails: IBIAS overshoots its setting, the laser peaks above 15.7 mA and the pads rise above 1.89 V.
 - The anode may come up first only if VDD is held at 0 V and can sink up to 15 mA. A clamp from VTERM to VDD then pulls both pads down through the back-terminations to 1.25 to 1.5 V, and the laser carries 5.0 to 8.1 mA unmodulated at a 3.3 V anode and up to 11.4 mA at 3.7 V while VDD is down. A VDD rail that floats instead of being held at 0 V is not covered.
 - IREF may be absent with VDD and the anode up. The laser stays dark, and OUTP and IBIAS sit up to 0.7 V above VDD, with every device voltage inside its limit.
 
 ### Resistive load of the specification
 
-The rows of the specification use its load, 50 ohm from each pad to VDD with 1 pF, with VTERM tied to VDD, and IBIAS tied to OUTP. The back-termination is then in parallel with the 50 ohm, so about half of the modulation current flows in the load (the laser current swing line of the table), and IBIAS adds to the drop on the pad. The startup bench ramps VDD and IREF together from 0 V in 1 us and then runs the 16-bit pattern without a bit error.
+The rows of the specification use its load, 50 ohm from each pad to VDD with 1 pF, with VTERM tied to VDD, and IBIAS tied to OUTP. The back-termination is then in parallel with the 50 ohm, so about half of the modulation current flows in the load (the laser current swing line of the table), and IBIAS adds to the drop on the pad. The startup bench ramps VDD and IREF together from 0 V in 1 us and then runs the 16-bit pattern without a bit error. That line was run with the data source resting at 0.9 V, near the level of the pins. A source that rests at 0 V fails it, because the driver passes no data until both 100 nF coupling capacitors have charged to the on-chip common mode through the common-mode divider, whose 2.9 kohm Thevenin resistance, with the 50 ohm of the two source and termination paths in parallel, gives a time constant of about 0.59 ms.
 
-- The data source drives INP and INN from 50 ohm per side through 100 nF per side. The on-chip termination sets the common mode, so no bias network is needed on the board.
+- The data source drives INP and INN from 50 ohm per side through 100 nF per side. The on-chip termination sets the common mode, so no bias network is needed on the board once the coupling capacitors have charged.
 - RANGE, MOD2..MOD0 and BIAS2..BIAS0 are static and must be tied to VSS or VDD. The testbenches drive them through 1 kohm.
 - Every testbench includes 1 pF of package capacitance on each output pad.
 
