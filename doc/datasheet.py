@@ -135,11 +135,11 @@ class Values:
             self.statistics.setdefault(row, []).append((where, value))
         elif len(parts) >= 3 and parts[-2] == "sample" and parts[-1].isdigit() and \
                 all("=" in part for part in parts[1:-2]):
-            # "tt sample 3", or "tt mod=1.0 range=0.0 sample 3" for a row with an at key
+            # "tt sample 3", or "tt mod=1 range=0 sample 3" for a row with an at key
             runs = self.samples.setdefault(row, {}).setdefault(" ".join(parts[:-2]), {})
-            if int(parts[2]) in runs:
+            if int(parts[-1]) in runs:
                 raise DatasheetError(f"{where_text}: {row} at {where} appears twice")
-            runs[int(parts[2])] = value
+            runs[int(parts[-1])] = value
         elif len(parts) == 1 or all("=" in part for part in parts[1:]):
             # a row with an at key keeps its setting, "tt vanode=3.6", and no table line reads it as a corner
             if (row, where) in self.corner:
@@ -207,7 +207,7 @@ class Line:
     log: tuple | None = None  # (bench, figure) read at every corner
     unit: str = ""
     model: bool = False
-    at: str = ""  # the setting of rows with an at key, as values.csv writes it ("mod=1.0 range=0.0")
+    at: str = ""  # the setting of rows with an at key, as values.csv writes it ("mod=1 range=0")
 
 
 LINES = [
@@ -239,7 +239,7 @@ LINES = [
     Line("Pulse-width distortion", "16-bit pattern, RANGE = 1, MOD = 7", None,
          ("pwd", "pwd_worst_corner", "pwd_worst_corner_3sigma"), log=("pattern16", "pwd_ps"), unit="ps"),
     Line("Pulse-width distortion", "16-bit pattern, RANGE = 0, MOD = 1 (3.0 mA)", "pwd_low_range_corners",
-         ("pwd_low_range", "pwd_low_range_3sigma"), at="mod=1.0 range=0.0"),
+         ("pwd_low_range", "pwd_low_range_3sigma"), at="mod=1 range=0"),
     Line("Deterministic jitter, p-p", "PRBS7, 2.5 Gb/s, 100 mV p-p input", "dj"),
     Line("Vertical eye opening", "PRBS7, 2.5 Gb/s, share of the one-zero difference", "eye"),
     Line("Vertical eye opening", "PRBS7, 3.2 Gb/s", "eye_3g2"),

@@ -289,14 +289,13 @@ with vd_stage4 and vd_out extracted and the other blocks as schematics, unless a
      - medium
      - The tail node dips at each crossover and lags the stage-4 crossing, so the OUTP device
        carried less than half the tail at the crossing (note pwd-ss-hot-mismatch, attempt 4). The
-       OUTP device of the output pair is now 20% wider than the OUTN device (24 fingers against
-       20), a fixed crossing offset that acts after the offset loop's sense point, so it does not
+       OUTP device of each output pair is now a third wider than the OUTN device (16 fingers against
+       12), a fixed crossing offset that acts after the offset loop's sense point, so it does not
        move with the data's transition density. Stage-4 loads of 880 ohm win back the off-side
        share.
-     - Row pwd_worst_corner_3sigma: 12.2 ps at ss_hot with the chopped replica of row 20
-       (samples 1.6 to 10.8 ps, sigma 2.17 ps, in the sign-off run of commit bbc9f04, cores
-       extracted), 10.2 ps with the twenty-unit replica before it, with pwd_worst_corner and the
-       locked pwd row in the same run.
+     - Row pwd_worst_corner_3sigma: 6.5 ps at ss_hot (samples 0.27 to 6.65 ps, sigma 1.43 ps, in
+       the sign-off run of commit 7462a66, cores extracted), with pwd_worst_corner and the locked
+       pwd row in the same run.
    * - 24
      - With the laser anode on its own 3.3 V supply and VDD at 0 V, nothing holds the pads. OUTP,
        OUTN and IBIAS float to 2.18 to 2.36 V with the gates of the output pair and of

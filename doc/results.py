@@ -52,7 +52,7 @@ def table(values_path):
                 # a statistic over the samples, such as "tt, sigma/mean of 30 samples"
                 statistics_of.setdefault(record["row"], []).append((record["where"], value))
             elif len(where) >= 3 and where[-2] == "sample":
-                # "tt sample 3", or "tt mod=1.0 range=0.0 sample 3" for a row with an at key
+                # "tt sample 3", or "tt mod=1 range=0 sample 3" for a row with an at key
                 corner = " ".join(where[:-2])
                 sample_values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
             else:

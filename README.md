@@ -33,7 +33,7 @@ IREF -> vd_bias -+- NBREF -> vd_gain (clock vd_chop), vd_ocl                 |  
 
 The datasheet for integrating the macro is [doc/datasheet.md](doc/datasheet.md), and the PRBS15 eyes of the model are in [doc/prbs15.md](doc/prbs15.md).
 
-The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` that `.ci/run` made in a fresh clone of commit bbc9f04 (27 min 17 s on 8 cores), with the chopped six-unit gain replica. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other eight blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The two model rows judge the model, fitted from those netlists, against the same transistors. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
+The table below is written by `doc/results.py` from the `spec/values.csv` of the run `signoff run signoff/weyvcseldrive.toml` that `.ci/run` made in a fresh clone of commit 7462a66 (77 min 9 s on 8 cores, doc/notes/simulation-time.md), with one output pair for each range copy of the tail. vd_stage4 and vd_out are drawn (layout/cores.py) and every row simulates them from Magic's C-only extraction; the other eight blocks are schematics with estimated wire loads, which the Netlist column calls "cores extracted". The two model rows judge the model, fitted from those netlists, against the same transistors. The mismatch column gives the 30 fixed-seed samples at the corners that each row names.
 
 | Corner | Process | VDD | Temperature | res, cap |
 |---|---|---|---|---|
@@ -49,56 +49,59 @@ The table below is written by `doc/results.py` from the `spec/values.csv` of the
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | = 0 bits | 0 |  |  |  |  |  | cores extracted | met |
 | function | = 0 bits | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
-| imod_high_min | <= 6 mA | 5.52 | 5.449 | 5.542 | 5.584 | 5.498 |  | cores extracted | met |
-| imod_high_max | >= 8 mA | 8.628 | 8.548 | 8.576 | 8.662 | 8.627 |  | cores extracted | met |
-| imod_low_min | <= 3 mA | 2.772 | 2.736 | 2.787 | 2.809 | 2.761 |  | cores extracted | met |
-| imod_low_max | >= 4 mA | 4.365 | 4.314 | 4.374 | 4.41 | 4.354 |  | cores extracted | met |
-| rise | <= 160 ps | 81.89 | 91.42 | 81.93 | 72.56 | 88.14 |  | cores extracted | met |
-| fall | <= 160 ps | 110.1 | 117.6 | 114.4 | 100.8 | 110.2 |  | cores extracted | met |
-| dj | <= 70 ps | 1.923 | 3.284 | 5.637 | 1.799 | 1.613 |  | cores extracted | met |
-| eye | >= 70 % | 97.68 | 97.41 | 97.21 | 98.1 | 97.82 |  | cores extracted | met |
-| pwd | <= 15 ps |  |  |  |  |  | tt: 0.051 to 4.414, sigma 1.233 | cores extracted | met |
+| imod_high_min | <= 6 mA | 5.521 | 5.45 | 5.543 | 5.587 | 5.499 |  | cores extracted | met |
+| imod_high_max | >= 8 mA | 8.631 | 8.55 | 8.58 | 8.668 | 8.629 |  | cores extracted | met |
+| imod_low_min | <= 3 mA | 2.752 | 2.72 | 2.757 | 2.78 | 2.746 |  | cores extracted | met |
+| imod_low_max | >= 4 mA | 4.31 | 4.271 | 4.277 | 4.325 | 4.311 |  | cores extracted | met |
+| rise | <= 160 ps | 80.2 | 89.72 | 79.88 | 71.06 | 86.88 |  | cores extracted | met |
+| fall | <= 160 ps | 114.1 | 121.7 | 118.6 | 104.5 | 114 |  | cores extracted | met |
+| dj | <= 70 ps | 3.757 | 4.597 | 1.579 | 2.587 | 5.378 |  | cores extracted | met |
+| eye | >= 70 % | 97.28 | 96.8 | 96.75 | 97.75 | 97.37 |  | cores extracted | met |
+| pwd | <= 15 ps |  |  |  |  |  | tt: 0.0086 to 6.24, sigma 1.656 | cores extracted | met |
 | bias_error | <= 6 % | 0.03571 | 0.1724 | 0.09056 | 0.1802 | 0.07107 |  | cores extracted | met |
-| power | <= 85 mW | 54.02 |  |  |  |  |  | cores extracted | met |
-| model_rise | <= 15 % | 12.97 |  |  |  |  |  | model, against cores extracted | met |
-| ocl_phase_margin | >= 60 deg | 85.4 | 81.68 | 88.42 | 88.31 | 80.31 |  | cores extracted | met |
+| power | <= 85 mW | 54.03 |  |  |  |  |  | cores extracted | met |
+| model_rise | <= 15 % | 0.1581 |  |  |  |  |  | model, against cores extracted | met |
+| ocl_phase_margin | >= 60 deg | 85.4 | 81.68 | 88.42 | 88.31 | 80.3 |  | cores extracted | met |
 | gain_phase_margin | >= 60 deg | 81.3 | 75.33 | 88.99 | 86.25 | 72.9 |  | cores extracted | met |
 | startup | = 0 bits | 0 | 0 | 0 | 0 | 0 |  | cores extracted | met |
-| startup_bias | <= 6 % | 0.001193 | 0.1706 | 0.08345 | 0.1418 | 0.07043 |  | cores extracted | met |
-| eye_3g2 | >= 0 % |  | 95.15 | 95.35 |  |  |  | cores extracted | stretch, met |
-| rj | <= 2 ps | 1.728 | 2.183 | 1.446 | 1.353 | 2.395 |  | cores extracted | stretch, missed |
+| startup_bias | <= 6 % | 0.001119 | 0.1707 | 0.08373 | 0.1417 | 0.07047 |  | cores extracted | met |
+| eye_3g2 | >= 0 % |  | 94.22 | 94.53 |  |  |  | cores extracted | stretch, met |
+| rj | <= 2 ps | 1.803 | 2.282 | 1.509 | 1.409 | 2.505 |  | cores extracted | stretch, missed |
+| pwd_low_range | <= 15 ps |  |  |  |  |  | tt mod=1 range=0: 0.0026 to 5.624, sigma 1.423 | cores extracted | met |
 | input_balance_pattern16 | >= -2 and <= 2 mV | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 |  | cores extracted | met |
 | input_balance_prbs7 | >= -2 and <= 2 mV | 0.3978 | 0.4194 | 0.3719 | 0.3723 | 0.4197 |  | cores extracted | met |
 | input_balance_vcsel | >= -2 and <= 2 mV | -0.0022 | -0.0022 | -0.0022 | -0.0022 | -0.0022 |  | cores extracted | met |
-| vcsel_mean | >= -6 and <= 6 % | -0.4476 | -0.7521 | -1.014 | -0.203 | 0.2229 |  | cores extracted | met |
-| vcsel_swing | >= -10 and <= 10 % | -4.455 | -4.689 | -2.753 | -4.129 | -24.02 |  | cores extracted | missed |
-| vcsel_mean_window (vanode=3.6) | >= -6 and <= 6 % | -0.4648 | -0.7635 | -0.9755 | -0.1889 | -0.1428 |  | cores extracted | met |
-| vcsel_swing_window (vanode=3.6) | >= -10 and <= 10 % | -1.423 | -2.49 | -1.879 | -1.303 | -2.542 |  | cores extracted | met |
+| vcsel_mean | >= -6 and <= 6 % | -0.5012 | -0.8003 | -1.059 | -0.2539 | 0.3105 |  | cores extracted | met |
+| vcsel_swing | >= -10 and <= 10 % | -4.377 | -4.633 | -2.527 | -3.971 | -23.81 |  | cores extracted | missed |
+| vcsel_mean_window (vanode=3.6) | >= -6 and <= 6 % | -0.5539 | -0.8405 | -1.035 | -0.2709 | -0.2146 |  | cores extracted | met |
+| vcsel_swing_window (vanode=3.6) | >= -10 and <= 10 % | -1.329 | -2.436 | -1.69 | -1.149 | -2.486 |  | cores extracted | met |
 | stage_gain | >= 1.5675 and <= 1.7325  | 1.632 | 1.621 | 1.622 | 1.645 | 1.657 |  | cores extracted | met |
-| stage_gain_mismatch | >= 1.5675 and <= 1.7325  |  |  |  |  |  | tt: 1.611 to 1.654, sigma 0.01143 | cores extracted | met |
+| stage_gain_mismatch | >= 1.5675 and <= 1.7325  |  |  |  |  |  | tt: 1.611 to 1.654, sigma 0.01136 | cores extracted | met |
 | ocl_loop_gain | >= 5  | 51.69 | 82.7 | 30.56 | 31.58 | 97.74 |  | cores extracted | met |
 | ocl_corner | <= 1000 kHz | 490 | 642.9 | 300.2 | 375.8 | 724.3 |  | cores extracted | met |
-| ocl_corner_mismatch | <= 1000 kHz |  |  |  |  |  | ff_cold: 680.7 to 880.2, sigma 51.99 | cores extracted | met |
+| ocl_corner_mismatch | <= 1000 kHz |  |  |  |  |  | ff_cold: 670.7 to 860.4, sigma 54.99 | cores extracted | met |
 | chop_frequency | >= 12 and <= 25 MHz | 17.8 | 15 | 15.35 | 18.6 | 16.54 |  | cores extracted | met |
 | chop_gain | >= 1.5675 and <= 1.7325  | 1.578 | 1.577 | 1.574 | 1.574 | 1.579 |  | cores extracted | met |
 | chop_stage_gain | >= 1.5675 and <= 1.7325  | 1.647 | 1.635 | 1.636 | 1.659 | 1.671 |  | cores extracted | met |
 | chop_stage_gain_3sigma | >= 1.5675 and <= 1.7325  |  |  |  |  |  | ff_cold, 3sigma of 30 samples: 1.618; ff_cold, 3sigma of 30 samples: 1.726; ss_cold, 3sigma of 30 samples: 1.588; ss_cold, 3sigma of 30 samples: 1.683 | cores extracted | met |
 | startup_gain | >= 1.5675 and <= 1.7325  | 1.58 | 1.577 | 1.575 | 1.574 | 1.579 |  | cores extracted | met |
 | bias_master_overshoot | <= 5 % | 0.59 | 0.17 | 1.34 | 1.24 | 0.43 |  | cores extracted | met |
-| bias_master_settle | <= 300 ns | 101.2 | 99.65 | 210.7 | 185.6 | 92.55 |  | cores extracted | met |
-| input_balance_startup | >= -2 and <= 2 mV | -0.0022 | -0.0023 | -0.0021 | -0.0022 | -0.0022 |  | cores extracted | met |
-| imod_high_min_mismatch | <= 6 mA |  |  |  |  |  | tt: 5.455 to 5.613, sigma 0.03531; ff_hot: 5.519 to 5.676, sigma 0.03443 | cores extracted | met |
-| imod_high_max_mismatch | >= 8 mA |  |  |  |  |  | tt: 8.492 to 8.805, sigma 0.06683; ss_cold: 8.414 to 8.739, sigma 0.0726 | cores extracted | met |
-| imod_low_min_mismatch | <= 3 mA |  |  |  |  |  | tt: 2.742 to 2.814, sigma 0.01678; ff_hot: 2.781 to 2.847, sigma 0.01494 | cores extracted | met |
-| imod_low_max_mismatch | >= 4 mA |  |  |  |  |  | tt: 4.313 to 4.433, sigma 0.02688; ss_cold: 4.253 to 4.392, sigma 0.03115 | cores extracted | met |
-| imod_high_max_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.00789 | cores extracted | met |
-| imod_low_min_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.006162 | cores extracted | met |
-| off_share | <= 1 % | 0.429 | 0.3125 | 0.8014 | 0.853 | 0.3933 |  | cores extracted | met |
-| pwd_worst_corner | <= 15 ps |  |  |  |  |  | ss_hot: 1.584 to 10.81, sigma 2.168 | cores extracted | met |
-| model_imod_high_max | >= 8 mA | 8.628 |  |  |  |  |  | model, against cores extracted | met |
-| pwd_worst_corner_3sigma | <= 15 ps |  |  |  |  |  | ss_hot, 3sigma of 30 samples: -1.003; ss_hot, 3sigma of 30 samples: 12.23 | cores extracted | met |
-| power_typical | <= 55 mW | 54.02 |  |  |  |  |  | cores extracted | met |
-| power_corners | <= 85 mW | 54.02 | 45.46 | 60.24 | 67.59 | 48.8 |  | cores extracted | met |
+| bias_master_settle | <= 300 ns | 101 | 99.58 | 210.7 | 185.6 | 92.47 |  | cores extracted | met |
+| input_balance_startup | >= -2 and <= 2 mV | -0.0023 | -0.0023 | -0.0023 | -0.0022 | -0.0023 |  | cores extracted | met |
+| imod_high_min_mismatch | <= 6 mA |  |  |  |  |  | tt: 5.448 to 5.614, sigma 0.04601; ff_hot: 5.524 to 5.688, sigma 0.04661 | cores extracted | met |
+| imod_high_max_mismatch | >= 8 mA |  |  |  |  |  | tt: 8.467 to 8.78, sigma 0.08374; ss_cold: 8.379 to 8.707, sigma 0.0901 | cores extracted | met |
+| imod_low_min_mismatch | <= 3 mA |  |  |  |  |  | tt: 2.716 to 2.799, sigma 0.0231; ff_hot: 2.749 to 2.83, sigma 0.02301 | cores extracted | met |
+| imod_low_max_mismatch | >= 4 mA |  |  |  |  |  | tt: 4.231 to 4.382, sigma 0.04174; ss_cold: 4.188 to 4.349, sigma 0.04515 | cores extracted | met |
+| imod_high_max_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.009858 | cores extracted | met |
+| imod_low_min_sigma | <= 0.01  |  |  |  |  |  | tt, sigma/mean of 30 samples: 0.00852 | cores extracted | met |
+| off_share | <= 1 % | 0.4766 | 0.3483 | 0.8903 | 0.9444 | 0.436 |  | cores extracted | met |
+| pwd_worst_corner | <= 15 ps |  |  |  |  |  | ss_hot: 0.2655 to 6.649, sigma 1.433 | cores extracted | met |
+| model_imod_high_max | >= 8 mA | 8.631 |  |  |  |  |  | model, against cores extracted | met |
+| pwd_worst_corner_3sigma | <= 15 ps |  |  |  |  |  | ss_hot, 3sigma of 30 samples: -2.228; ss_hot, 3sigma of 30 samples: 6.515 | cores extracted | met |
+| pwd_low_range_corners (mod=1 range=0) | <= 15 ps | 2.042 | 1.623 | 5.379 | 2.629 | 0.2436 |  | cores extracted | met |
+| pwd_low_range_3sigma | <= 15 ps |  |  |  |  |  | tt mod=1 range=0, 3sigma of 30 samples: -1.892; tt mod=1 range=0, 3sigma of 30 samples: 6.79 | cores extracted | met |
+| power_typical | <= 55 mW | 54.03 |  |  |  |  |  | cores extracted | met |
+| power_corners | <= 85 mW | 54.03 | 45.46 | 60.25 | 67.6 | 48.8 |  | cores extracted | met |
 | budget_laser_path | <= 15.8 mA | 15.75 |  |  |  |  |  | cores extracted | met |
 | budget_term | <= 0.11 mA | 0.1001 |  |  |  |  |  | cores extracted | met |
 | budget_stage1 | <= 1 mA | 0.9608 |  |  |  |  |  | cores extracted | met |
@@ -119,18 +122,18 @@ The table below is written by `doc/results.py` from the `spec/values.csv` of the
 | sequence_anode_only_pair (vanode=3.7) | <= 1.89 V | 1.471 | 1.503 | 1.44 | 1.435 | 1.497 |  | cores extracted | met |
 | sequence_anode_only_bias (vanode=3.3) | <= 1.89 V | 1.278 | 1.302 | 1.26 | 1.253 | 1.29 |  | cores extracted | met |
 | sequence_anode_only_bias (vanode=3.7) | <= 1.89 V | 1.471 | 1.503 | 1.44 | 1.435 | 1.497 |  | cores extracted | met |
-| sequence_supply_ramp_laser (vanode=3.3) | <= 15.7 mA | 11.41 | 11.38 | 11.32 | 11.43 | 11.52 |  | cores extracted | met |
-| sequence_supply_ramp_laser (vanode=3.7) | <= 15.7 mA | 11.42 | 11.39 | 11.34 | 11.44 | 12.07 |  | cores extracted | met |
-| sequence_supply_ramp_pair (vanode=3.3) | <= 1.89 V | 1.278 | 1.323 | 1.291 | 1.253 | 1.29 |  | cores extracted | met |
-| sequence_supply_ramp_pair (vanode=3.7) | <= 1.89 V | 1.49 | 1.55 | 1.479 | 1.435 | 1.497 |  | cores extracted | met |
+| sequence_supply_ramp_laser (vanode=3.3) | <= 15.7 mA | 11.47 | 11.44 | 11.38 | 11.49 | 11.66 |  | cores extracted | met |
+| sequence_supply_ramp_laser (vanode=3.7) | <= 15.7 mA | 11.48 | 11.45 | 11.4 | 11.5 | 12.21 |  | cores extracted | met |
+| sequence_supply_ramp_pair (vanode=3.3) | <= 1.89 V | 1.278 | 1.325 | 1.293 | 1.253 | 1.29 |  | cores extracted | met |
+| sequence_supply_ramp_pair (vanode=3.7) | <= 1.89 V | 1.492 | 1.552 | 1.48 | 1.435 | 1.497 |  | cores extracted | met |
 | sequence_supply_ramp_bias (vanode=3.3) | <= 1.89 V | 1.457 | 1.504 | 1.505 | 1.414 | 1.415 |  | cores extracted | met |
 | sequence_supply_ramp_bias (vanode=3.7) | <= 1.89 V | 1.685 | 1.742 | 1.722 | 1.637 | 1.646 |  | cores extracted | met |
-| sequence_no_iref_laser (vanode=3.3) | <= 15.7 mA | 0.03084 | 0.03379 | 0.03365 | 0.02736 | 0.03336 |  | cores extracted | met |
-| sequence_no_iref_laser (vanode=3.7) | <= 15.7 mA | 0.05132 | 0.03791 | 0.349 | 0.1967 | 0.03742 |  | cores extracted | met |
-| sequence_no_iref_pair (vanode=3.3) | <= 1.89 V | 1.709 | 1.635 | 1.632 | 1.722 | 1.801 |  | cores extracted | met |
-| sequence_no_iref_pair (vanode=3.7) | <= 1.89 V | 1.709 | 1.635 | 1.632 | 1.722 | 1.801 |  | cores extracted | met |
-| sequence_no_iref_bias (vanode=3.3) | <= 1.89 V | 1.709 | 1.635 | 1.632 | 1.723 | 1.801 |  | cores extracted | met |
-| sequence_no_iref_bias (vanode=3.7) | <= 1.89 V | 1.709 | 1.635 | 1.632 | 1.723 | 1.801 |  | cores extracted | met |
+| sequence_no_iref_laser (vanode=3.3) | <= 15.7 mA | 0.03103 | 0.03399 | 0.03385 | 0.02752 | 0.03354 |  | cores extracted | met |
+| sequence_no_iref_laser (vanode=3.7) | <= 15.7 mA | 0.05134 | 0.03814 | 0.349 | 0.1967 | 0.03763 |  | cores extracted | met |
+| sequence_no_iref_pair (vanode=3.3) | <= 1.89 V | 1.706 | 1.632 | 1.629 | 1.719 | 1.798 |  | cores extracted | met |
+| sequence_no_iref_pair (vanode=3.7) | <= 1.89 V | 1.706 | 1.632 | 1.629 | 1.719 | 1.798 |  | cores extracted | met |
+| sequence_no_iref_bias (vanode=3.3) | <= 1.89 V | 1.706 | 1.632 | 1.629 | 1.72 | 1.798 |  | cores extracted | met |
+| sequence_no_iref_bias (vanode=3.7) | <= 1.89 V | 1.706 | 1.632 | 1.629 | 1.72 | 1.798 |  | cores extracted | met |
 | vterm_clamp_leakage | >= -0.01 and <= 40 uA | 0.001447 | 3.121e-05 | 0.008616 | 0.7812 | 5.3e-05 |  | cores extracted | met |
 
 <!-- end of results table -->
@@ -153,7 +156,7 @@ The budget at tt is 30.5 mA, which is 55 mW at 1.8 V. The bench supply builds th
 | vd_bias with IREF | 2.0 mA | 1.98 mA |
 | total | 30.5 mA | 29.99 mA (53.98 mW) |
 
-The drawn figures are from the supply bench of the sign-off run of the results table (commit bbc9f04, cores extracted). The gain loop gives the most: its replica is six unit stages chopped by vd_chop instead of twenty unchopped ones, which drew 10.97 mA (doc/notes/gain-loop-chopper.md). The risk of that saving sits in the rows stage_gain_mismatch and chop_stage_gain_3sigma, which hold the spread of the stage gain, and in startup_gain. The stages run near 0.51 mA a unit tail at tt and keep their budgets. pattern16 draws 54.0 mW at tt and 45.5 to 67.6 mW over the five corners in the same run (rows power_typical and power_corners).
+The drawn figures are from the supply bench of the sign-off run of the results table (commit 7462a66, cores extracted). The gain loop gives the most: its replica is six unit stages chopped by vd_chop instead of twenty unchopped ones, which drew 10.97 mA (doc/notes/gain-loop-chopper.md). The risk of that saving sits in the rows stage_gain_mismatch and chop_stage_gain_3sigma, which hold the spread of the stage gain, and in startup_gain. The stages run near 0.51 mA a unit tail at tt and keep their budgets. pattern16 draws 54.0 mW at tt and 45.5 to 67.6 mW over the five corners in the same run (rows power_typical and power_corners).
 
 The crossings of the ranges that the five corners leave out are in [doc/crossings.md](doc/crossings.md), from `make crossings`.
 
@@ -171,7 +174,7 @@ Wire resistance is checked outside CI. Every current-carrying wire and via of th
 
 Figures that the rows do not hold:
 - The OUTP pad capacitance of the drawn vd_out at 1 GHz is 319 to 368 fF with its side of the pair on and 273 to 313 fF with it off over the five corners, up to 168 fF above the 200 fF budget of the plan (`signoff sim signoff/vd_out.toml pad_cap --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`, extracted, with the tail reference fed from vd_bias). Most of it is the back-termination resistors, which must be 90 um wide for their current density, and the rest the current-sized wiring and the drains of the OUTP devices, 267 um over the two range copies against 200 um on OUTN. The bench loads OUTP only. Rise and fall still meet their rows.
-- The random-jitter estimate (stretch row rj) reads 1.35 to 2.40 ps in the run of the table, over its 2 ps at ss_cold and ff_cold, against 1.2 to 2.1 ps with the unchopped twenty-unit replica and 1.0 to 1.4 ps before the offset loop had its error amplifier; what the chopped replica adds was not traced to a device. The estimate integrates the output noise of .noise, and the amplifier and the 1.09 Mohm filter resistors add noise below the loop's crossover (under 1 MHz), which a receiver would see as slow wander rather than edge jitter. The row is printed and does not gate.
+- The random-jitter estimate (stretch row rj) reads 1.41 to 2.51 ps in the run of the table, over its 2 ps at ss_cold and ff_cold, against 1.35 to 2.40 ps with the single output pair, 1.2 to 2.1 ps with the unchopped twenty-unit replica and 1.0 to 1.4 ps before the offset loop had its error amplifier; what the chopped replica adds was not traced to a device. The estimate integrates the output noise of .noise, and the amplifier and the 1.09 Mohm filter resistors add noise below the loop's crossover (under 1 MHz), which a receiver would see as slow wander rather than edge jitter. The row is printed and does not gate.
 - Stage 4 is a limiting stage with its own load ratio, so its small-signal bandwidth (2.07 to 3.29 GHz drawn, `signoff sim signoff/vd_stage4.toml stage4_block --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`) is under the 4.5 GHz budget of a linear stage. Its row is the off-side share of the output pair that it drives.
 
 The drawn cores are signed off in their own configurations, signoff/vd_stage4.toml and signoff/vd_out.toml (kind analog: Magic and KLayout DRC, netgen LVS and one row on the block alone, with the planted missing contact caught by LVS). vd_out holds the VTERM bar, its 12.8 pF of MIM decoupling and the VTERM clamp. It has one output pair, cascode and tail node for each range copy of the tail, so the pair runs at the same current density in both ranges (doc/notes/pwd-low-range.md).
@@ -188,8 +191,8 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy, whose 
 
 | Fault | Slip | Caught by | Figure in the faulty copy |
 |---|---|---|---|
-| range_base_imod, range_base_model | the range switch of the high-range base segment gated by VSS, in the schematic and the layout alike | rows imod_high_max and model_imod_high_max | imod_high_max 5.86 to 6.00 mA over the corners, the fitted model current 5.94 mA at tt |
-| bias2_half_width | the BIAS2 segment mirror at half width | row bias_error | 13.8 to 14.6% |
+| range_base_imod, range_base_model | the range switch of the high-range base segment gated by VSS, in the schematic and the layout alike | rows imod_high_max and model_imod_high_max | imod_high_max 5.87 to 5.96 mA over the corners, the fitted model current 5.93 mA at tt |
+| bias2_half_width | the BIAS2 segment mirror at half width | row bias_error | 14.0 to 14.4% |
 | output_contact (signoff/vd_out.toml) | one licon column of an OUTP drain strip of the low-range output pair left out | LVS | no match |
 
 ## Behavioural model
@@ -217,13 +220,13 @@ The bench then runs the 16-bit pattern on the model and on the transistors and p
 
 | Figure | Transistors, cores extracted | Model | Error |
 |---|---|---|---|
-| rise, 20 to 80% | 86.1 ps | 92.0 ps | 6.9% (row model_rise, at most 15%) |
-| fall, 80 to 20% | 105.4 ps | 92.0 ps | 12.7% |
-| laser current swing | 4.27 mA | 4.09 mA | 4.1% |
-| DJ | 8.8 ps | 1.9 ps | -6.9 ps |
-| PWD | 8.4 ps | 0.0 ps | |
+| rise, 20 to 80% | 80.2 ps | 80.3 ps | 0.16% (row model_rise, at most 15%) |
+| fall, 80 to 20% | 114.1 ps | 80.3 ps | 29.6% |
+| laser current swing | 4.31 mA | 4.13 mA | 4.1% |
+| DJ | 3.3 ps | 0.5 ps | -2.8 ps |
+| PWD | 2.7 ps | 0.0 ps | |
 
-The row model_imod_high_max holds the fitted high-range current at MOD = 7 (8.58 mA) to the specification's 8 mA, so that the planted RANGE fault, which takes the base segment out of the high range, is caught in the model as well as in imod. The model has no offset or gain loop, no noise and no mismatch, and its edges are symmetric. Its output pole follows the rising edge of the transistors, so its fall is as fast as its rise and about 30% faster than theirs (doc/notes/model-output-pole.md), and it shows almost none of their PWD, which is most of their DJ. It is for the records that are too long for the transistors, such as the PRBS15 eyes.
+The row model_imod_high_max holds the fitted high-range current at MOD = 7 (8.63 mA) to the specification's 8 mA, so that the planted RANGE fault, which takes the base segment out of the high range, is caught in the model as well as in imod. The model has no offset or gain loop, no noise and no mismatch, and its edges are symmetric. Its output pole follows the rising edge of the transistors, so its fall is as fast as its rise and about 30% faster than theirs (doc/notes/model-output-pole.md), and it shows almost none of their PWD, which is most of their DJ. It is for the records that are too long for the transistors, such as the PRBS15 eyes.
 
 ## Using it
 

@@ -77,44 +77,45 @@ The mismatch column gives the 30 fixed-seed samples at the corners that each row
 
 <!-- electrical characteristics: written by doc/datasheet.py from ../ci-clone/build/signoff/weyvcseldrive/spec and the MOD sweep; do not edit by hand -->
 
-Run: `signoff run signoff/weyvcseldrive.toml`, made by .ci/run in a fresh clone of commit bbc9f04, the run of the README results table. vd_stage4 and vd_out are simulated from their extraction and the other blocks as schematics (extracted cores) in every transistor line. Min and Max are taken over the corners tt, ss_cold, ss_hot, ff_hot, ff_cold, and Typ is the tt value. – marks a place that the line's run does not cover. The laser current swing, the bias current, the pulse-width distortion at the corners and the supply power away from tt are read from the bench logs of the same run. No row holds them, so they are not judged.
+Run: `signoff run signoff/weyvcseldrive.toml`, made by .ci/run in a fresh clone of commit 7462a66, the run of the README results table. vd_stage4 and vd_out are simulated from their extraction and the other blocks as schematics (extracted cores) in every transistor line. Min and Max are taken over the corners tt, ss_cold, ss_hot, ff_hot, ff_cold, and Typ is the tt value. – marks a place that the line's run does not cover. The laser current swing, the bias current, the pulse-width distortion at the corners and the supply power away from tt are read from the bench logs of the same run. No row holds them, so they are not judged.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | 30 mismatch samples | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
 | Bit errors | 16-bit pattern, 2.5 Gb/s, 100 mV p-p input | 0 | 0 | 0 | bits | – | = 0 bits | met |
 | Bit errors after power-up | 1 us supply and IREF ramp from 0 V, source resting at 0.9 V, then the 16-bit pattern | 0 | 0 | 0 | bits | – | = 0 bits | met |
-| Modulation current | RANGE = 1, MOD = 0 | 5.449 | 5.52 | 5.584 | mA | tt: 5.455 to 5.613, sigma 0.03591; ff_hot: 5.519 to 5.676, sigma 0.03502 | <= 6 mA | met |
-| Modulation current | RANGE = 1, MOD = 7 | 8.548 | 8.628 | 8.662 | mA | tt: 8.492 to 8.805, sigma 0.06798; ss_cold: 8.414 to 8.739, sigma 0.07384; tt, sigma/mean of 30 samples: 0.00789 | >= 8 mA | met |
-| Modulation current | RANGE = 0, MOD = 0 | 2.736 | 2.772 | 2.809 | mA | tt: 2.742 to 2.814, sigma 0.01706; ff_hot: 2.781 to 2.847, sigma 0.0152; tt, sigma/mean of 30 samples: 0.006162 | <= 3 mA | met |
-| Modulation current | RANGE = 0, MOD = 7 | 4.314 | 4.365 | 4.41 | mA | tt: 4.313 to 4.433, sigma 0.02734; ss_cold: 4.253 to 4.392, sigma 0.03168 | >= 4 mA | met |
-| Tail share left in the off side of the output pair | RANGE = 1, MOD = 7 | 0.3125 | 0.429 | 0.853 | % | – | <= 1 % | met |
-| Laser current swing, one minus zero | 16-bit pattern, RANGE = 1, MOD = 7, BIAS = 7 | 4.004 | 4.305 | 4.503 | mA | – | none | no row |
+| Modulation current | RANGE = 1, MOD = 0 | 5.45 | 5.521 | 5.587 | mA | tt: 5.448 to 5.614, sigma 0.04679; ff_hot: 5.524 to 5.688, sigma 0.04741 | <= 6 mA | met |
+| Modulation current | RANGE = 1, MOD = 7 | 8.55 | 8.631 | 8.668 | mA | tt: 8.467 to 8.78, sigma 0.08517; ss_cold: 8.379 to 8.707, sigma 0.09164; tt, sigma/mean of 30 samples: 0.009858 | >= 8 mA | met |
+| Modulation current | RANGE = 0, MOD = 0 | 2.72 | 2.752 | 2.78 | mA | tt: 2.716 to 2.799, sigma 0.02349; ff_hot: 2.749 to 2.83, sigma 0.02341; tt, sigma/mean of 30 samples: 0.00852 | <= 3 mA | met |
+| Modulation current | RANGE = 0, MOD = 7 | 4.271 | 4.31 | 4.325 | mA | tt: 4.231 to 4.382, sigma 0.04245; ss_cold: 4.188 to 4.349, sigma 0.04592 | >= 4 mA | met |
+| Tail share left in the off side of the output pair | RANGE = 1, MOD = 7 | 0.3483 | 0.4766 | 0.9444 | % | – | <= 1 % | met |
+| Laser current swing, one minus zero | 16-bit pattern, RANGE = 1, MOD = 7, BIAS = 7 | 4.011 | 4.31 | 4.506 | mA | – | none | no row |
 | Bias current | BIAS = 0 | 3.995 | 4.001 | 4.007 | mA | – | none | no row |
 | Bias current | BIAS = 7 | 6.988 | 7 | 7.01 | mA | – | none | no row |
 | Bias current error, worst of the eight codes | untrimmed, against 4.0 + k * 3/7 mA | 0.03571 | 0.03571 | 0.1802 | % | tt: 0.01709 to 1.382, sigma 0.3629; ff_cold: 0.0229 to 1.677, sigma 0.4465 | <= 6 % | met |
 | Bias current error, IREF from a cascoded PMOS mirror | wide-swing mirror of 20 um by 1 um devices at VDD | 0.03966 | 0.2925 | 0.5471 | % | – | <= 6 % | met |
 | IREF pin voltage | highest of the eight codes, 100 uA | 0.7359 | 0.7703 | 0.8105 | V | – | <= 1 V | met |
-| VCSEL mean current error | VCSEL hookup, anode 3.3 V, against BIAS + IMOD / 2 | -1.014 | -0.4476 | 0.2229 | % | – | >= -6 and <= 6 % | met |
-| VCSEL swing error | VCSEL hookup, anode 3.3 V, against IMOD * Rback / (Rback + Zlaser) | -24.02 | -4.455 | -2.753 | % | – | >= -10 and <= 10 % | missed (vcsel_swing) |
-| Bias current error after power-up | after the supply and IREF ramp | 0.001193 | 0.001193 | 0.1706 | % | – | <= 6 % | met |
-| Bias settling to 1% | 10% step of IREF | 92.55 | 101.2 | 210.7 | ns | – | <= 300 ns | met |
+| VCSEL mean current error | VCSEL hookup, anode 3.3 V, against BIAS + IMOD / 2 | -1.059 | -0.5012 | 0.3105 | % | – | >= -6 and <= 6 % | met |
+| VCSEL swing error | VCSEL hookup, anode 3.3 V, against IMOD * Rback / (Rback + Zlaser) | -23.81 | -4.377 | -2.527 | % | – | >= -10 and <= 10 % | missed (vcsel_swing) |
+| Bias current error after power-up | after the supply and IREF ramp | 0.001119 | 0.001119 | 0.1707 | % | – | <= 6 % | met |
+| Bias settling to 1% | 10% step of IREF | 92.47 | 101 | 210.7 | ns | – | <= 300 ns | met |
 | Bias overshoot | 10% step of IREF, share of the step | 0.17 | 0.59 | 1.34 | % | – | <= 5 % | met |
-| Laser current rise time, 20 to 80% | 16-bit pattern, RANGE = 1, MOD = 7 | 72.56 | 81.89 | 91.42 | ps | – | <= 160 ps | met |
-| Laser current fall time, 80 to 20% | 16-bit pattern, RANGE = 1, MOD = 7 | 100.8 | 110.1 | 117.6 | ps | – | <= 160 ps | met |
-| Pulse-width distortion | 16-bit pattern, RANGE = 1, MOD = 7 | 0.5241 | 1.327 | 5.155 | ps | tt: 0.051 to 4.414, sigma 1.254; ss_hot: 1.584 to 10.81, sigma 2.205; ss_hot, 3sigma of 30 samples: -1.003 to 12.23 | <= 15 ps | met |
-| Deterministic jitter, p-p | PRBS7, 2.5 Gb/s, 100 mV p-p input | 1.613 | 1.923 | 5.637 | ps | – | <= 70 ps | met |
-| Vertical eye opening | PRBS7, 2.5 Gb/s, share of the one-zero difference | 97.21 | 97.68 | 98.1 | % | – | >= 70 % | met |
-| Vertical eye opening | PRBS7, 3.2 Gb/s | 95.15 | – | 95.35 | % | – | >= 0 % at ss_cold, ss_hot | stretch, met |
-| Random jitter, rms | estimate from .noise at the crossing and the edge slope | 1.353 | 1.728 | 2.395 | ps | – | <= 2 ps | stretch, missed (rj) |
-| Supply power | RANGE = 1, MOD = 7, BIAS = 7, terminations included | 45.46 | 54.02 | 67.59 | mW | – | <= 85 mW at tt | met |
-| Supply power, project budget | as above, at typical | – | 54.02 | – | mW | – | <= 55 mW at tt | met |
-| Supply power, every corner | as above | 45.46 | 54.02 | 67.59 | mW | – | <= 85 mW | met |
-| Offset-loop phase margin | – | 80.31 | 85.4 | 88.42 | deg | – | >= 60 deg | met |
+| Laser current rise time, 20 to 80% | 16-bit pattern, RANGE = 1, MOD = 7 | 71.06 | 80.2 | 89.72 | ps | – | <= 160 ps | met |
+| Laser current fall time, 80 to 20% | 16-bit pattern, RANGE = 1, MOD = 7 | 104.5 | 114.1 | 121.7 | ps | – | <= 160 ps | met |
+| Pulse-width distortion | 16-bit pattern, RANGE = 1, MOD = 7 | 1.079 | 2.728 | 3.777 | ps | tt: 0.0086 to 6.24, sigma 1.684; ss_hot: 0.2655 to 6.649, sigma 1.457; ss_hot, 3sigma of 30 samples: -2.228 to 6.515 | <= 15 ps | met |
+| Pulse-width distortion | 16-bit pattern, RANGE = 0, MOD = 1 (3.0 mA) | 0.2436 | 2.042 | 5.379 | ps | tt: 0.0026 to 5.624, sigma 1.447; tt, 3sigma of 30 samples: -1.892 to 6.79 | <= 15 ps | met |
+| Deterministic jitter, p-p | PRBS7, 2.5 Gb/s, 100 mV p-p input | 1.579 | 3.757 | 5.378 | ps | – | <= 70 ps | met |
+| Vertical eye opening | PRBS7, 2.5 Gb/s, share of the one-zero difference | 96.75 | 97.28 | 97.75 | % | – | >= 70 % | met |
+| Vertical eye opening | PRBS7, 3.2 Gb/s | 94.22 | – | 94.53 | % | – | >= 0 % at ss_cold, ss_hot | stretch, met |
+| Random jitter, rms | estimate from .noise at the crossing and the edge slope | 1.409 | 1.803 | 2.505 | ps | – | <= 2 ps | stretch, missed (rj) |
+| Supply power | RANGE = 1, MOD = 7, BIAS = 7, terminations included | 45.46 | 54.03 | 67.6 | mW | – | <= 85 mW at tt | met |
+| Supply power, project budget | as above, at typical | – | 54.03 | – | mW | – | <= 55 mW at tt | met |
+| Supply power, every corner | as above | 45.46 | 54.03 | 67.6 | mW | – | <= 85 mW | met |
+| Offset-loop phase margin | – | 80.3 | 85.4 | 88.42 | deg | – | >= 60 deg | met |
 | Gain-loop phase margin | – | 72.9 | 81.3 | 88.99 | deg | – | >= 60 deg | met |
-| Stage gain, stages 1 to 3 | geometric mean at 100 MHz | 1.621 | 1.632 | 1.657 | V/V | tt: 1.611 to 1.654, sigma 0.01162 | >= 1.5675 and <= 1.7325 V/V | met |
-| Model rise-time error | 16-bit pattern, model against the extracted cores | – | 12.97 | – | % | – | <= 15 % at tt | met |
-| Model fall-time error | 16-bit pattern, model against the extracted cores | – | 15.99 | – | % | – | none | no row |
-| Model amplitude error | 16-bit pattern, model against the extracted cores | – | 4.343 | – | % | – | none | no row |
+| Stage gain, stages 1 to 3 | geometric mean at 100 MHz | 1.621 | 1.632 | 1.657 | V/V | tt: 1.611 to 1.654, sigma 0.01156 | >= 1.5675 and <= 1.7325 V/V | met |
+| Model rise-time error | 16-bit pattern, model against the extracted cores | – | 0.1581 | – | % | – | <= 15 % at tt | met |
+| Model fall-time error | 16-bit pattern, model against the extracted cores | – | 29.58 | – | % | – | none | no row |
+| Model amplitude error | 16-bit pattern, model against the extracted cores | – | 4.07 | – | % | – | none | no row |
 
 The smallest PRBS7 eye of the run is at ss_hot.
 
@@ -124,8 +125,8 @@ MOD sweep: `signoff sim datasheet/datasheet.toml imod_codes --corner tt,ss_cold,
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Modulation current step, one MOD code | RANGE = 1 | 0.4204 | 0.444 | 0.4517 | mA |
-| Modulation current step, one MOD code | RANGE = 0 | 0.2248 | 0.2275 | 0.2304 | mA |
+| Modulation current step, one MOD code | RANGE = 1 | 0.4211 | 0.4442 | 0.4516 | mA |
+| Modulation current step, one MOD code | RANGE = 0 | 0.2114 | 0.2225 | 0.2258 | mA |
 
 The current rises with every code at every corner.
 
@@ -133,9 +134,9 @@ The current rises with every code at every corner.
 
 ### Figures not met
 
-- The laser swing of the VCSEL hookup with a 3.3 V anode at ff_cold. There the OUTP one level falls to about 0.78 V, the conducting side of the output pair enters triode and pulls the tail node down, and the off side carries part of the tail. The swing is 24% under its share against the row's 10%, while the other corners are within about 6%. Three size changes were tried (doc/notes/vcsel-hookup.md), and the one that met the row broke the pulse-width distortion at ss_hot, so none was kept. From an anode of 3.55 V, inside the window of the application section, the row holds at every corner (rows vcsel_mean_window and vcsel_swing_window).
+- The laser swing of the VCSEL hookup with a 3.3 V anode at ff_cold. There the OUTP one level falls to about 0.78 V, the conducting side of the output pair enters triode and pulls the tail node down, and the off side carries part of the tail. The swing is 24% under its share against the row's 10%, while the other corners are within about 5%. Three size changes were tried (doc/notes/vcsel-hookup.md), and the one that met the row broke the pulse-width distortion at ss_hot, so none was kept. From an anode of 3.55 V, inside the window of the application section, the row holds at every corner (rows vcsel_mean_window and vcsel_swing_window).
 
-- The random-jitter estimate, a stretch row, reaches 2.40 ps at ff_cold and 2.18 ps at ss_cold against 2 ps (2.1 ps at most with the unchopped replica; what the chopped replica adds was not traced to a device). The error amplifier of the offset loop and its 1.09 Mohm filter resistors add noise below the loop's crossover (under 1 MHz), which the estimate counts in full.
+- The random-jitter estimate, a stretch row, reaches 2.51 ps at ff_cold and 2.28 ps at ss_cold against 2 ps (2.40 ps at most with the single output pair and 2.1 ps with the unchopped replica; what the chopped replica adds was not traced to a device). The error amplifier of the offset loop and its 1.09 Mohm filter resistors add noise below the loop's crossover (under 1 MHz), which the estimate counts in full.
 
 ## Typical characteristics
 

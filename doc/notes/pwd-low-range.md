@@ -53,3 +53,5 @@ Over 30 mismatch samples at ss_hot, the corner with the largest PWD (`signoff si
 RANGE = 1, MOD = 1 gives 5.96 to 6.04 mA over the corners and 5.98 mA at ss_hot, just under the specification's 6.0 mA, and one of its samples there reads 15.02 ps. The lowest high-range code inside 6.0 mA at ss_hot is MOD = 2, which holds. In attempt 1, where the high range runs two halves of the old pair at the old 1.2 ratio, RANGE = 1, MOD = 2 gave 10.6 ps at ss_hot with nominal devices, so the new ratio also helps the bottom of the high range.
 
 The locked row pwd_low_range holds the 30 samples at tt, and the project rows pwd_low_range_corners (nominal, five corners) and pwd_low_range_3sigma (mean plus three sigma at tt) hold the same setting in every sign-off run.
+
+In the sign-off run of commit 7462a66 (`.ci/run` in a fresh clone), pwd_low_range reads 0.003 to 5.62 ps over the 30 samples at tt, pwd_low_range_3sigma 6.79 ps and pwd_low_range_corners 0.24 to 5.38 ps. The locked pwd row reads 0.01 to 6.24 ps and pwd_worst_corner_3sigma 6.5 ps at ss_hot, against 12.2 ps with the single pair. The random-jitter estimate (stretch row rj) rose from 1.35 to 2.40 ps to 1.41 to 2.51 ps, which fits the lower stage-4 bandwidth but was not traced further.

@@ -26,3 +26,11 @@ After the fixes, `.ci/run` in a fresh clone of commit 84775cb took 28 min 12 s, 
 
 ## Lesson
 An ideal large capacitor on a node that Newton only converges to RELTOL is a trap for the step control. Give such a part the series inductance that it has anyway, and give every latch a state for the operating point that a transient starts from.
+
+## Sign-off time with the split output pair
+
+`.ci/run` in a fresh clone of commit 7462a66 passed in 77 min 9 s on 8 cores, against the 30 minutes that the specification aims at. The configurations took: iref_crossing 24 s in its rows, vd_out 44 s in its rows and 18 s in its fault, vd_stage4 17 s, and weyvcseldrive 4185 s in its rows and 207 s in its planted faults.
+
+From the file times of the run folders, the benches of weyvcseldrive spent 33,600 s of CPU time. pattern16 took 10,457 s in 100 runs (about 105 s each), startup 3,514 s in 5 runs (657 to 767 s each, the longest single runs), chop 3,194 s in 65, vcsel_sequence 3,083 s in 10, imod 2,902 s in 95 and prbs7 2,077 s in 5.
+
+Two things add up. The rows of the low-range pulse-width distortion add 35 pattern16 runs (30 mismatch samples at tt for the locked row pwd_low_range, five corners for pwd_low_range_corners), about 3,700 s of CPU time or about 460 s on 8 cores. The rest is the machine: on it the pattern16 deck of commit aac3899, before the output pair was split, took 87 s at tt as a single run (`signoff sim signoff/weyvcseldrive.toml pattern16 --corner tt --samples 0 --at range=0 --at mod=1`), where the sign-off run of commit bbc9f04 recorded 26 to 30 s for this deck at RANGE = 1, MOD = 7, so this machine runs these decks about three times slower than the one that gave 27 min 17 s. No bench was shortened for time, and no run of the old design's whole sign-off was made on this machine.
