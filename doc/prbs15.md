@@ -16,10 +16,10 @@ Every figure in this table comes from the behavioural model, not from the transi
 
 | Case | Corner | VDD (V) | Temperature (C) | Rate (Gb/s) | DJ (ps p-p) | Vertical eye (% of amplitude) | Bit errors | Amplitude (mA) | Mean pin differential (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_2g5 | tt | 1.8 | 27 | 2.5 | 3.5 | 98.0 | 0 | 4.10 | 0.15 |
-| ss_hot_2g5 | ss_hot | 1.71 | 85 | 2.5 | 3.1 | 98.1 | 0 | 3.80 | 0.15 |
-| ss_cold_3g2 | ss_cold | 1.71 | -40 | 3.2 | 10.4 | 93.3 | 0 | 4.13 | 0.14 |
-| ss_hot_3g2 | ss_hot | 1.71 | 85 | 3.2 | 5.7 | 95.5 | 0 | 3.74 | 0.14 |
+| tt_2g5 | tt | 1.8 | 27 | 2.5 | 2.6 | 98.6 | 0 | 4.14 | 0.15 |
+| ss_hot_2g5 | ss_hot | 1.71 | 85 | 2.5 | 2.5 | 98.8 | 0 | 3.86 | 0.15 |
+| ss_cold_3g2 | ss_cold | 1.71 | -40 | 3.2 | 7.5 | 94.9 | 0 | 4.18 | 0.14 |
+| ss_hot_3g2 | ss_hot | 1.71 | 85 | 3.2 | 2.9 | 97.0 | 0 | 3.82 | 0.14 |
 
 The 2.5 Gb/s cases are the nominal rate at tt and at ss_hot, where the transistors show the largest DJ and the smallest eye. The 3.2 Gb/s cases show the margin above the nominal rate at the slow corners. The vertical eye is the opening within 5% of a UI around the eye centre, as a share of the modulation amplitude.
 
@@ -30,13 +30,13 @@ The model holds the input termination, the four limiting stages with their gains
 - The offset loop. On the transistors this loop is a high-pass with its corner near 1 MHz, a time constant of 398 bits at 2.5 Gb/s. A window of that length in the PRBS15 period can hold up to 140 more ones than zeros, or the reverse. The loop will follow part of that imbalance as if it were offset and move the decision level through the period, so the transistors can show more DJ and a smaller eye than this table.
 - Noise. The figures are deterministic, so DJ here contains no random jitter and the eye is not a bit-error-ratio contour.
 - Mismatch. Every device is ideal, so the offset and the pulse-width distortion that mismatch adds are absent.
-- Unequal edges. The model has one edge shape for both directions, so its pulse-width distortion stays under 0.1 ps where the transistors show 8.3 to 11.6 ps. The fit compares both on the 16-bit pattern at 2.5 Gb/s (transistors / model):
+- Unequal edges. The model has one edge shape for both directions, so its pulse-width distortion stays under 0.1 ps where the transistors show 1.1 to 2.7 ps. The fit compares both on the 16-bit pattern at 2.5 Gb/s (transistors / model):
 
 | Corner | Rise (ps) | Fall (ps) | DJ (ps p-p) | PWD (ps) |
 |---|---|---|---|---|
-| tt | 83.9 / 90.4 | 103.3 / 90.4 | 8.7 / 1.7 | 8.3 / 0.0 |
-| ss_cold | 93.1 / 99.3 | 110.1 / 99.3 | 10.4 / 3.4 | 9.6 / 0.0 |
-| ss_hot | 84.6 / 89.4 | 107.0 / 89.4 | 11.8 / 1.4 | 11.6 / 0.0 |
+| tt | 80.2 / 80.3 | 114.1 / 80.3 | 3.3 / 0.5 | 2.7 / 0.0 |
+| ss_cold | 89.7 / 89.8 | 121.7 / 89.8 | 4.0 / 1.8 | 2.6 / 0.0 |
+| ss_hot | 79.9 / 77.5 | 118.6 / 77.5 | 1.5 / 0.3 | 1.1 / 0.0 |
 
 Most of the transistors' DJ is this pulse-width distortion, and it does not depend on the pattern. The PRBS15 DJ of the transistors is therefore likely to be near the model's figure plus the transistors' PWD, before the offset loop is counted.
 
