@@ -4,8 +4,8 @@
 * Each range copy of the tail drives its own pair through its own cascode and tail node, so the pair
 * runs at the same current density in both ranges. At each crossover the tail node dips and its
 * capacitance takes current from the pair, which delays the OUTP turn-on and advances its turn-off.
-* The effect grows as the density falls: one pair sized for 8.7 mA lost 23 ps of laser pulse width
-* when the low range ran it at 3 mA.
+* The effect grows as the density falls, so a pair sized for the high range alone would shorten the
+* low range's pulses most.
 * OUTP has a third more width than OUTN on purpose. It takes more than half the tail at the crossing
 * point, which moves both edges back. A wider OUTP leaks more in the zero state, so the off-side share
 * (0.94 % at ff_hot) bounds the ratio.
