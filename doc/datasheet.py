@@ -212,8 +212,8 @@ class Line:
 
 LINES = [
     Line("Bit errors", "16-bit pattern, 2.5 Gb/s, 100 mV p-p input", "function"),
-    Line("Bit errors after power-up", "1 us supply and IREF ramp from 0 V, source resting at 0.9 V, then the 16-bit pattern",
-         "startup"),
+    Line("Bit errors after power-up",
+         "1 us supply and IREF ramp from 0 V, source resting at 0.9 V, then the 16-bit pattern", "startup"),
     Line("Modulation current", "RANGE = 1, MOD = 0", "imod_high_min", ("imod_high_min_mismatch",)),
     Line("Modulation current", "RANGE = 1, MOD = 7", "imod_high_max",
          ("imod_high_max_mismatch", "imod_high_max_sigma")),
