@@ -386,7 +386,7 @@ def gate_tap(sheet, island, span):
     low, high = island.y(far + 0.45), island.y(far + 0.86)
     sheet.rect("tap", span[0], low, span[1], high)
     sheet.rect("li", span[0], low, span[1], high)
-    sheet.rect("psdm", span[0], island.y(far + 0.325), span[1], island.y(far + 0.985))
+    sheet.rect("psdm", span[0] - 0.125, island.y(far + 0.325), span[1] + 0.125, island.y(far + 0.985))  # 0.125 um past the tap, ends too
     sheet.cuts("licon", span[0] + 0.12, low, span[1] - 0.12, high, pitch=0.51)
 
 

@@ -233,7 +233,8 @@ class Island:
             low, high = self.y(-TAP_GAP - 0.41), self.y(-TAP_GAP)
             sheet.rect("tap", tap[0], low, tap[1], high)
             sheet.rect("li", tap[0], low, tap[1], high)
-            sheet.rect("psdm", tap[0], self.y(-TAP_GAP - 0.535), tap[1], self.y(-TAP_GAP + 0.125))
+            # psdm encloses the tap by 0.125 um on every side, its ends too
+            sheet.rect("psdm", tap[0] - 0.125, self.y(-TAP_GAP - 0.535), tap[1] + 0.125, self.y(-TAP_GAP + 0.125))
             sheet.cuts("licon", tap[0] + 0.12, low, tap[1] - 0.12, high, pitch=0.51)
         if self.kind == "p":
             # N-well tap along the strip side, strapped to the bulk net's bus

@@ -177,7 +177,7 @@ Figures that the rows do not hold:
 - The random-jitter estimate (stretch row rj) reads 1.41 to 2.51 ps in the run of the table, over its 2 ps at ss_cold and ff_cold, against 1.35 to 2.40 ps with the single output pair, 1.2 to 2.1 ps with the unchopped twenty-unit replica and 1.0 to 1.4 ps before the offset loop had its error amplifier; what the chopped replica adds was not traced to a device. The estimate integrates the output noise of .noise, and the amplifier and the 1.09 Mohm filter resistors add noise below the loop's crossover (under 1 MHz), which a receiver would see as slow wander rather than edge jitter. The row is printed and does not gate.
 - Stage 4 is a limiting stage with its own load ratio, so its small-signal bandwidth (2.07 to 3.29 GHz drawn, `signoff sim signoff/vd_stage4.toml stage4_block --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`) is under the 4.5 GHz budget of a linear stage. Its row is the off-side share of the output pair that it drives.
 
-The drawn cores are signed off in their own configurations, signoff/vd_stage4.toml and signoff/vd_out.toml (kind analog: Magic and KLayout DRC, netgen LVS and one row on the block alone, with the planted missing contact caught by LVS). vd_out holds the VTERM bar, its 12.8 pF of MIM decoupling and the VTERM clamp. It has one output pair, cascode and tail node for each range copy of the tail, so the pair runs at the same current density in both ranges (doc/notes/pwd-low-range.md).
+The drawn cores are signed off in their own configurations, signoff/vd_stage4.toml and signoff/vd_out.toml (kind analog: Magic and KLayout DRC, netgen LVS and one row on the block alone, with the planted missing contact caught by LVS). That DRC passed psdm cut flush with a tap's end (psd.5a, doc/notes/layout-cores.md), so tests/test_implants.py checks the implants' 0.125 um enclosure of diffusion and tap (psd.5a/b, nsd.5a/b) on both cores. vd_out holds the VTERM bar, its 12.8 pF of MIM decoupling and the VTERM clamp. It has one output pair, cascode and tail node for each range copy of the tail, so the pair runs at the same current density in both ranges (doc/notes/pwd-low-range.md).
 
 ![vd_out layout](doc/layout_vd_out.png) ![vd_stage4 layout](doc/layout_vd_stage4.png)
 

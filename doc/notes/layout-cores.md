@@ -35,6 +35,7 @@ Magic extracts every finger as its own transistor. The extracted vd_out holds 28
 - In the current-sized redraw, via2 arrays that were centred and then snapped to the 5 nm grid came out at 0.395 um pitch, which left 0.195 um between cuts (via2.2). Cuts are now placed from a snapped origin at whole pitches.
 - Met3 planes wider than 3 um need 0.4 um to other met3 (m3.3cd), which the 0.3 um bus spacing and the split between the OUTP and OUTN planes did not give. The VSS and tail buses of stage 4 are now 0.5 um apart, and the two output planes stop 0.25 um either side of the centre.
 - Via2 placed over the full width of a bus ran past the bus where no strap had reached it (via2.4a). Via2 along a bus now stays inside the bus's drawn span.
+- psd.5a (psdm 0.125 um past diffusion and tap) failed at four places in vd_out, where the cascode-bias row's two p-taps stop 1.5 um short of its pfet's n-well and their psdm stopped flush with them. signoff's drc passed them (Magic's rules, and the kit's KLayout deck sky130A_mr.drc run alone has no such rule); an enclosure check of diffusion and tap by each implant in KLayout's Python API found them. The psdm of every tap strip now runs 0.125 um past both of its ends, and tests/test_implants.py checks the enclosure of both implants on both cores with gdstk (it names the four places on the old drawing). Both checks then find no place in either core, `signoff run signoff/vd_out.toml --only drc,lvs` passes, and Magic's extraction of vd_out is the same file as before, so no simulated figure moves.
 
 ## Stage 4 behind the output pair
 
