@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import current  # noqa: E402
 from shapes import (BAR, BAR_GAP, ROW_GAP, TAP_GAP, Channel, Island, Sheet, mim, resistor_bank, snap,  # noqa: E402
-                    tap_ring, trunk)
+                    tap_ring, tap_strip, trunk)
 
 # SIZES
 # Copied from circuits/vd_stage4.spice and circuits/vd_out.spice: total width, length and fingers
@@ -383,11 +383,7 @@ class Stack:
 def gate_tap(sheet, island, span):
     """p-tap beyond the gate contacts of a row, clear of the npc over the gate bars."""
     far = island.width + BAR_GAP + BAR
-    low, high = island.y(far + 0.45), island.y(far + 0.86)
-    sheet.rect("tap", span[0], low, span[1], high)
-    sheet.rect("li", span[0], low, span[1], high)
-    sheet.rect("psdm", span[0] - 0.125, island.y(far + 0.325), span[1] + 0.125, island.y(far + 0.985))  # 0.125 um past the tap, ends too
-    sheet.cuts("licon", span[0] + 0.12, low, span[1] - 0.12, high, pitch=0.51)
+    tap_strip(sheet, span[0], island.y(far + 0.45), span[1], island.y(far + 0.86))
 
 
 def row_centres(probes):

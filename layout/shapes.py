@@ -230,12 +230,7 @@ class Island:
         # Implants run 0.2 past the ends, so those of islands placed side by side merge.
         sheet.rect(implant, self.x0 - 0.2, self.y(-0.125), self.x1 + 0.2, self.y(width + 0.125))
         if tap:
-            low, high = self.y(-TAP_GAP - 0.41), self.y(-TAP_GAP)
-            sheet.rect("tap", tap[0], low, tap[1], high)
-            sheet.rect("li", tap[0], low, tap[1], high)
-            # psdm encloses the tap by 0.125 um on every side, its ends too
-            sheet.rect("psdm", tap[0] - 0.125, self.y(-TAP_GAP - 0.535), tap[1] + 0.125, self.y(-TAP_GAP + 0.125))
-            sheet.cuts("licon", tap[0] + 0.12, low, tap[1] - 0.12, high, pitch=0.51)
+            tap_strip(sheet, tap[0], self.y(-TAP_GAP - 0.41), tap[1], self.y(-TAP_GAP))
         if self.kind == "p":
             # N-well tap along the strip side, strapped to the bulk net's bus
             low, high = self.y(-TAP_GAP - 0.41), self.y(-TAP_GAP)
@@ -355,6 +350,15 @@ def mim(sheet, x0, y0, width, length):
 
 
 # TAPS
+
+def tap_strip(sheet, x0, y0, x1, y1):
+    """Straight p-tap with li and a row of licon, its psdm 0.125 um past every side, the ends too."""
+    y0, y1 = sorted((y0, y1))
+    sheet.rect("tap", x0, y0, x1, y1)
+    sheet.rect("li", x0, y0, x1, y1)
+    sheet.rect("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    sheet.cuts("licon", x0 + 0.12, y0, x1 - 0.12, y1, pitch=0.51)
+
 
 def tap_ring(sheet, x0, y0, x1, y1, width=0.41, kind="p"):
     """Substrate ring of contacted tap with li and met1 on it."""

@@ -1,7 +1,7 @@
 """Implant enclosure of the drawn cores: psdm and nsdm 0.125 um past the diffusion and tap under them.
 
 The kit's rules psd.5a/b and nsd.5a/b. A butting edge, where the neighbouring diffusion is under the other
-implant, is exempt. signoff's drc does not test these, so this check stands in for them.
+implant, is exempt. signoff's drc passed psdm cut flush with a tap's end, so this check stands in for these rules.
 """
 import pathlib
 import sys
@@ -25,7 +25,7 @@ def drawn():
 
 def layer(cell, name):
     number, datatype = LAYER[name]
-    return [polygon for polygon in cell.get_polygons(layer=number, datatype=datatype)]
+    return cell.get_polygons(layer=number, datatype=datatype)
 
 
 def short_enclosures(cell, implant, other):
